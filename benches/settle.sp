@@ -1,0 +1,53 @@
+khaki-band ADC sample error after a 2 us acquisition, input idle
+.include ../ip/khaki_band.sp
+.include adc_model.sp
+.include fixture.sp
+
+xkhaki in out code0 code1 code2 code3 range iref vdd 0 khaki_band
+
+.options reltol=1e-5
+
+vin in_drive 0 dc {vdd/2}
+vacq acq_drive 0 pulse(0 {vdd} 10u 5n 5n 2u 62.5u)
+vpre pre_drive 0 pulse({vdd} 0 9.5u 5n 5n 3.5u 62.5u)
+vprecharge vpre 0 {vdd}
+
+.control
+set num_threads=1
+foreach n 2 8 15
+  set band = 0
+  if $n = 15
+    set band = 1
+  end
+  foreach below 0 1
+    alterparam code = $n
+    alterparam range_h = $band
+    reset
+    op
+    let lsb = v(vdd) / 4096
+    let level = v(vdd)
+    if $below
+      let level = v(out) - 0.2
+    end
+    alter vprecharge dc = $&level
+    set lsb = $&lsb
+    set level = $&level
+    destroy all
+
+    * four acquisitions, each read 0.5 us after its switch opens
+    tran 1n 205u
+    meas tran idle find v(out) at=9.9u
+    meas tran held1 find v(hold) at=12.5u
+    meas tran held2 find v(hold) at=75u
+    meas tran held3 find v(hold) at=137.5u
+    meas tran held4 find v(hold) at=200u
+    echo "range $band code $n, precharge to $level V"
+    foreach sample held1 held2 held3 held4
+      let error_lsb = abs($sample - idle) / $lsb
+      echo "error_lsb = $&error_lsb"
+    end
+    destroy all
+  end
+end
+.endc
+.end

@@ -1,0 +1,110 @@
+Design review
+=============
+
+The plan was reviewed before any circuit existed, by reviewers who had only
+the specification, the plan and the locked rows. Each finding below was
+worked as a concrete case, and the plan was changed for each. A second
+reading of the plan added findings 10 to 12. The last column names the
+testbench or run in this repository that covers the case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 1
+     - fatal
+     - Series range nfets on seven diode units in the bias mirror conduct
+       when range is high, so range L gave the H current and every f0 ratio
+       came out as 8 or 1/8.
+     - The range bit moved into bias_dac. Each binary leg has a companion of
+       seven times its units behind a second series nfet gated by range.
+       The bias mirror has no switch.
+     - f0map (f0_accuracy at all 28 codes)
+   * - 2
+     - fatal
+     - With vref at 0.6 V and 0.9 V of pfet gate drive at nA, the OTA tails
+       kept only 0.05 V at ss_cold, and out would have needed 1.6 V.
+     - vref near 0.35 V, input-pair wells tied to their tails, at least
+       0.15 V across every current source.
+     - thd, channel, settle and f0map at ss_cold
+   * - 3
+     - fatal
+     - f0 reached 1.28 of target at ff_hot L2, because the MIM corners are
+       -11.2% and +13.4% and width-ratio legs move by up to 18% between
+       corners.
+     - Every mirror leg is built from one unit geometry in series and
+       parallel. Typical f0 is centred at 0.98 to 0.99 of target.
+     - f0map at every corner
+   * - 4
+     - serious
+     - Stage 2's C1 was treated as a grounded load. Its v1 is no virtual
+       ground at f0, so the pair peaked 16% low with 2.4 dB less gain.
+     - Both stages are sized and centred together from c4_core runs, stage
+       2 has C1 of nine units.
+     - f0map (f0_ratio, peak_gain_db)
+   * - 5
+     - serious
+     - THD was budgeted on the forward OTA, but stage 2's feedback OTA sees
+       the whole 220 mVpp at vo2 and gives about -40 dB.
+     - Stage 2's feedback pair is source degenerated for four times the
+       linear range and runs four times the tail current.
+     - thd at every corner
+   * - 6
+     - serious
+     - The vref filter corner sat at 11 kHz, and nfet flicker in 16 um2
+       mirror devices gave 10 uV alone, 25.5 uV at the worst corner.
+     - vref is filtered below 10 Hz, mirror nfets are 100 um2 or more,
+       stage 1's feedback pair stays plain.
+     - noise at every corner
+   * - 7
+     - serious
+     - A stability testbench with the feedback OTA held off sees a single
+       integrator and reads about 90 degrees whatever the design.
+     - The loop is opened at each forward OTA output with the feedback OTA
+       biased as in use, at L2, L8 and H15, and Q is kept at or below 0.75.
+     - stability at every corner
+   * - 8
+     - serious
+     - The ADC's step reaches vo2 through the follower's gate capacitance,
+       and stage 2 integrates it, so vo2 moved by 2.4 mV at H15.
+     - A small follower gate, a MIM load on vo2, settle run at L2, L8 and
+       H15.
+     - settle at every corner
+   * - 9
+     - minor
+     - The settle figure was divided by vdd/8192, and the default reltol
+       cannot resolve 0.2 mV.
+     - error_lsb in LSB of vdd/4096, reltol 1e-5 in that testbench.
+     - settle
+   * - 10
+     - serious
+     - A pfet filter resistor between two nodes near 0.35 V with its gate
+       at vss gets 0.35 V of drive, passes about 1 fA, and leaves vref
+       rising for minutes after power-up while every testbench starts from
+       a solved operating point.
+     - The filter resistor is a long nfet whose gate is biased by an nfet
+       stack on the vref diode. A start-up testbench begins with every node
+       at 0 V.
+     - powerup (project row startup)
+   * - 11
+     - serious
+     - A settle testbench that starts the sample capacitor 0.2 V below out
+       hides a 4 us slew from vss, because only the 1.3 uA source can pull
+       out up.
+     - The ADC must precharge its capacitor to vdd before each acquisition,
+       and the follower then discharges it. The settle testbench runs both
+       the vdd start and the 0.2 V start.
+     - settle at every corner
+   * - 12
+     - serious
+     - Peak gain and noise are required on the extracted core, but every
+       testbench simulates the schematic c4_core. About 12% of routing
+       capacitance across each C2 costs 2 dB of gain.
+     - When c4_core is drawn, a configuration of kind analog runs f0map and
+       noise with the extracted core in the channel, at every corner.
+     - not built yet (signoff/pending, row extracted_core)

@@ -1,0 +1,159 @@
+.subckt bias_dac iref code0 code1 code2 code3 range idac vref vbuf vdd vss
+
+* reference diode, 120 units
+xrefa iref iref vdd bias_dac_pgroup
+xrefb iref iref vdd bias_dac_pgroup
+xrefc iref iref vdd bias_dac_pgroup
+xrefd iref iref vdd bias_dac_pgroup
+xrefe iref iref vdd bias_dac_pgroup
+xreff iref iref vdd bias_dac_pgroup
+xrefg iref iref vdd bias_dac_pgroup
+xrefh iref iref vdd bias_dac_pgroup
+xrefi iref iref vdd bias_dac_ppair
+xrefj iref iref vdd bias_dac_ppair
+xrefk iref iref vdd bias_dac_ppair
+xrefl iref iref vdd bias_dac_ppair
+
+* binary legs
+xbin0a bin0 iref vdd bias_dac_ppair
+
+xbin1a bin1 iref vdd bias_dac_ppair
+xbin1b bin1 iref vdd bias_dac_ppair
+
+xbin2a bin2 iref vdd bias_dac_ppair
+xbin2b bin2 iref vdd bias_dac_ppair
+xbin2c bin2 iref vdd bias_dac_ppair
+xbin2d bin2 iref vdd bias_dac_ppair
+
+xbin3a bin3 iref vdd bias_dac_ppair
+xbin3b bin3 iref vdd bias_dac_ppair
+xbin3c bin3 iref vdd bias_dac_ppair
+xbin3d bin3 iref vdd bias_dac_ppair
+xbin3e bin3 iref vdd bias_dac_ppair
+xbin3f bin3 iref vdd bias_dac_ppair
+xbin3g bin3 iref vdd bias_dac_ppair
+xbin3h bin3 iref vdd bias_dac_ppair
+
+* range companions, seven legs per binary leg
+xcmp0a cmp0 iref vdd bias_dac_pgroup
+
+xcmp1a cmp1 iref vdd bias_dac_pgroup
+xcmp1b cmp1 iref vdd bias_dac_pgroup
+
+xcmp2a cmp2 iref vdd bias_dac_pgroup
+xcmp2b cmp2 iref vdd bias_dac_pgroup
+xcmp2c cmp2 iref vdd bias_dac_pgroup
+xcmp2d cmp2 iref vdd bias_dac_pgroup
+
+xcmp3a cmp3 iref vdd bias_dac_pgroup
+xcmp3b cmp3 iref vdd bias_dac_pgroup
+xcmp3c cmp3 iref vdd bias_dac_pgroup
+xcmp3d cmp3 iref vdd bias_dac_pgroup
+xcmp3e cmp3 iref vdd bias_dac_pgroup
+xcmp3f cmp3 iref vdd bias_dac_pgroup
+xcmp3g cmp3 iref vdd bias_dac_pgroup
+xcmp3h cmp3 iref vdd bias_dac_pgroup
+
+* code and range switches
+* minimum width and 2 um long for leakage
+* Every source sits on idac, so an off switch is held at a vgs of -0.2 V or lower.
+xsw0 bin0 code0 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw1 bin1 code1 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw2 bin2 code2 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xsw3 bin3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xrs0 cmp0 range mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs1 cmp1 range mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs2 cmp2 range mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrs3 cmp3 range mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+xcs0 mid0 code0 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcs1 mid1 code1 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcs2 mid2 code2 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcs3 mid3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* buffer bias, 2.52 nA tap times ten
+xbtapa btap iref vdd bias_dac_ppair
+xbtapb btap iref vdd bias_dac_ppair
+xbtapc btap iref vdd bias_dac_ppair
+* same unit as the sinks
+xbdiode btap btap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbsinka vbuf btap vss vss bias_dac_nfive
+xbsinkb vbuf btap vss vss bias_dac_nfive
+* one buffer unit at 25 nA, copied by the buffer's own units
+xbuf vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vref taps, 0.84 nA through the gate bias and 1.68 nA straight into the diode
+xvtopa vtop iref vdd bias_dac_ppair
+xvrawa vraw iref vdd bias_dac_ppair
+xvrawb vraw iref vdd bias_dac_ppair
+
+* gate bias for the pseudo-resistor, stacked on the vref diode
+xvgatea vtop vtop vraw vss bias_dac_nseven
+xvgateb vtop vtop vraw vss bias_dac_nseven
+xvgatec vtop vtop vraw vss bias_dac_nseven
+xvgated vtop vtop vraw vss bias_dac_nseven
+
+* 221 um2 for flicker
+xvdiode vraw vraw vss vss sky130_fd_pr__nfet_01v8 w=13 l=17 ad=3.77 as=3.77 pd=26.58 ps=26.58
+
+* pseudo-resistor
+* It sits at zero vds with the gate bias stack's vgs, so it conducts a fixed fraction of the stack's
+* current per UT (about 2.9 GOhm) and the filter's time constant does not move with temperature.
+* It keeps the stack's width, so the kit's width term cancels, and it is one device because every
+* series node would add a junction leak that pulls vref down.
+xvres vraw vtop vref vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* filter capacitor
+* 7.2 pF puts the corner near 7 Hz and vref within 1 mV in about 80 ms
+xvcapa vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcapb vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcapc vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcapd vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* wiring estimates
+cw_idac idac vss 30f
+cw_vbuf vbuf vss 20f
+cw_vref vref vss 30f
+
+.ends bias_dac
+
+.subckt bias_dac_punit d g s
+* 16 um2 for matching
+xunit d g s s sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends bias_dac_punit
+
+.subckt bias_dac_ppair d g s
+xunita d g s bias_dac_punit
+xunitb d g s bias_dac_punit
+.ends bias_dac_ppair
+
+.subckt bias_dac_pgroup d g s
+xpaira d g s bias_dac_ppair
+xpairb d g s bias_dac_ppair
+xpairc d g s bias_dac_ppair
+xpaird d g s bias_dac_ppair
+xpaire d g s bias_dac_ppair
+xpairf d g s bias_dac_ppair
+xpairg d g s bias_dac_ppair
+.ends bias_dac_pgroup
+
+.subckt bias_dac_nfive d g s b
+* gate bias and buffer sink unit, long for low dibl
+xunita d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitb d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitc d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitd d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunite d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_dac_nfive
+
+.subckt bias_dac_nseven d g s b
+* gate bias and buffer sink unit, long for low dibl
+xunita d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitb d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitc d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitd d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunite d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitf d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitg d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends bias_dac_nseven

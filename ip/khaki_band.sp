@@ -1,0 +1,9 @@
+.include bias_dac.sp
+.include c4_core.sp
+.include buffer.sp
+
+.subckt khaki_band in out code0 code1 code2 code3 range iref vdd vss
+xdac iref code0 code1 code2 code3 range idac vref vbuf vdd vss bias_dac
+xcore in vo2 idac vref vdd vss c4_core
+xbuffer vo2 out vbuf vdd vss buffer
+.ends khaki_band

@@ -1,0 +1,51 @@
+#!/usr/bin/env tclsh
+# make typ: the whole channel at the typical corner
+
+source [file join [file dirname [info script]] setting.tcl]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lassign $argv range code
+if {[catch {setting::parse $range $code} channel]} {
+    puts stderr "make typ: $channel"
+    exit 2
+}
+
+set folder [file join $root build typ]
+file mkdir $folder
+set template [open [file join $root scripts typ.sp.in]]
+set deck [string map [list \
+        @ROOT@ $root \
+        @MODELS@ [setting::models tt] \
+        @RANGE@ [dict get $channel range] \
+        @CODE@ [dict get $channel code] \
+        @RANGE_H@ [dict get $channel range_h] \
+        @TARGET@ [dict get $channel target_hz]] [read $template]]
+close $template
+set handle [open [file join $folder typ.sp] w]
+puts -nonewline $handle $deck
+close $handle
+
+cd $folder
+if {[catch {exec ngspice -b typ.sp > typ.log 2>@1} message]} {
+    puts stderr "make typ: ngspice failed ($message), see [file join $folder typ.log]"
+    exit 1
+}
+
+# every figure must be in the log, or the run failed
+set log [open typ.log]
+set text [read $log]
+close $log
+puts "khaki-band, range [dict get $channel range] code [dict get $channel code], tt 1.8 V 27 C, schematic"
+set missing 0
+foreach {name unit} {f0_hz Hz peak_gain_db dB vn_in_uv uV swing_vpp V thd_db dB} {
+    if {[regexp -line "^typ $name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {
+        puts [format "  %-14s %12.4g %s" $name $value $unit]
+    } else {
+        puts stderr "make typ: no $name in [file join $folder typ.log]"
+        set missing 1
+    }
+}
+if {$missing || ![file exists response.png]} {
+    exit 1
+}
+puts "  response plot  [file join $folder response.png]"
