@@ -34,13 +34,14 @@ foreach n 2 8 15
     set level = $&level
     destroy all
 
-    * four acquisitions, each read 0.5 us after its switch opens
-    tran 1n 205u
+    * four acquisitions, each read as its switch starts to open, so the model's own
+    * charge injection is not counted against the channel
+    tran 100n 205u
     meas tran idle find v(out) at=9.9u
-    meas tran held1 find v(hold) at=12.5u
-    meas tran held2 find v(hold) at=75u
-    meas tran held3 find v(hold) at=137.5u
-    meas tran held4 find v(hold) at=200u
+    meas tran held1 find v(hold) at=12u
+    meas tran held2 find v(hold) at=74.5u
+    meas tran held3 find v(hold) at=137u
+    meas tran held4 find v(hold) at=199.5u
     echo "range $band code $n, precharge to $level V"
     foreach sample held1 held2 held3 held4
       let error_lsb = abs($sample - idle) / $lsb

@@ -4,9 +4,9 @@ khaki-band phase margin of each stage's forward loop, by voltage and current inj
 .include fixture.sp
 
 * c4_core rebuilt from its parts, so each forward OTA output can be opened
-xdac iref code0 code1 code2 code3 range idac vref vbuf vdd 0 bias_dac
+xdac iref code0 code1 code2 code3 range idac vref vref1 vbuf vdd 0 bias_dac
 xmirror idac pb1f pb1l pb2f pb2l vdd 0 bias_mirror
-xstage1 in vo1 ota1 vref pb1f pb1l vdd 0 c4_stage1
+xstage1 in vo1 ota1 vref vref1 pb1f pb1l vdd 0 c4_stage1
 xstage2 vo1 vo2 ota2 vref pb2f pb2l vdd 0 c4_stage2
 xbuffer vo2 out vbuf vdd 0 buffer
 

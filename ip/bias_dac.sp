@@ -1,4 +1,4 @@
-.subckt bias_dac iref code0 code1 code2 code3 range idac vref vbuf vdd vss
+.subckt bias_dac iref code0 code1 code2 code3 range idac vref vref1 vbuf vdd vss
 
 * reference diode, 120 units
 xrefa iref iref vdd bias_dac_pgroup
@@ -104,17 +104,27 @@ xvdiode vraw vraw vss vss sky130_fd_pr__nfet_01v8 w=13 l=17 ad=3.77 as=3.77 pd=2
 * series node would add a junction leak that pulls vref down.
 xvres vraw vtop vref vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* second filtered copy for stage 1's forward input
+* The tails of the other pairs swing with the signal and couple onto vref through their gates. Stage 1
+* amplifies its forward input's reference like the input itself, so it takes its own quiet copy.
+xvres1 vraw vtop vref1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * filter capacitor
 * 7.2 pF puts the corner near 7 Hz and vref within 1 mV in about 80 ms
 xvcapa vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcapb vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcapc vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcapd vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1a vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1b vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1c vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1d vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring estimates
 cw_idac idac vss 30f
 cw_vbuf vbuf vss 20f
 cw_vref vref vss 30f
+cw_vref1 vref1 vss 30f
 
 .ends bias_dac
 
