@@ -46,3 +46,65 @@ The first THD measurement took its Fourier window from the settling time
 to the stop time inclusive, one sample more than a whole number of periods.
 The fundamental then leaked into every harmonic bin and set a floor near
 -61 dB. The window now ends half a step before the stop time.
+
+Signal coupled onto vref through the pair wells
+-----------------------------------------------
+
+The first whole-channel run at tt gave -33.2 dB of THD at 200 mVpp, where
+stage 2 alone with an ideal reference had given -39.9 dB, and f0 sat 3%
+higher than with an ideal reference. Every input pair has its n-well tied
+to its tail, so in weak inversion most of the gate capacitance is to a node
+that moves with the signal. Stage 2's feedback tail swings about 100 mVpp
+with vo2, and together the pairs put 0.55 mVpp of distorted signal on vref
+(7.2 pF behind about 2.9 GOhm). Stage 1 amplifies the reference at its
+forward input exactly like its input, by about 11, and stage 2 by 9 more, so
+the ripple returned about a quarter of the output with its second harmonic.
+Stage 1's forward pair now takes vref1, a second copy filtered by its own
+pseudo-resistor and 7.2 pF, which no swinging tail touches. THD at tt went
+to -40.9 dB and the peak gain rose by about 1 dB. A test with 30 pF more on
+the shared vref gave -38.5 dB, which showed the cause but costs more area.
+
+Stage 2 load set for a larger follower gate
+-------------------------------------------
+
+Stage 2 was first centred with 0.1 pF on vo2 for the follower's gate, but
+the follower's gate is only 6.4 fF. In the channel, f0 came out 7% above
+the core's own testbench. The MIM load on vo2 was raised from 0.25 pF to
+0.35 pF, which also adds margin against the ADC's kick.
+
+Supply current over 3 uA
+------------------------
+
+With the buffer at 62 units the channel drew 3.11 uA at range H code 15,
+because stage 1's forward tail was fed from a pfet diode at 1:4, and that
+diode alone drew 0.22 uA. The diode is now a single tail unit at 1:16
+(nine nfet legs into it), and the channel draws 2.97 uA.
+
+Sample read after the switch opened
+-----------------------------------
+
+The settling testbench first read the sample 0.5 us after the sample
+switch opened. The reading then held the testbench switch's own charge
+injection, a constant 1.6 mV (3.6 LSB) that has nothing to do with the
+channel. The sample is now read at the end of the acquisition, as the
+switch starts to open. Its time step was also set to 1 ns, which ngspice
+takes as the largest step, so one case ran for over ten minutes. At 100 ns
+a case takes under a minute.
+
+Departures from the plan
+------------------------
+
+Stage 2's capacitor unit is 0.4 pF, not 0.6 pF. At 0.6 pF the core alone
+drew 1.97 uA at range H code 15, which with the buffer comes to about
+3.4 uA. The input noise rose from 22.6 uV to 24 uV with the smaller unit.
+
+Stage 2's feedback pair is plain, not degenerated. Diode degeneration adds a
+second pfet Vsg of about 0.9 V, which does not fit at 1.62 V. A 4:1
+multi-tanh doublet gave -42.2 dB, but it runs its pair at a third of the
+current density, where the pfet's gm/Id rises at the fast corner, and it
+pulled f0 at range H code 15 down by about 12%. With stage 1's reference
+kept quiet, the plain pair gives -40.9 dB at tt.
+
+The feedback pairs' nfet loads are 0.6 by 20 um, not 100 um2. At 100 um2
+the mirror pole of the small feedback currents fell near 650 Hz at range L
+code 8, inside the band, and at these currents their flicker noise is small.

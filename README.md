@@ -11,10 +11,10 @@ follower drives the ADC's 4 pF sample capacitor.
 
 ```
  in ──► c4_stage1 ──vo1──► c4_stage2 ──vo2──► buffer ──► out (to the ADC, 4 pF)
-           ▲  ▲                ▲  ▲               ▲
-           └──┴── bias_mirror ─┴──┘               │      c4_core = both stages + bias_mirror
-                     ▲ idac       vref            │
- iref ──► bias_dac ──┴─────────────┘──────────────┘ vbuf
+           ▲                    ▲                 ▲
+           └──── bias_mirror ───┘                 │     c4_core = both stages + bias_mirror
+                     ▲ idac, vref, vref1          │
+ iref ──► bias_dac ──┴────────────────────────────┘ vbuf
  code0..3, range ─┘
 ```
 
@@ -38,6 +38,11 @@ DAC directly.
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
+The inner nets are idac (the DAC current into the bias mirror), vref (about
+0.35 V, for every pair but one), vref1 (a separately filtered copy for stage
+1's forward input, which amplifies its reference like the signal), vbuf
+(gate of the buffer's current source) and vo2 (stage 2's output).
+
 The ADC must precharge its sample capacitor to vdd before each
 acquisition. The follower then discharges it within the 2 us acquisition,
 whereas a capacitor left near vss would have to be slewed up by the
@@ -52,7 +57,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage1 | ip/c4_stage1.sp | forward OTA, plain feedback OTA, C1 = 10 units, C2 = 1 unit |
 | c4_stage2 | ip/c4_stage2.sp | forward OTA, degenerated feedback OTA, C1 = 9 units, C2 = 1 unit |
 | bias_mirror | ip/bias_mirror.sp | nfet input diode, fan-out legs, one pfet diode per OTA tail |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs and range companions, vbuf tap, vref generator |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs and range companions, vbuf tap, vref and vref1 generator |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source |
 
 ## Use

@@ -1,0 +1,2 @@
+Row, Limit, Worst
+peak gain, 34, 35.9

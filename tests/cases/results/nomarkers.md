@@ -1,0 +1,3 @@
+# khaki-band
+
+## Results
