@@ -108,3 +108,22 @@ kept quiet, the plain pair gives -40.9 dB at tt.
 The feedback pairs' nfet loads are 0.6 by 20 um, not 100 um2. At 100 um2
 the mirror pole of the small feedback currents fell near 650 Hz at range L
 code 8, inside the band, and at these currents their flicker noise is small.
+
+f0 over corners and codes (open)
+--------------------------------
+
+The first whole-channel run at every corner (signoff run of commit
+3c5cd27) puts f0 over target between 0.784 (ss_cold, range H code 15) and
+1.434 (ff_hot, range L code 2), against 0.8 to 1.2. At tt it runs from
+1.061 at L2 through 0.984 at L8 to 0.915 at H15. The MIM corners alone
+account for a factor of 0.90 at ss_cold and 1.13 at ff_hot. At L8 the
+remaining transistor share is -7% at ss_cold and +11% at ff_hot, and it
+grows at the ends of the code range, to +16% over L8 at ff_hot L2. Two
+causes were seen in the core's own testbenches. The pfet pairs' gm/Id is
+flat only between about 10 and 100 nA per square, so no pair density fits
+the 60:1 span from L2 to H15, and gm/Id rises at the fast hot corner and at
+low density. The stacked nfet legs of the bias mirror divide less than 1/N
+at small currents (a stack of eight gives 1.23/8 at tt L8 and 1.38/8 at ff
+L2). This is the first recorded attempt. Candidate fixes are bias legs made
+of parallel units only, with a second mirror level for the small currents,
+and higher pair densities at L2, which cost supply current.
