@@ -44,14 +44,14 @@ linearize v(out)
 * harmonics by a discrete Fourier transform over whole periods
 let window = (time gt $settle) * (time lt $finish)
 let weight = mean(window)
-let swing_ac = v(out) - mean(v(out) * window) / weight
+let signal = v(out) - mean(v(out) * window) / weight
 let fundamental = 0
 let harmonics = 0
 let k = 1
 while k <= 9
   let phase = 2 * pi * k * $f0 * time
-  let re = mean(swing_ac * cos(phase) * window) / weight
-  let im = mean(swing_ac * sin(phase) * window) / weight
+  let re = mean(signal * cos(phase) * window) / weight
+  let im = mean(signal * sin(phase) * window) / weight
   let power = re * re + im * im
   if k = 1
     let fundamental = power

@@ -31,7 +31,7 @@ proc results::table {path} {
             error "$path has a garbled row: $row"
         }
     }
-    return [join [lrange $lines 0 end] \n]
+    return [join $lines \n]
 }
 
 proc results::verdict {path} {

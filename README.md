@@ -90,6 +90,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png |
 | `make test` | the unit tests, then `signoff run` on signoff/khaki_band.toml (this is what CI runs) |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
+| `make results` | rewrites the results table above from the last sign-off run |
 
 `make layout`, `make fit`, `make model` and `make datasheet` are not built
 yet, and stop with a message. signoff/pending lists them.
@@ -113,6 +114,6 @@ everything that failed is listed, with its reason, in signoff/pending.
 ## Tools
 
 ngspice 45, signoff, the SKY130 PDK under $PDK_ROOT (sky130A, with
-libs.tech/combined), Tcl 8.6 and GNU make. `make typ` also needs gnuplot
-(Debian package gnuplot-nox) for its plot. .ci/run installs make and Tcl
+libs.tech/combined), Tcl 8.6 with tcllib (its json package) and GNU make. `make typ` also needs gnuplot
+(Debian package gnuplot-nox) for its plot. .ci/run installs make, Tcl and tcllib
 from Debian where they are missing, and checks for the rest.
