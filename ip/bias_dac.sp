@@ -1,4 +1,4 @@
-.subckt bias_dac iref code0 code1 code2 code3 range idac vref vref1 vbuf vdd vss
+.subckt bias_dac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vdd vss
 
 * reference diode, 120 units
 xrefa iref iref vdd bias_dac_pgroup
@@ -34,43 +34,13 @@ xbin3f bin3 iref vdd bias_dac_ppair
 xbin3g bin3 iref vdd bias_dac_ppair
 xbin3h bin3 iref vdd bias_dac_ppair
 
-* range companions, seven legs per binary leg
-xcmp0a cmp0 iref vdd bias_dac_pgroup
-
-xcmp1a cmp1 iref vdd bias_dac_pgroup
-xcmp1b cmp1 iref vdd bias_dac_pgroup
-
-xcmp2a cmp2 iref vdd bias_dac_pgroup
-xcmp2b cmp2 iref vdd bias_dac_pgroup
-xcmp2c cmp2 iref vdd bias_dac_pgroup
-xcmp2d cmp2 iref vdd bias_dac_pgroup
-
-xcmp3a cmp3 iref vdd bias_dac_pgroup
-xcmp3b cmp3 iref vdd bias_dac_pgroup
-xcmp3c cmp3 iref vdd bias_dac_pgroup
-xcmp3d cmp3 iref vdd bias_dac_pgroup
-xcmp3e cmp3 iref vdd bias_dac_pgroup
-xcmp3f cmp3 iref vdd bias_dac_pgroup
-xcmp3g cmp3 iref vdd bias_dac_pgroup
-xcmp3h cmp3 iref vdd bias_dac_pgroup
-
-* code and range switches
+* code switches
 * minimum width and 2 um long for leakage
 * Every source sits on idac, so an off switch is held at a vgs of -0.2 V or lower.
 xsw0 bin0 code0 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw1 bin1 code1 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw2 bin2 code2 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw3 bin3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-xrs0 cmp0 range mid0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs1 cmp1 range mid1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs2 cmp2 range mid2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrs3 cmp3 range mid3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-xcs0 mid0 code0 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcs1 mid1 code1 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcs2 mid2 code2 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xcs3 mid3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * buffer bias, 2.52 nA tap times ten
 xbtapa btap iref vdd bias_dac_ppair
@@ -104,10 +74,11 @@ xvdiode vraw vraw vss vss sky130_fd_pr__nfet_01v8 w=13 l=17 ad=3.77 as=3.77 pd=2
 * series node would add a junction leak that pulls vref down.
 xvres vraw vtop vref vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second filtered copy for stage 1's forward input
-* The tails of the other pairs swing with the signal and couple onto vref through their gates. Stage 1
-* amplifies its forward input's reference like the input itself, so it takes its own quiet copy.
+* filtered copies for the forward inputs
+* The feedback pairs' tails swing with the signal and couple onto vref through their gates and
+* wells. Each forward pair amplifies its own reference like its input, so each takes a quiet copy.
 xvres1 vraw vtop vref1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xvres2 vraw vtop vref2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter capacitor
 * 7.2 pF puts the corner near 7 Hz and vref within 1 mV in about 80 ms
@@ -119,12 +90,17 @@ xvcap1a vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1b vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1c vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1d vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap2a vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap2b vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap2c vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap2d vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * wiring estimates
 cw_idac idac vss 30f
 cw_vbuf vbuf vss 20f
 cw_vref vref vss 30f
 cw_vref1 vref1 vss 30f
+cw_vref2 vref2 vss 30f
 
 .ends bias_dac
 

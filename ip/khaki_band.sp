@@ -3,7 +3,7 @@
 .include buffer.sp
 
 .subckt khaki_band in out code0 code1 code2 code3 range iref vdd vss
-xdac iref code0 code1 code2 code3 range idac vref vref1 vbuf vdd vss bias_dac
-xcore in vo2 idac vref vref1 vdd vss c4_core
+xdac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vdd vss bias_dac
+xcore in vo2 idac range vref vref1 vref2 vdd vss c4_core
 xbuffer vo2 out vbuf vdd vss buffer
 .ends khaki_band
