@@ -42,6 +42,13 @@ xsw1 bin1 code1 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 xsw2 bin2 code2 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xsw3 bin3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* idac offset
+* A tenth of a code unit is taken off idac. f0 over target rises at the low codes, most of all
+* when hot, and the offset trims the rise at code 2 by 5% while code 15 moves by under 1%.
+xoffa offtap iref vdd bias_dac_punit
+xoffdiode offtap offtap vss vss bias_dac_nfive
+xoffsink idac offtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * buffer bias, 2.52 nA tap times ten
 xbtapa btap iref vdd bias_dac_ppair
 xbtapb btap iref vdd bias_dac_ppair

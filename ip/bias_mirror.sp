@@ -1,72 +1,73 @@
 .subckt bias_mirror idac range pb1fl pb1fh pb1bl pb1bh pb2fl pb2fh pb2bl pb2bh vdd vss
 
 * input diode
-xdin_1 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 384 um2 for flicker and matching
-xdin_2 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_3 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_4 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_5 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_6 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_7 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_8 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_9 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_10 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_11 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_12 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_13 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_14 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_15 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdin_16 idac idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdin_1 idac idac vss bias_mirror_unit  $ 384 um2 for flicker and matching
+xdin_2 idac idac vss bias_mirror_unit
+xdin_3 idac idac vss bias_mirror_unit
+xdin_4 idac idac vss bias_mirror_unit
+xdin_5 idac idac vss bias_mirror_unit
+xdin_6 idac idac vss bias_mirror_unit
+xdin_7 idac idac vss bias_mirror_unit
+xdin_8 idac idac vss bias_mirror_unit
+xdin_9 idac idac vss bias_mirror_unit
+xdin_10 idac idac vss bias_mirror_unit
+xdin_11 idac idac vss bias_mirror_unit
+xdin_12 idac idac vss bias_mirror_unit
+xdin_13 idac idac vss bias_mirror_unit
+xdin_14 idac idac vss bias_mirror_unit
+xdin_15 idac idac vss bias_mirror_unit
+xdin_16 idac idac vss bias_mirror_unit
 
 * fan-out legs, one unit each, always on
-xleg1fl_1 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 9/16 of idac
-xleg1fl_2 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_3 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_4 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_5 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_6 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_7 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_8 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fl_9 pb1fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1bl_1 pb1bl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_1 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_2 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_3 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_4 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_5 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fl_6 pb2fl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2bl_1 pb2bl idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg1fl_1 pb1fl idac vss bias_mirror_unit  $ 9/16 of idac
+xleg1fl_2 pb1fl idac vss bias_mirror_unit
+xleg1fl_3 pb1fl idac vss bias_mirror_unit
+xleg1fl_4 pb1fl idac vss bias_mirror_unit
+xleg1fl_5 pb1fl idac vss bias_mirror_unit
+xleg1fl_6 pb1fl idac vss bias_mirror_unit
+xleg1fl_7 pb1fl idac vss bias_mirror_unit
+xleg1fl_8 pb1fl idac vss bias_mirror_unit
+xleg1fl_9 pb1fl idac vss bias_mirror_unit
+xleg1bl_1 pb1bl idac vss bias_mirror_unit
+xleg2fl_1 pb2fl idac vss bias_mirror_unit
+xleg2fl_2 pb2fl idac vss bias_mirror_unit
+xleg2fl_3 pb2fl idac vss bias_mirror_unit
+xleg2fl_4 pb2fl idac vss bias_mirror_unit
+xleg2fl_5 pb2fl idac vss bias_mirror_unit
+xleg2fl_6 pb2fl idac vss bias_mirror_unit
+xleg2bl_1 pb2bl idac vss bias_mirror_unit
 
 * fan-out legs of the h segments, behind the range switches
-xleg1fh_1 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 21/16 of idac
-xleg1fh_2 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_3 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_4 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_5 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_6 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_7 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_8 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_9 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_10 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_11 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_12 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_13 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_14 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_15 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_16 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_17 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_18 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_19 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_20 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1fh_21 sw1fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg1bh_1 sw1bh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_1 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_2 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_3 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_4 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_5 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2fh_6 sw2fh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xleg2bh_1 sw2bh idac vss vss sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 22/16 of idac, range H centred on its own
+xleg1fh_2 sw1fh idac vss bias_mirror_unit
+xleg1fh_3 sw1fh idac vss bias_mirror_unit
+xleg1fh_4 sw1fh idac vss bias_mirror_unit
+xleg1fh_5 sw1fh idac vss bias_mirror_unit
+xleg1fh_6 sw1fh idac vss bias_mirror_unit
+xleg1fh_7 sw1fh idac vss bias_mirror_unit
+xleg1fh_8 sw1fh idac vss bias_mirror_unit
+xleg1fh_9 sw1fh idac vss bias_mirror_unit
+xleg1fh_10 sw1fh idac vss bias_mirror_unit
+xleg1fh_11 sw1fh idac vss bias_mirror_unit
+xleg1fh_12 sw1fh idac vss bias_mirror_unit
+xleg1fh_13 sw1fh idac vss bias_mirror_unit
+xleg1fh_14 sw1fh idac vss bias_mirror_unit
+xleg1fh_15 sw1fh idac vss bias_mirror_unit
+xleg1fh_16 sw1fh idac vss bias_mirror_unit
+xleg1fh_17 sw1fh idac vss bias_mirror_unit
+xleg1fh_18 sw1fh idac vss bias_mirror_unit
+xleg1fh_19 sw1fh idac vss bias_mirror_unit
+xleg1fh_20 sw1fh idac vss bias_mirror_unit
+xleg1fh_21 sw1fh idac vss bias_mirror_unit
+xleg1fh_22 sw1fh idac vss bias_mirror_unit
+xleg1bh_1 sw1bh idac vss bias_mirror_unit
+xleg2fh_1 sw2fh idac vss bias_mirror_unit
+xleg2fh_2 sw2fh idac vss bias_mirror_unit
+xleg2fh_3 sw2fh idac vss bias_mirror_unit
+xleg2fh_4 sw2fh idac vss bias_mirror_unit
+xleg2fh_5 sw2fh idac vss bias_mirror_unit
+xleg2fh_6 sw2fh idac vss bias_mirror_unit
+xleg2bh_1 sw2bh idac vss bias_mirror_unit
 xrange1fh pb1fh range sw1fh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrange1bh pb1bh range sw1bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrange2fh pb2fh range sw2fh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -109,3 +110,11 @@ xoff2fh pb2fh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122
 xoff2bh pb2bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends bias_mirror
+
+* mirror unit with its own cascode
+* The upper device is 16 times wider, so it holds the lower one's drain near 2.8 UT in the
+* input diode and in every leg alike, and the ratio no longer moves with the leg's drain voltage.
+.subckt bias_mirror_unit d g s
+xlower inner g s s sky130_fd_pr__nfet_01v8 w=2 l=12 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xupper d g inner s sky130_fd_pr__nfet_01v8 w=4 l=1.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends bias_mirror_unit

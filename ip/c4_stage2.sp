@@ -1,16 +1,16 @@
 .subckt c4_stage2 in out ota vref vref2 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99  $ 9 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=13.99 l=13.99  $ one unit, sets midband gain
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81  $ 9 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81  $ one unit, sets midband gain
 cw_v1 v1 vss 20f  $ wiring estimate
 
 * forward ota, l segment
@@ -24,7 +24,7 @@ xinnl_1 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.3
 xinnl_2 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.354 pd=3.02 ps=3.02
 
 * forward ota, h segment
-xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail
+xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail, and one unit to centre range H
 xtailfh_2 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_3 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_4 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -52,6 +52,7 @@ xtailfh_25 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xtailfh_26 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_27 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_28 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailfh_29 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinph_1 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ 7x the l pair's w/l
 xinph_2 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xinnh_1 ota v1 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78
@@ -108,7 +109,7 @@ xdiob_1 mirb mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 p
 xoutb_1 v1 mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output load
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=13.08 l=13.08  $ 0.35 pF, against the adc kickback and for the follower's small gate
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84  $ 0.35 pF, against the adc kickback and for the follower's small gate
 
 .ends c4_stage2
 
