@@ -4,10 +4,10 @@ khaki-band phase margin of each stage's forward loop, by voltage and current inj
 .include fixture.sp
 
 * c4_core rebuilt from its parts, so each forward OTA output can be opened
-xdac iref code0 code1 code2 code3 range idac vref vref1 vbuf vdd 0 bias_dac
-xmirror idac pb1f pb1l pb2f pb2l vdd 0 bias_mirror
-xstage1 in vo1 ota1 vref vref1 pb1f pb1l vdd 0 c4_stage1
-xstage2 vo1 vo2 ota2 vref pb2f pb2l vdd 0 c4_stage2
+xdac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vdd 0 bias_dac
+xmirror idac range pb1fl pb1fh pb1bl pb1bh pb2fl pb2fh pb2bl pb2bh vdd 0 bias_mirror
+xstage1 in vo1 ota1 vref vref1 range pb1fl pb1fh pb1bl pb1bh vdd 0 c4_stage1
+xstage2 vo1 vo2 ota2 vref vref2 range pb2fl pb2fh pb2bl pb2bh vdd 0 c4_stage2
 xbuffer vo2 out vbuf vdd 0 buffer
 
 vinj1 vo1 ota1 dc 0 ac 0
@@ -22,44 +22,48 @@ vprecharge vpre 0 {vdd}
 
 .control
 set num_threads=1
-foreach n 2 8 15
-  set band = 0
-  if $n = 15
-    set band = 1
+foreach band 0 1
+
+  * L2 and L8, then H2 and H15
+  set codes = ( 2 8 )
+  if $band = 1
+    set codes = ( 2 15 )
   end
-  alterparam code = $n
-  alterparam range_h = $band
-  reset
-  foreach stage 1 2
+  foreach n $codes
+    alterparam code = $n
+    alterparam range_h = $band
+    reset
+    foreach stage 1 2
 
-    * voltage injection: Tv = -v(ota)/v(out)
-    alter vinj$stage acmag = 1
-    alter iinj$stage acmag = 0
-    ac dec 50 1 10meg
-    let tv = -v(ota$stage) / v(vo$stage)
-    set voltage_plot = $curplot
+      * voltage injection: Tv = -v(ota)/v(out)
+      alter vinj$stage acmag = 1
+      alter iinj$stage acmag = 0
+      ac dec 50 1 10meg
+      let tv = -v(ota$stage) / v(vo$stage)
+      set voltage_plot = $curplot
 
-    * current injection: Ti = -(current out of the OTA)/(current into the load)
-    alter vinj$stage acmag = 0
-    alter iinj$stage acmag = 1
-    ac dec 50 1 10meg
-    let from_ota = -i(vinj$stage)
-    let ti = -from_ota / (from_ota + 1)
+      * current injection: Ti = -(current out of the OTA)/(current into the load)
+      alter vinj$stage acmag = 0
+      alter iinj$stage acmag = 1
+      ac dec 50 1 10meg
+      let from_ota = -i(vinj$stage)
+      let ti = -from_ota / (from_ota + 1)
 
-    let tv = {$voltage_plot}.tv
-    let loop = (tv * ti - 1) / (tv + ti + 2)
-    let loop_mag = mag(loop)
-    let loop_phase = 180 * ph(loop) / pi
-    meas ac crossover when loop_mag=1 fall=1
-    meas ac phase find loop_phase at=$&crossover
-    let pm_deg = 180 + phase
-    if phase > 0
-      let pm_deg = phase - 180
+      let tv = {$voltage_plot}.tv
+      let loop = (tv * ti - 1) / (tv + ti + 2)
+      let loop_mag = mag(loop)
+      let loop_phase = 180 * ph(loop) / pi
+      meas ac crossover when loop_mag=1 fall=1
+      meas ac phase find loop_phase at=$&crossover
+      let pm_deg = 180 + phase
+      if phase > 0
+        let pm_deg = phase - 180
+      end
+      alter iinj$stage acmag = 0
+      echo "range $band code $n, stage $stage"
+      echo "pm_deg = $&pm_deg"
+      destroy all
     end
-    alter iinj$stage acmag = 0
-    echo "range $band code $n, stage $stage"
-    echo "pm_deg = $&pm_deg"
-    destroy all
   end
 end
 .endc

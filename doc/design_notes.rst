@@ -109,8 +109,8 @@ The feedback pairs' nfet loads are 0.6 by 20 um, not 100 um2. At 100 um2
 the mirror pole of the small feedback currents fell near 650 Hz at range L
 code 8, inside the band, and at these currents their flicker noise is small.
 
-f0 over corners and codes (open)
---------------------------------
+f0 over corners and codes, first attempt
+----------------------------------------
 
 The first whole-channel run at every corner (signoff run of commit
 3c5cd27) puts f0 over target between 0.784 (ss_cold, range H code 15) and
@@ -127,3 +127,53 @@ at small currents (a stack of eight gives 1.23/8 at tt L8 and 1.38/8 at ff
 L2). This is the first recorded attempt. Candidate fixes are bias legs made
 of parallel units only, with a second mirror level for the small currents,
 and higher pair densities at L2, which cost supply current.
+
+pfet 0.42/20 has no valid model at ss
+-------------------------------------
+
+The second revision first built its feedback stacks from 0.42/20 pfet
+units. At the ss corner ngspice aborts on that size, because the model bin
+that covers it has a negative Pclm ("Pclm is not positive", a fatal
+parameter check), so every ss_cold run of the channel failed. 0.42/15 and
+every width from 0.5 um at l = 20 are accepted at all three corners. The
+feedback units are now 0.5/20.
+
+Feedback stacks lag in range H
+------------------------------
+
+With the H segments' feedback pairs built as seven parallel stacks of four
+or six units, range H peaked at up to 51 dB and f0 fell from 1.08 of target
+at H2 to 0.87 at H15 at tt. A stack of n units is a channel n x 20 um long,
+and in weak inversion its transit time (about L^2 / (mu UT)) does not fall
+with current, so a stack of 80 um lags by tens of degrees near 10 kHz. The
+H segments carry seven times the L current at the same density, so they
+reach the window with single 0.5/20 units (two a side in stage 1, one in
+stage 2), with their tail units set so the density matches the L segment.
+Range H then peaks at 36.4 to 37.1 dB. The L segments keep their stacks of
+four and six, whose lag at range L is a term of the f0 budget.
+
+Bias mirror ratio moved with supply
+-----------------------------------
+
+The fan-out legs of bias_mirror gave 5.8% (ss_cold), 8.6% (tt) and 11.2%
+(ff_hot) more than their unit count at L2, and 2.6% less at L15 than at
+L2. nfet_01v8 at 2/12 in weak inversion has an output slope of about 10%
+per volt, and each leg's drain sits on a pfet diode near 1.1 V while the
+input diode's drain sits at 0.3 V. Lengthening the unit to l = 20 changed
+nothing. Every mirror unit is now a 2/12 device under its own 4/1.5
+cascode, with both gates on idac, which holds the lower device's drain near
+2.8 UT in the input diode and in every leg alike. The leg ratio now lies
+within 0.5% to 3.1% of its count over corners and codes, and the f0 spread
+over the three corners fell from 1.60 to 1.52 (maximum over minimum).
+
+f0 rising at the low codes
+--------------------------
+
+With the mirror fixed, f0 over target still fell with code, by 6% from L2
+to L15 at tt, 3% at ss_cold and 12% at ff_hot, most of it between L2 and
+L4. The same rise appears when code 8 runs with a quarter of iref, so it
+comes from the stages at low current and not from the DAC. Junction areas
+and gmin account for under 1%. bias_dac now takes a tenth of a code unit
+off idac (one reference unit into a five-unit nfet diode, copied by one
+unit from idac), which lowers L2 by 5% and L15 by 0.7%. The spread over
+the corners fell to 1.45.

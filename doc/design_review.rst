@@ -108,3 +108,72 @@ testbench or run in this repository that covers the case.
      - When c4_core is drawn, a configuration of kind analog runs f0map and
        noise with the extracted core in the channel, at every corner.
      - not built yet (signoff/pending, row extracted_core)
+
+Second revision
+---------------
+
+The first transistor runs missed f0_accuracy, so every OTA was split into an
+L and an H segment that keep each input pair between 10 and 100 nA per W/L,
+and the revised plan was reviewed again against probes of the kit's models.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 13
+     - fatal
+     - An H segment without bias is not off. Its diode still carries
+       the off leg's leakage and the tail units' drain junctions leak from
+       vdd, so the floating tail rises about 0.5 V above the pair's gates and
+       the pair carries about 24 pA. At ff_hot L2 this adds 32% (7 tail
+       units) to 56% (28 units) to stage 2's feedback gm and puts f0 at 1.28
+       to 1.30 of target. Centring cannot remove it, because the error falls
+       as 1/N.
+     - Every H tail has a pfet clamp to vss with its source and well on the
+       tail and its gate on the range pin. It conducts in range L and holds
+       the pair off, and it is off in range H. In the probe the feedback gm
+       came back to within 0.1% of the L segment alone at every corner.
+     - f0map at every corner (L2 at ff_hot)
+   * - 14
+     - serious
+     - Short H pair devices move their gm/Id window by 7.3% to 8.4% at ff and
+       70 C, against 5.9% for 0.6/20 and 2.4% for the 0.42/20 feedback
+       units. H2 at ff_hot then comes to 1.195 of target, only 0.2% to 0.5%
+       below the limit.
+     - Each range is centred on its own from its worst corners, range H near
+       0.97 of target. The H segments are long devices wherever v1's
+       capacitance allows.
+     - f0map at every corner (H2 at ff_hot, H15 at ss_cold)
+   * - 15
+     - serious
+     - The stacked feedback pairs couple their tails' second harmonic onto
+       vref through about 0.22 pF, against 0.032 pF in the first cut. Stage
+       2's forward pair, still on vref, returns 0.9 to 1.5 mV of second
+       harmonic at out, and THD at ff_hot comes to -37.3 to -32.1 dB.
+     - Stage 2's forward pairs take vref2, a third filtered copy, and vref
+       feeds only the feedback pairs.
+     - thd at every corner
+   * - 16
+     - minor
+     - pfet_01v8 has no model longer than 20.2 um, and ngspice stops on one
+       long feedback device. A stack of seven units lags at pA currents, by
+       50 degrees for the L segment at H2 and 2 kHz, which lowers stage 2's
+       f0 by 3% at H2 and 6% at H15 and brings H15 at ss_cold near 0.82.
+     - Feedback pairs are series stacks of equal units no longer than
+       20 um. The lag is a term of the f0 budget, taken from c4_core runs.
+     - f0map, and stability at H2 and H15
+   * - 17
+     - minor
+     - After a change from H to L nothing pulled the H diode up, so it
+       discharged its own 13 pF of tail gates with its falling current.
+       10 ms later the H tail still carried 1.2 nA, 8% of the L2 tail and 2%
+       on f0. No testbench changed the range.
+     - Each H diode is pulled to vdd in range L, and the tail clamps of
+       finding 13 hold the H pairs off against leakage. A testbench goes from
+       L to H and back at code 2 and has its own settling row.
+     - rangeswitch (project row range_switch)

@@ -1,18 +1,17 @@
 .subckt c4_stage1 in out ota vref vref1 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01  $ 10 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=21.01 l=21.01  $ one unit, sets midband gain
-cw_v1 v1 vss 20f  $ wiring estimate
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2  $ 10 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2  $ one unit, sets midband gain
 
 * forward ota, l segment
 xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 units on a one-unit diode

@@ -1,17 +1,16 @@
 .subckt c4_stage2 in out ota vref vref2 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81  $ 9 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=14.81 l=14.81  $ one unit, sets midband gain
-cw_v1 v1 vss 20f  $ wiring estimate
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35  $ 9 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35  $ one unit, sets midband gain
 
 * forward ota, l segment
 xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 units on a one-unit diode fed by 6 legs
@@ -109,7 +108,7 @@ xdiob_1 mirb mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 p
 xoutb_1 v1 mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output load
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84  $ 0.35 pF, against the adc kickback and for the follower's small gate
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF, which with the wiring holds vo2 against the adc kickback
 
 .ends c4_stage2
 

@@ -10,6 +10,12 @@ if {[catch {setting::parse $range $code} channel]} {
     exit 2
 }
 
+# checked first, because ngspice without gnuplot ends the run with no plot and no reason
+if {[auto_execok gnuplot] eq ""} {
+    puts stderr "make typ: gnuplot is not installed (Debian package gnuplot-nox), and the response plot needs it"
+    exit 1
+}
+
 set folder [file join $root build typ]
 file mkdir $folder
 set template [open [file join $root scripts typ.sp.in]]
@@ -45,7 +51,11 @@ foreach {name unit} {f0_hz Hz peak_gain_db dB vn_in_uv uV swing_vpp V thd_db dB}
         set missing 1
     }
 }
-if {$missing || ![file exists response.png]} {
+if {![file exists response.png]} {
+    puts stderr "make typ: no response plot, see [file join $folder typ.log]"
+    set missing 1
+}
+if {$missing} {
     exit 1
 }
 puts "  response plot  [file join $folder response.png]"

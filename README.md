@@ -11,16 +11,21 @@ follower drives the ADC's 4 pF sample capacitor.
 
 ```
  in ──► c4_stage1 ──vo1──► c4_stage2 ──vo2──► buffer ──► out (to the ADC, 4 pF)
-           ▲                    ▲                 ▲
-           └──── bias_mirror ───┘                 │     c4_core = both stages + bias_mirror
-                     ▲ idac, vref, vref1          │
- iref ──► bias_dac ──┴────────────────────────────┘ vbuf
- code0..3, range ─┘
+          ▲   ▲              ▲   ▲                ▲
+          └───┴─ bias_mirror ┴───┘ ◄── range      │     c4_core = both stages + bias_mirror
+                   ▲ idac, vref, vref1, vref2     │
+ iref ──► bias_dac ┴──────────────────────────────┘ vbuf
+ code0..3 ─┘
 ```
 
 Range L gives f0 = N x 125 Hz and range H gives f0 = N x 1 kHz, for N = 2
-to 15. There is no logic: the code and range pins gate nfet switches in the
-DAC directly.
+to 15. There is no logic. The code pins gate nfet switches in the DAC, so
+idac is N code units in both ranges. Each OTA is split into an L segment,
+always biased, and an H segment with seven times its pair's W/L, which the
+range pin biases through nfet switches in bias_mirror. Every input pair so
+runs between 10 and 100 nA per W/L at every code of its range, where
+pfet_01v8's gm/Id is flattest. In range L each H diode is pulled to vdd and
+each H tail is clamped to vss, so the H segments are off.
 
 ## Results
 
@@ -62,9 +67,10 @@ their reasons in signoff/pending.
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
 The inner nets are idac (the DAC current into the bias mirror), vref (about
-0.35 V, for every pair but one), vref1 (a separately filtered copy for stage
-1's forward input, which amplifies its reference like the signal), vbuf
-(gate of the buffer's current source) and vo2 (stage 2's output).
+0.35 V, for the feedback pairs), vref1 and vref2 (separately filtered
+copies for the forward pairs of stage 1 and stage 2, which amplify their
+reference like the signal), vbuf (gate of the buffer's current source) and
+vo2 (stage 2's output).
 
 The ADC must precharge its sample capacitor to vdd before each
 acquisition. The follower then discharges it within the 2 us acquisition,
@@ -76,11 +82,11 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | Block | File | Contents |
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only |
-| c4_core | ip/c4_core.sp | both stages and the bias mirror, the core to be drawn |
-| c4_stage1 | ip/c4_stage1.sp | forward OTA, plain feedback OTA, C1 = 10 units, C2 = 1 unit |
-| c4_stage2 | ip/c4_stage2.sp | forward OTA, degenerated feedback OTA, C1 = 9 units, C2 = 1 unit |
-| bias_mirror | ip/bias_mirror.sp | nfet input diode, fan-out legs, one pfet diode per OTA tail |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs and range companions, vbuf tap, vref and vref1 generator |
+| c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit |
+| c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
+| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, one pfet diode per OTA segment, H diode pull-ups |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source |
 
 ## Use
@@ -91,6 +97,8 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make test` | the unit tests, then `signoff run` on signoff/khaki_band.toml (this is what CI runs) |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
 | `make results` | rewrites the results table above from the last sign-off run |
+| `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
+| `make crossings` | the shortest testbench of each block at the crossings of the specification's ranges, with a summary in build/crossings/summary.txt |
 
 `make layout`, `make fit`, `make model` and `make datasheet` are not built
 yet, and stop with a message. signoff/pending lists them.
@@ -110,6 +118,22 @@ everything that failed is listed, with its reason, in signoff/pending.
 | tt | tt | 1.8 V | 27 C | nominal |
 | ss_cold | ss | 1.62 V | 0 C | high |
 | ff_hot | ff | 1.98 V | 70 C | low |
+
+Before the corners are closed, `make crossings` runs f0map, stability,
+current, noise, thd and settle once at each corner below, one testbench at
+a time. Its configuration, crossings/khaki_band.toml, includes
+signoff/khaki_band.toml, so it has the same rows, cells and testbenches, and
+adds these corners. It is kept out of signoff/ because CI must not run it.
+A run that crashes or a row that prints no value is a failure. Stretch rows
+and rows held at tt only are printed and gate nothing. The target fails
+unless every other row is met.
+
+| Crossing | Process | vdd | Temperature | R and C |
+|---|---|---|---|---|
+| ff_hot_1v62 | ff | 1.62 V | 70 C | low |
+| ss_cold_1v98 | ss | 1.98 V | 0 C | high |
+| ss_cold_rc_low | ss | 1.62 V | 0 C | low |
+| ff_hot_rc_high | ff | 1.98 V | 70 C | high |
 
 ## Tools
 
