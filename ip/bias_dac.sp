@@ -60,8 +60,9 @@ xbsinkb vbuf btap vss vss bias_dac_nfive
 * one buffer unit at 25 nA, copied by the buffer's own units
 xbuf vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* vref taps, 0.84 nA through the gate bias and 1.68 nA straight into the diode
+* vref taps, 1.68 nA through the gate bias and 1.68 nA straight into the diode
 xvtopa vtop iref vdd bias_dac_ppair
+xvtopb vtop iref vdd bias_dac_ppair
 xvrawa vraw iref vdd bias_dac_ppair
 xvrawb vraw iref vdd bias_dac_ppair
 
@@ -76,7 +77,7 @@ xvdiode vraw vraw vss vss sky130_fd_pr__nfet_01v8 w=13 l=17 ad=3.77 as=3.77 pd=2
 
 * pseudo-resistor
 * It sits at zero vds with the gate bias stack's vgs, so it conducts a fixed fraction of the stack's
-* current per UT (about 2.9 GOhm) and the filter's time constant does not move with temperature.
+* current per UT (about 1.5 GOhm) and the filter's time constant does not move with temperature.
 * It keeps the stack's width, so the kit's width term cancels, and it is one device because every
 * series node would add a junction leak that pulls vref down.
 xvres vraw vtop vref vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -38,7 +38,7 @@ xleg2fl_6 pb2fl idac vss bias_mirror_unit
 xleg2bl_1 pb2bl idac vss bias_mirror_unit
 
 * fan-out legs of the h segments, behind the range switches
-xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 22/16 of idac, range H centred on its own
+xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 23/16 of idac, range H centred on its own
 xleg1fh_2 sw1fh idac vss bias_mirror_unit
 xleg1fh_3 sw1fh idac vss bias_mirror_unit
 xleg1fh_4 sw1fh idac vss bias_mirror_unit
@@ -60,6 +60,7 @@ xleg1fh_19 sw1fh idac vss bias_mirror_unit
 xleg1fh_20 sw1fh idac vss bias_mirror_unit
 xleg1fh_21 sw1fh idac vss bias_mirror_unit
 xleg1fh_22 sw1fh idac vss bias_mirror_unit
+xleg1fh_23 sw1fh idac vss bias_mirror_unit
 xleg1bh_1 sw1bh idac vss bias_mirror_unit
 xleg2fh_1 sw2fh idac vss bias_mirror_unit
 xleg2fh_2 sw2fh idac vss bias_mirror_unit
@@ -108,6 +109,11 @@ xoff1fh pb1fh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122
 xoff1bh pb1bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff2fh pb2fh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff2bh pb2bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* stage 2's feedback tail bias held to vdd
+* Wiring beside the tail couples the tail's swing into this high-impedance gate, which
+* would move the tail current with the signal.
+xdecouple pb2bl vdd sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
 .ends bias_mirror
 

@@ -1,17 +1,17 @@
 .subckt c4_stage1 in out ota vref vref1 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2  $ 10 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=20.2 l=20.2  $ one unit, sets midband gain
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32  $ 10 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32  $ one unit, sets midband gain
 
 * forward ota, l segment
 xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 units on a one-unit diode
@@ -81,7 +81,7 @@ xinnl_24 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.1
 
 * forward ota, h segment
 * short devices, because 7x the l pair at l=20 would put several pF of gate on v1
-xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 48 units on a one-unit diode fed by 22 legs
+xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 48 units on a one-unit diode fed by 23 legs
 xtailfh_2 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_3 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_4 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -1,16 +1,16 @@
 .subckt c4_stage2 in out ota vref vref2 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35  $ 9 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=14.35 l=14.35  $ one unit, sets midband gain
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72  $ 9 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72  $ one unit, sets midband gain
 
 * forward ota, l segment
 xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 units on a one-unit diode fed by 6 legs
@@ -23,7 +23,7 @@ xinnl_1 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.3
 xinnl_2 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.354 pd=3.02 ps=3.02
 
 * forward ota, h segment
-xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail, and one unit to centre range H
+xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail, and two units to centre range H
 xtailfh_2 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_3 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_4 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -52,6 +52,7 @@ xtailfh_26 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xtailfh_27 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_28 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_29 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailfh_30 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinph_1 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ 7x the l pair's w/l
 xinph_2 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xinnh_1 ota v1 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78
@@ -71,6 +72,8 @@ xoutf_4 ota mirf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 * feedback ota, l segment
 * the pair is left plain because a degenerated or doublet pair would run below
 * the density window, where the pfet's gm/id rises steeply at the fast corner
+* Its well sits at vdd, not on its tail. The tail follows the whole swing of vo2, and a well of
+* this size on it would charge with that swing and add its second harmonic to the output.
 xtailbl_1 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units on a 9-unit diode
 xtailbl_2 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_3 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -79,8 +82,8 @@ xtailbl_5 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 xtailbl_6 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_7 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_8 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbpl_1 mirb out tailbl tailbl c4_stage2_stack  $ one stack a side, 11 nA per square at L2
-xfbnl_1 v1 vref tailbl tailbl c4_stage2_stack
+xfbpl_1 mirb out tailbl vdd c4_stage2_stack  $ one stack a side, 11 nA per square at L2
+xfbnl_1 v1 vref tailbl vdd c4_stage2_stack
 
 * feedback ota, h segment
 xtailbh_1 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 units on a 3-unit diode, 6x the l tail for 6x its w/l
@@ -108,7 +111,7 @@ xdiob_1 mirb mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 p
 xoutb_1 v1 mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 
 * output load
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=8 l=8  $ 0.13 pF, which with the wiring holds vo2 against the adc kickback
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84  $ 0.35 pF, against the adc kickback, and a larger load also lowers the second harmonic
 
 .ends c4_stage2
 

@@ -1,17 +1,20 @@
 # unit counts, as in ip/c4_stage1.sp, ip/c4_stage2.sp and ip/bias_mirror.sp
 set stage(1) {tailfl 16 tailfh 48 inl 24 inh 4 mirf 8 tailbl 8 tailbh 33 fbh 2 stack 4 c1 10}
-set stage(2) {tailfl 4 tailfh 29 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 c1 9}
-set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 22 1bh 1 2fh 6 2bh 1}
+set stage(2) {tailfl 4 tailfh 30 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 c1 9}
+set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 23 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
 # unit sizes in um, w and l or a capacitor's side
-set size(1) {inl {0.6 20} inh {4.62 4} cap 20.2}
-set size(2) {inl {1.22 20} inh {3.1 8} cap 14.35}
+set size(1) {inl {0.6 20} inh {4.62 4} cap 19.32}
+set size(2) {inl {1.22 20} inh {3.1 8} cap 13.72}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
-    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 8}
+    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22}
 
-# row width in um
+# row width and metal 2 track pitch in um
+# Tracks stand 1.4 um apart, because a tail track beside its own bias line couples the
+# tail's swing into the bias and distorts the feedback pair.
 set width 200
+set trackpitch 1.4
 set ports {in vo2 idac range vref vref1 vref2 vdd vss}
 
 proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
@@ -188,11 +191,15 @@ foreach k {1 2} side {-1 1} {
         [units $inh inp $n(mirf) $ref $n(tailfh) $n(tailfh)] [units $inh inn $out $n(v1) $n(tailfh) $n(tailfh)]]
     block [mos pfet {*}$size(clamp)] $n(tailfh) [units 1 clamp $n(tailfh) range vss $n(tailfh)]
     block [mos nfet {*}$size(mirf)] vss [concat [units $mirf dio $n(mirf) $n(mirf) vss vss] [units $mirf out $out $n(mirf) vss vss]]
+    # the feedback tails' L and H groups are drawn apart to keep the swinging L tail short
     block [mos pfet {*}$size(tailb)] vdd [concat \
-        [units $tailbl tailbl $n(tailbl) $n(pbbl) vdd vdd] [units [dict get $diodes ${k}bl] dbl $n(pbbl) $n(pbbl) vdd vdd] \
+        [units $tailbl tailbl $n(tailbl) $n(pbbl) vdd vdd] [units [dict get $diodes ${k}bl] dbl $n(pbbl) $n(pbbl) vdd vdd]]
+    block [mos pfet {*}$size(tailb)] vdd [concat \
         [units $tailbh tailbh $n(tailbh) $n(pbbh) vdd vdd] [units [dict get $diodes ${k}bh] dbh $n(pbbh) $n(pbbh) vdd vdd]]
-    block [mos pfet {*}$size(fb)] $n(tailbl) [concat \
-        [stack $stack ${k}fbp $n(mirb) $out $n(tailbl) $n(tailbl)] [stack $stack ${k}fbn $n(v1) vref $n(tailbl) $n(tailbl)]]
+    # stage 2's feedback stacks sit in a well at vdd, because its tail follows the full swing of vo2
+    set well [expr {$k == 2 ? "vdd" : $n(tailbl)}]
+    block [mos pfet {*}$size(fb)] $well [concat \
+        [stack $stack ${k}fbp $n(mirb) $out $n(tailbl) $well] [stack $stack ${k}fbn $n(v1) vref $n(tailbl) $well]]
     block [mos pfet {*}$size(fb)] $n(tailbh) [concat \
         [units $fbh fbp $n(mirb) $out $n(tailbh) $n(tailbh)] [units $fbh fbn $n(v1) vref $n(tailbh) $n(tailbh)]]
     block [mos pfet {*}$size(clamp)] $n(tailbh) [units 1 clamp $n(tailbh) range vss $n(tailbh)]
@@ -200,6 +207,7 @@ foreach k {1 2} side {-1 1} {
     array_of [dict get $size($k) cap] [concat [units 1 c2 $n(v1) $out] [units $c1 c1 $n(v1) $in]]
 }
 lappend rows [list $side [mim $size(load)] {{vo2 vss}}]
+lappend rows [list $side [mim $size(decouple)] {{2pbbl vdd}}]
 
 # bias mirror
 set side 1
@@ -278,7 +286,7 @@ foreach entry $rows {
     # units
     set half [dict get $info half]
     set clear [dict get $info clear]
-    set y [expr {[dict get $top $side] + $half + $clear + 0.7 * [dict get $tracks -1] + 0.3}]
+    set y [expr {[dict get $top $side] + $half + $clear + $::trackpitch * [dict get $tracks -1] + 0.3}]
     set i 0
     foreach unit $units {
         foreach part [dict get $info parts] {
@@ -291,7 +299,7 @@ foreach entry $rows {
     # stubs
     foreach pin $pins {
         lassign $pin x dy layer direction net
-        set level [expr {$y + $direction * ($half + $clear + 0.7 * [dict get $track "$direction $net"])}]
+        set level [expr {$y + $direction * ($half + $clear + $::trackpitch * [dict get $track "$direction $net"])}]
         set stub [expr {$layer eq "m1" ? 0.13 : 0.2}]
         rect $layer [expr {$x - $stub}] [expr {$y + $dy}] [expr {$x + $stub}] $level
         if {$layer eq "m1"} {
@@ -307,14 +315,14 @@ foreach entry $rows {
     foreach interval $intervals {
         lassign $interval low high key
         lassign $key direction net
-        set level [expr {$y + $direction * ($half + $clear + 0.7 * [dict get $track $key])}]
+        set level [expr {$y + $direction * ($half + $clear + $::trackpitch * [dict get $track $key])}]
         rect m2 [expr {$low - 0.2}] [expr {$level - 0.18}] [expr {$high + 0.2}] [expr {$level + 0.18}]
         if {[dict exists $bus "$side $net"]} {
             via 2 [dict get $bus "$side $net"] $level
             dict lappend reach "$side $net" $level
         }
     }
-    dict set top $side [expr {$y + $half + $clear + 0.7 * [dict get $tracks 1] + 0.3}]
+    dict set top $side [expr {$y + $half + $clear + $::trackpitch * [dict get $tracks 1] + 0.3}]
 }
 
 # nets on both buses, joined on metal 4
