@@ -2,25 +2,46 @@ RANGE ?= L
 CODE ?= 8
 CONFIG = signoff/khaki_band.toml
 
-.PHONY: typ corners test unit results layout fit model datasheet
+.PHONY: typ corners test unit results layout fit model datasheet density crossings
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE)
 
-corners:
+corners: build/layout/c4_core.gds
 	signoff run $(CONFIG)
+
+# input pair densities at ss 0 C and ff 70 C, range L and H codes 2 and 15
+density:
+	tclsh scripts/density.tcl
+
+# crossings/khaki_band.toml stays outside signoff/, so CI never runs it
+crossings: build/layout/c4_core.gds
+	tclsh scripts/crossings.tcl
 
 unit:
 	tclsh tests/all.tcl
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
-test: unit
+# The core is signed off first, because every run of the channel simulates its extraction.
+test: unit build/layout/c4_core.gds
+	signoff run signoff/c4_core.toml
 	signoff run $(CONFIG)
 
 # the README's results table, from the last signoff run
 results:
 	tclsh scripts/results.tcl
 
-layout fit model datasheet:
+# c4_core drawn by Magic, signed off, and its picture for the docs
+# Magic exits 0 after a script error, so the old GDS is removed first and a failed drawing leaves none.
+build/layout/c4_core.gds: layout/c4_core.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/c4_core.tcl < /dev/null
+
+layout: build/layout/c4_core.gds
+	signoff run signoff/c4_core.toml
+	$(PYTHON_EXE) scripts/layout_png.py build/layout/c4_core.gds doc/c4_core_layout.png
+
+fit model datasheet:
 	@echo "make $@: not built yet, see signoff/pending" >&2
 	@exit 1

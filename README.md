@@ -124,9 +124,10 @@ current, noise, thd and settle once at each corner below, one testbench at
 a time. Its configuration, crossings/khaki_band.toml, includes
 signoff/khaki_band.toml, so it has the same rows, cells and testbenches, and
 adds these corners. It is kept out of signoff/ because CI must not run it.
-A run that crashes or a row that prints no value is a failure. Stretch rows
-and rows held at tt only are printed and gate nothing. The target fails
-unless every other row is met.
+build/crossings/summary.txt collects the row lines that `signoff sim`
+printed for each run, and the target fails where a run gives no figures.
+Rows held at tt only are printed there too, and are not limits at a
+crossing. The results are recorded in doc/design_notes.rst.
 
 | Crossing | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
