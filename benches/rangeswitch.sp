@@ -18,15 +18,16 @@ set num_threads=1
 alterparam code = 2
 
 * steady state in each range
+* The tails are probed by their names in the extracted core, which is flat (xstage1_tailfh).
 foreach band 1 0
   alterparam range_h = $band
   reset
   op
   let vo2 = v(xkhaki.vo2)
-  let tail1f = v(xkhaki.xcore.xstage1.tailfh)
-  let tail1b = v(xkhaki.xcore.xstage1.tailbh)
-  let tail2f = v(xkhaki.xcore.xstage2.tailfh)
-  let tail2b = v(xkhaki.xcore.xstage2.tailbh)
+  let tail1f = v(xkhaki.xcore.xstage1_tailfh)
+  let tail1b = v(xkhaki.xcore.xstage1_tailbh)
+  let tail2f = v(xkhaki.xcore.xstage2_tailfh)
+  let tail2b = v(xkhaki.xcore.xstage2_tailbh)
   let level = v(vdd)
   set final$band = $curplot
   set level = $&level
@@ -34,13 +35,13 @@ end
 
 * range L, H from 1 ms, L again from 201 ms, 10 ns edges
 alter @vrange[pwl] = [ 0 0 1m 0 1.00001m $level 201m $level 201.00001m 0 ]
-save v(xkhaki.vo2) v(xkhaki.xcore.xstage1.tailfh) v(xkhaki.xcore.xstage1.tailbh) v(xkhaki.xcore.xstage2.tailfh) v(xkhaki.xcore.xstage2.tailbh)
+save v(xkhaki.vo2) v(xkhaki.xcore.xstage1_tailfh) v(xkhaki.xcore.xstage1_tailbh) v(xkhaki.xcore.xstage2_tailfh) v(xkhaki.xcore.xstage2_tailbh)
 tran 10u 401m 0 50u
 let vo2 = v(xkhaki.vo2)
-let tail1f = v(xkhaki.xcore.xstage1.tailfh)
-let tail1b = v(xkhaki.xcore.xstage1.tailbh)
-let tail2f = v(xkhaki.xcore.xstage2.tailfh)
-let tail2b = v(xkhaki.xcore.xstage2.tailbh)
+let tail1f = v(xkhaki.xcore.xstage1_tailfh)
+let tail1b = v(xkhaki.xcore.xstage1_tailbh)
+let tail2f = v(xkhaki.xcore.xstage2_tailfh)
+let tail2b = v(xkhaki.xcore.xstage2_tailbh)
 
 * time from each edge to the last sample outside the tolerance
 foreach band 1 0

@@ -38,7 +38,7 @@ xleg2fl_6 pb2fl idac vss bias_mirror_unit
 xleg2bl_1 pb2bl idac vss bias_mirror_unit
 
 * fan-out legs of the h segments, behind the range switches
-xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 23/16 of idac, range H centred on its own
+xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 24/16 of idac, range H centred on its own
 xleg1fh_2 sw1fh idac vss bias_mirror_unit
 xleg1fh_3 sw1fh idac vss bias_mirror_unit
 xleg1fh_4 sw1fh idac vss bias_mirror_unit
@@ -61,6 +61,7 @@ xleg1fh_20 sw1fh idac vss bias_mirror_unit
 xleg1fh_21 sw1fh idac vss bias_mirror_unit
 xleg1fh_22 sw1fh idac vss bias_mirror_unit
 xleg1fh_23 sw1fh idac vss bias_mirror_unit
+xleg1fh_24 sw1fh idac vss bias_mirror_unit
 xleg1bh_1 sw1bh idac vss bias_mirror_unit
 xleg2fh_1 sw2fh idac vss bias_mirror_unit
 xleg2fh_2 sw2fh idac vss bias_mirror_unit

@@ -1,20 +1,20 @@
 .subckt c4_stage1 in out ota vref vref1 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32  $ 10 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=19.32 l=19.32  $ one unit, sets midband gain
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68  $ 10 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc1_10 v1 in sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=19.68 l=19.68  $ one unit, sets midband gain
 
 * forward ota, l segment
-xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 16 units on a one-unit diode
+xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 18 units on a one-unit diode, for the input noise
 xtailfl_2 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfl_3 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfl_4 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -30,6 +30,8 @@ xtailfl_13 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xtailfl_14 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfl_15 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfl_16 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailfl_17 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailfl_18 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinpl_1 mirf vref1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 24 units a side, 11 nA per square at L2 and 27 C
 xinpl_2 mirf vref1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
 xinpl_3 mirf vref1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
@@ -81,7 +83,7 @@ xinnl_24 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=0.6 l=20 ad=0.174 as=0.1
 
 * forward ota, h segment
 * short devices, because 7x the l pair at l=20 would put several pF of gate on v1
-xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 48 units on a one-unit diode fed by 23 legs
+xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 48 units on a one-unit diode fed by 24 legs
 xtailfh_2 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_3 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_4 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -170,7 +172,7 @@ xfbpl_1 mirb out tailbl tailbl c4_stage1_stack  $ one stack a side, 11 nA per sq
 xfbnl_1 v1 vref tailbl tailbl c4_stage1_stack
 
 * feedback ota, h segment
-xtailbh_1 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 33 units on a 3-unit diode, 8x the l tail for 7x its w/l
+xtailbh_1 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 34 units on a 3-unit diode, 8x the l tail for 7x its w/l
 xtailbh_2 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbh_3 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbh_4 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -203,6 +205,7 @@ xtailbh_30 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 p
 xtailbh_31 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbh_32 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbh_33 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtailbh_34 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfbph_1 mirb out tailbh tailbh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ single units, since a stack lags by tens of degrees at H f0
 xfbph_2 mirb out tailbh tailbh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xfbnh_1 v1 vref tailbh tailbh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58

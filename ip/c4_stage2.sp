@@ -1,16 +1,16 @@
 .subckt c4_stage2 in out ota vref vref2 range pbfl pbfh pbbl pbbh vdd vss
 
 * coupling and feedback capacitors
-xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72  $ 9 units
-xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72
-xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=13.72 l=13.72  $ one unit, sets midband gain
+xc1_1 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98  $ 9 units
+xc1_2 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_3 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_4 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_5 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_6 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_7 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_8 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc1_9 v1 in sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98
+xc2 v1 out sky130_fd_pr__cap_mim_m3_1 w=13.98 l=13.98  $ one unit, sets midband gain
 
 * forward ota, l segment
 xtailfl_1 tailfl pbfl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 4 units on a one-unit diode fed by 6 legs
@@ -23,7 +23,7 @@ xinnl_1 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.3
 xinnl_2 ota v1 tailfl tailfl sky130_fd_pr__pfet_01v8 w=1.22 l=20 ad=0.354 as=0.354 pd=3.02 ps=3.02
 
 * forward ota, h segment
-xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail, and two units to centre range H
+xtailfh_1 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ 7x the l tail, and three units to centre range H
 xtailfh_2 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_3 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_4 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -53,6 +53,7 @@ xtailfh_27 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 xtailfh_28 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_29 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xtailfh_30 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xtailfh_31 tailfh pbfh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xinph_1 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78  $ 7x the l pair's w/l
 xinph_2 mirf vref2 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78
 xinnh_1 ota v1 tailfh tailfh sky130_fd_pr__pfet_01v8 w=3.1 l=8 ad=0.899 as=0.899 pd=6.78 ps=6.78

@@ -1,12 +1,12 @@
 # unit counts, as in ip/c4_stage1.sp, ip/c4_stage2.sp and ip/bias_mirror.sp
-set stage(1) {tailfl 16 tailfh 48 inl 24 inh 4 mirf 8 tailbl 8 tailbh 33 fbh 2 stack 4 c1 10}
-set stage(2) {tailfl 4 tailfh 30 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 c1 9}
-set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 23 1bh 1 2fh 6 2bh 1}
+set stage(1) {tailfl 18 tailfh 48 inl 24 inh 4 mirf 8 tailbl 8 tailbh 34 fbh 2 stack 4 c1 10}
+set stage(2) {tailfl 4 tailfh 31 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 c1 9}
+set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
 # unit sizes in um, w and l or a capacitor's side
-set size(1) {inl {0.6 20} inh {4.62 4} cap 19.32}
-set size(2) {inl {1.22 20} inh {3.1 8} cap 13.72}
+set size(1) {inl {0.6 20} inh {4.62 4} cap 19.68}
+set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
     lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22}
 
