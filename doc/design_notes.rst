@@ -177,3 +177,230 @@ and gmin account for under 1%. bias_dac now takes a tenth of a code unit
 off idac (one reference unit into a five-unit nfet diode, copied by one
 unit from idac), which lowers L2 by 5% and L15 by 0.7%. The spread over
 the corners fell to 1.45.
+
+Extracted wiring lowered f0 by 12%
+----------------------------------
+
+The first extraction of the drawn core put f0 at 0.834 to 0.855 of target
+at tt, against 0.947 to 0.981 on the schematic. Magic found about 1.03 pF
+of wiring on stage 1's v1, 0.77 pF on vo1, 0.38 pF on stage 2's v1 and
+0.28 pF on vo2, mostly from the long runs between the capacitor arrays and
+the pairs. The last alone raised stage 2's output capacitance by a third.
+The MIM load on vo2 went from 0.35 pF to 0.13 pF, so the wiring now makes
+up most of the load against the ADC's kick, and the capacitor units went
+from 21.01 to 20.2 um (stage 1) and from 14.81 to 14.35 um (stage 2).
+Because the wiring does not follow the MIM corners, the spread over the
+corners fell from 1.45 to 1.40.
+
+THD lost 7 dB on the extracted core
+-----------------------------------
+
+The first whole run with the extracted core gave -29.6 to -30.1 dB of THD,
+against -36.9 to -39.2 dB on the schematic. Taking parasitics out of the
+extracted netlist one net at a time showed the cause: the tail of stage
+2's feedback L pair (xstage2_tailbl), which follows half of the 200 mVpp
+swing of vo2. Its extracted capacitance was 354 fF, mostly its n-well to
+the substrate and metal beside it, and the pair's 0.4 nA tail cannot charge
+it evenly from both sides, so its second harmonic reaches the output. With
+those capacitors deleted the output's second harmonic fell from 2.96 mV to
+1.13 mV. Four changes brought THD to -34.2 to -34.8 dB at the three
+corners:
+
+- stage 2's feedback L stacks sit in a well at vdd instead of on their
+  tail, so the well's capacitance no longer loads the tail;
+- the metal 2 tracks are 1.4 um apart instead of 0.7 um, and the feedback
+  tails' L and H groups are drawn as separate blocks, which shortened the
+  tail's tracks beside its own bias line pb2bl;
+- pb2bl has 1 pF of MIM to vdd, so what still couples into it does not
+  move the tail current;
+- the MIM load on vo2 went back to 0.35 pF, which on the schematic lowers
+  THD by about 1 dB, and the capacitor units were re-centred for it
+  (19.32 um and 13.72 um).
+
+Start-up slowed with the extracted core
+---------------------------------------
+
+The extracted wiring on vref, vref1 and vref2 made out settle 104 ms after
+power-up at ss_cold, against 100 ms. The gate bias of the pseudo-resistors
+now carries twice its current (two unit pairs instead of one), which halves
+their resistance to about 1.5 GOhm. The filter corner moves from about 7 Hz
+to 14 Hz, still far below the band, and out settles in 75 ms at ss_cold.
+
+Departures from the second revision
+-----------------------------------
+
+The H tail clamps sit in the stages beside the tails they hold, not in
+bias_mirror, so c4_core's stages take the range pin. Each H diode in
+bias_mirror also has a pfet pull-up to vdd gated by range, which turns the
+H tails off within microseconds after a change to range L instead of tens
+of milliseconds. The H segments' feedback pairs are single units, because
+the stacks lag at range H (see above). Stage 2's feedback L stacks sit in a
+well at vdd, because the extracted tail capacitance of a well on the tail
+cost 5 dB of THD. Every bias_mirror unit is a cascoded pair of devices, and
+bias_dac takes a tenth of a code unit off idac. Stage 1's forward L tail
+has 18 units rather than 16, which took the input noise at ff_hot from
+30.6 uV to 29.4 uV on the extracted core for 15 nA at range H code 15.
+
+f0 over corners and codes, second attempt
+-----------------------------------------
+
+The second revision splits every OTA into an L and an H segment, so that
+the pair densities stay near pfet_01v8's flat gm/Id window at every code,
+and makes every bias ratio a count of parallel units. With the cascoded
+mirror units, the idac offset and the drawn core, the whole sign-off run of
+commit 2385e39 puts f0 over target between 0.819 (ss_cold, range L code
+15) and 1.173 (ff_hot, range L code 2), against 0.8 to 1.2, so f0_accuracy
+is met at every code of both ranges at every corner. The core is the
+extracted layout. The map below is f0 over target from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - L tt
+     - L ss_cold
+     - L ff_hot
+     - H tt
+     - H ss_cold
+     - H ff_hot
+   * - 2
+     - 0.966
+     - 0.826
+     - 1.173
+     - 0.956
+     - 0.831
+     - 1.138
+   * - 3
+     - 0.962
+     - 0.834
+     - 1.145
+     - 0.958
+     - 0.841
+     - 1.121
+   * - 4
+     - 0.960
+     - 0.838
+     - 1.130
+     - 0.959
+     - 0.846
+     - 1.113
+   * - 5
+     - 0.958
+     - 0.840
+     - 1.119
+     - 0.960
+     - 0.849
+     - 1.107
+   * - 6
+     - 0.956
+     - 0.840
+     - 1.110
+     - 0.960
+     - 0.849
+     - 1.102
+   * - 7
+     - 0.954
+     - 0.840
+     - 1.103
+     - 0.958
+     - 0.850
+     - 1.097
+   * - 8
+     - 0.951
+     - 0.838
+     - 1.097
+     - 0.956
+     - 0.848
+     - 1.092
+   * - 9
+     - 0.948
+     - 0.836
+     - 1.091
+     - 0.954
+     - 0.846
+     - 1.088
+   * - 10
+     - 0.945
+     - 0.834
+     - 1.085
+     - 0.951
+     - 0.844
+     - 1.083
+   * - 11
+     - 0.941
+     - 0.831
+     - 1.079
+     - 0.948
+     - 0.841
+     - 1.078
+   * - 12
+     - 0.938
+     - 0.829
+     - 1.074
+     - 0.944
+     - 0.838
+     - 1.073
+   * - 13
+     - 0.934
+     - 0.826
+     - 1.068
+     - 0.941
+     - 0.834
+     - 1.069
+   * - 14
+     - 0.930
+     - 0.822
+     - 1.063
+     - 0.937
+     - 0.830
+     - 1.064
+   * - 15
+     - 0.927
+     - 0.819
+     - 1.058
+     - 0.933
+     - 0.827
+     - 1.059
+
+Each range was centred from its own worst corners: the capacitor units set
+range L, and one unit more in stage 1's H leg (24 against 23 nfet units)
+and in stage 2's H tail set range H against it. The spread over the three
+corners is 1.43 (maximum over minimum). The MIM corners (-13% and +13.5%
+on a unit, less on the fixed wiring) take most of it, and the code drift of
+f0 over target (4% from L2 to L15 at tt and 11% at ff_hot) most of the
+rest.
+
+Pair current density
+--------------------
+
+``make density`` printed the table below for the same circuit (schematic
+core, ss models at 0 C and 1.62 V, ff models at 70 C and 1.98 V), in nA per
+W/L, with a series stack counted as one device of W/(n L).
+
+::
+
+   stage ota      segment group  gate  parallel series W/L         L2 0C  L15 70C    H2 0C  H15 70C   L2 70C   L15 0C   H2 70C   H15 0C
+   1     forward  L       xinpl  vref1       24      1 0.03        10.18   102.17!   10.23   102.59!   13.13    79.42    13.21    79.71
+   1     forward  L       xinnl  v1          24      1 0.03        10.23   101.71!   10.18   101.29!   13.22    79.05    13.15    78.76
+   1     forward  H       xinph  vref1        4      1 1.155         off      off    11.33   113.54!     off      off    14.64    87.67
+   1     forward  H       xinnh  v1           4      1 1.155         off      off    11.27   111.96!     off      off    14.57    86.47
+   1     feedback L       xfbpl  out          1      4 0.00625      9.45!   97.25     9.50!   97.56    12.74    75.36    12.82    75.74
+   1     feedback L       xfbnl  vref         1      4 0.00625      9.46!   96.72     9.42!   96.55    12.78    74.98    12.72    74.96
+   1     feedback H       xfbph  out          2      1 0.025         off      off    10.35   103.68!     off      off    13.75    80.41
+   1     feedback H       xfbnh  vref         2      1 0.025         off      off    10.30   102.70!     off      off    13.67    79.82
+   2     forward  L       xinpl  vref2        2      1 0.061        8.87!   89.04     8.93!   89.55    11.44    69.16    11.52    69.51
+   2     forward  L       xinnl  v1           2      1 0.061        8.98!   89.24     8.93!   88.73    11.62    69.25    11.54    68.90
+   2     forward  H       xinph  vref2        2      1 0.3875        off      off    10.90   109.23!     off      off    14.10    84.49
+   2     forward  H       xinnh  v1           2      1 0.3875        off      off    10.91   108.21!     off      off    14.13    83.71
+   2     feedback L       xfbpl  out          1      6 0.004167    10.33    99.34    10.38    99.70    15.29    75.87    15.35    76.33
+   2     feedback L       xfbnl  vref         1      6 0.004167    10.36    98.92    10.32    98.74    15.35    75.57    15.28    75.59
+   2     feedback H       xfbph  out          1      1 0.025         off      off     9.72!   97.54      off      off    12.91    75.65
+   2     feedback H       xfbnh  vref         1      1 0.025         off      off     9.69!   96.69      off      off    12.87    75.13
+
+Twenty figures fall outside 10 to 100 nA per W/L by up to 11% at the low
+end and 14% at the high end. The idac offset makes the code span 14.9/1.9 =
+7.84, and the PTAT reference moves the densities by a further 1.256 from
+0 C to 70 C, so a pair already needs 9.85 of the window's 10:1 before the
+mirror and width terms. The pairs were left where f0_accuracy is met with
+margin at both ends, and the row stays on signoff/pending as
+density_window.

@@ -93,15 +93,16 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 
 | Command | What it does |
 |---|---|
-| `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png |
-| `make test` | the unit tests, then `signoff run` on signoff/khaki_band.toml (this is what CI runs) |
+| `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png |
+| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml and signoff/khaki_band.toml (this is what CI runs) |
+| `make layout` | draws c4_core with layout/c4_core.tcl into build/layout/c4_core.gds, runs `signoff run signoff/c4_core.toml` and writes doc/c4_core_layout.png |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
 | `make results` | rewrites the results table above from the last sign-off run |
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
 | `make crossings` | the shortest testbench of each block at the crossings of the specification's ranges, with a summary in build/crossings/summary.txt |
 
-`make layout`, `make fit`, `make model` and `make datasheet` are not built
-yet, and stop with a message. signoff/pending lists them.
+`make fit`, `make model` and `make datasheet` are not built yet, and stop
+with a message. signoff/pending lists them.
 
 ## Sign-off
 
@@ -109,9 +110,22 @@ The project is judged by `signoff`, a tool the project needs on the
 machine (at /usr/local/bin/signoff). `signoff run signoff/khaki_band.toml`
 simulates every testbench under benches/ at the corners of
 signoff/khaki_band.limits.toml, which is a copy of the specification's
-locked rows, and holds each figure to its limit. Only a last line of
-`SIGNOFF PASS` means the design is signed off. `SIGNOFF OPEN` means that
-everything that failed is listed, with its reason, in signoff/pending.
+locked rows, and holds each figure to its limit. c4_core is simulated there
+from its drawn layout, extracted with its wiring capacitance by Magic, while
+bias_dac and buffer are simulated from their schematics with estimated wire
+loads. `signoff run signoff/c4_core.toml` checks the drawn core itself (DRC,
+LVS, extraction, and its peak gain alone on the extracted netlist). Only a
+last line of `SIGNOFF PASS` means a configuration is signed off.
+`SIGNOFF OPEN` means that everything that failed is listed, with its reason,
+in signoff/pending.
+
+![c4_core layout](doc/c4_core_layout.png)
+
+The layout (doc/c4_core_layout.png, written by scripts/layout_png.py) places
+stage 1 left of a central column of metal 3 buses and stage 2 with the bias
+mirror to its right. Every transistor group is a common-centroid array with
+a dummy at each end of each row, and each stage's C1 and C2 units form one
+common-centroid array inside a ring of dummy units.
 
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
@@ -138,7 +152,9 @@ crossing. The results are recorded in doc/design_notes.rst.
 
 ## Tools
 
-ngspice 45, signoff, the SKY130 PDK under $PDK_ROOT (sky130A, with
-libs.tech/combined), Tcl 8.6 with tcllib (its json package) and GNU make. `make typ` also needs gnuplot
-(Debian package gnuplot-nox) for its plot. .ci/run installs make, Tcl and tcllib
-from Debian where they are missing, and checks for the rest.
+ngspice 45, signoff, Magic with the SKY130 PDK under $PDK_ROOT (sky130A,
+with libs.tech/combined and libs.tech/magic), Tcl 8.6 with tcllib (its json
+package) and GNU make. `make typ` also needs gnuplot (Debian package
+gnuplot-nox) for its plot, and `make layout` needs the klayout module of
+$PYTHON_EXE for the picture. .ci/run installs make, Tcl, tcllib and
+gnuplot-nox from Debian where they are missing, and checks for the rest.
