@@ -247,8 +247,8 @@ f0 over corners and codes, second attempt
 The second revision splits every OTA into an L and an H segment, so that
 the pair densities stay near pfet_01v8's flat gm/Id window at every code,
 and makes every bias ratio a count of parallel units. With the cascoded
-mirror units, the idac offset and the drawn core, the whole sign-off run of
-commit 2385e39 puts f0 over target between 0.819 (ss_cold, range L code
+mirror units, the idac offset and the drawn core, the whole sign-off run that
+the README's results name (the circuit of commit 2385e39) puts f0 over target between 0.819 (ss_cold, range L code
 15) and 1.173 (ff_hot, range L code 2), against 0.8 to 1.2, so f0_accuracy
 is met at every code of both ranges at every corner. The core is the
 extracted layout. The map below is f0 over target from that run.
@@ -404,3 +404,70 @@ end and 14% at the high end. The idac offset makes the code span 14.9/1.9 =
 mirror and width terms. The pairs were left where f0_accuracy is met with
 margin at both ends, and the row stays on signoff/pending as
 density_window.
+
+Crossings
+---------
+
+``make crossings`` ran f0map, stability, current, noise, thd and settle once
+at each crossing of the specification's ranges, with the extracted core, on
+the circuit of the README's results (23 minutes, one testbench at a time).
+Every row that holds at these corners was met. The worst figure of each
+row:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - ff, 70 C, 1.62 V
+     - ss, 0 C, 1.98 V
+     - ss, 0 C, 1.62 V, R and C low
+     - ff, 70 C, 1.98 V, R and C high
+   * - f0 over target
+     - 1.038 to 1.134
+     - 0.841 to 0.870
+     - 0.998 to 1.033
+     - 0.866 to 0.956
+   * - f0 step
+     - 1.066
+     - 1.066
+     - 1.067
+     - 1.066
+   * - peak gain
+     - 35.79 dB
+     - 35.70 dB
+     - 36.11 dB
+     - 35.45 dB
+   * - phase margin
+     - 81.6 deg
+     - 83.8 deg
+     - 76.2 deg
+     - 88.6 deg
+   * - input noise
+     - 29.27 uV
+     - 23.95 uV
+     - 26.46 uV
+     - 26.42 uV
+   * - THD
+     - -35.21 dB
+     - -35.59 dB
+     - -34.45 dB
+     - -36.39 dB
+   * - ADC sample error
+     - 0.066 LSB
+     - 0.095 LSB
+     - 0.091 LSB
+     - 0.085 LSB
+   * - supply current
+     - 3.36 uA
+     - 2.71 uA
+     - 2.57 uA
+     - 3.48 uA
+
+The supply current is specified at the typical corner only. At 70 C the
+PTAT reference is 14% above its 27 C value and every bias follows it, so
+the two hot crossings draw more than 3 uA, as ff_hot does. The narrowest
+margin is THD at ss with low passives (-34.45 dB), where the MIM corner
+raises f0 and the feedback tail of stage 2 has the least time to follow.
+In that run the crossings script also counted the two hot current runs as
+broken, because signoff sim exits non-zero when a row is missed; the
+script now takes a run as broken only when it prints no row.

@@ -22,8 +22,9 @@ foreach corner $corners {
         set text [read [set handle [open $log]]][close $handle]
         set rows [regexp -all -inline -line {^row .*$} $text]
         set seconds [expr {[clock seconds] - $start}]
-        if {$status || ![llength $rows]} {
-            lappend summary "$corner $bench: no figures (signoff sim failed), see $log"
+        # signoff sim also exits non-zero when a row is missed, so only a run without rows is broken
+        if {![llength $rows]} {
+            lappend summary "$corner $bench: no figures (signoff sim exit $status), see $log"
             incr broken
         }
         foreach row $rows {
