@@ -466,8 +466,8 @@ row:
 The supply current is specified at the typical corner only. At 70 C the
 PTAT reference is 14% above its 27 C value and every bias follows it, so
 the two hot crossings draw more than 3 uA, as ff_hot does. The narrowest
-margin is THD at ss with low passives (-34.45 dB), where the MIM corner
-raises f0 and the feedback tail of stage 2 has the least time to follow.
+margin is THD at ss with low passives (-34.45 dB, 0.45 dB inside its
+limit).
 In that run the crossings script also counted the two hot current runs as
 broken, because signoff sim exits non-zero when a row is missed; the
 script now takes a run as broken only when it prints no row.
