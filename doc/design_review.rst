@@ -105,9 +105,10 @@ testbench or run in this repository that covers the case.
      - Peak gain and noise are required on the extracted core, but every
        testbench simulates the schematic c4_core. About 12% of routing
        capacitance across each C2 costs 2 dB of gain.
-     - When c4_core is drawn, a configuration of kind analog runs f0map and
-       noise with the extracted core in the channel, at every corner.
-     - not built yet (signoff/pending, row extracted_core)
+     - c4_core is drawn, and signoff/khaki_band.toml simulates its extraction
+       in every testbench of the channel. signoff/c4_core.toml (kind analog)
+       holds its peak gain alone on the extracted netlist.
+     - f0map and noise at every corner on the extracted core, core_peak_gain
 
 Second revision
 ---------------
