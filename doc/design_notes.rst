@@ -224,7 +224,8 @@ The extracted wiring on vref, vref1 and vref2 made out settle 104 ms after
 power-up at ss_cold, against 100 ms. The gate bias of the pseudo-resistors
 now carries twice its current (two unit pairs instead of one), which halves
 their resistance to about 1.5 GOhm. The filter corner moves from about 7 Hz
-to 14 Hz, still far below the band, and out settles in 75 ms at ss_cold.
+to 14 Hz, still far below the band, and out settles in 72 ms at ss_cold
+in the whole run that the README's results name.
 
 Departures from the second revision
 -----------------------------------
