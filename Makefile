@@ -1,13 +1,16 @@
 RANGE ?= L
 CODE ?= 8
+CORNER ?= tt
+SWEEP ?=
 CONFIG = signoff/khaki_band.toml
+MODEL = build/model/khaki_band.osdi
 
 .PHONY: typ corners test unit results layout fit model datasheet density crossings
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE)
 
-corners: build/layout/c4_core.gds
+corners: build/layout/c4_core.gds $(MODEL)
 	signoff run $(CONFIG)
 
 # input pair densities at ss 0 C and ff 70 C, range L and H codes 2 and 15
@@ -23,7 +26,7 @@ unit:
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
 # The core is signed off first, because every run of the channel simulates its extraction.
-test: unit build/layout/c4_core.gds
+test: unit build/layout/c4_core.gds $(MODEL)
 	signoff run signoff/c4_core.toml
 	signoff run $(CONFIG)
 
@@ -42,6 +45,27 @@ layout: build/layout/c4_core.gds
 	signoff run signoff/c4_core.toml
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/c4_core.gds doc/c4_core_layout.png
 
-fit model datasheet:
-	@echo "make $@: not built yet, see signoff/pending" >&2
-	@exit 1
+# the behavioural model, compiled for any host
+$(MODEL): model/khaki_band.va
+	mkdir -p build/model
+	openvaf --target_cpu generic model/khaki_band.va -o $@
+
+# the model's parameters from block runs at CORNER, its f0 map and the fit of each code
+# signoff supplies the corner's models and the extracted core, and the records stay in build/model/CORNER.
+model: $(MODEL) build/layout/c4_core.gds
+	rm -rf build/model/$(CORNER)
+	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER)
+	test -f build/model/$(CORNER)/f0_map.txt
+	cat build/model/$(CORNER)/f0_map.txt
+
+fit:
+	tclsh fit/fit.tcl $(RANGE) $(CODE) $(SWEEP)
+
+# from the last whole signoff runs, which must be of this tree, and the model at three corners
+RECORDS = $(foreach corner,tt ss_cold ff_hot,build/model/$(corner)/f0_map.txt)
+
+build/model/%/f0_map.txt: $(MODEL) build/layout/c4_core.gds model/generate.tcl model/sections.tcl $(wildcard model/*.sp.in) $(wildcard ip/*.sp) fit/fit.tcl
+	$(MAKE) model CORNER=$*
+
+datasheet: $(RECORDS)
+	tclsh scripts/datasheet.tcl

@@ -19,14 +19,16 @@ foreach band 0 1
     alterparam range_h = $band
     reset
     let target = $n * 125 * (1 + 7 * $band)
-    let fstart = target / 3
-    let fstop = target * 3
-    ac dec 500 $&fstart $&fstop
+    * two decades, so a code far off its target still shows its peak
+    let fstart = target / 10
+    let fstop = target * 10
+    ac dec 200 $&fstart $&fstop
 
     * f0 where the slope of the gain crosses zero, so it falls between points
     let slope = deriv(vdb(out))
     meas ac f0 when slope=0 fall=1
     meas ac peak max vdb(out)
+    wrdata response_$band$n vdb(out)
     let ratio = f0 / target
     echo "range $band code $n: f0 $&f0 Hz"
     echo "f0_ratio = $&ratio"

@@ -21,5 +21,10 @@ noise v(out) vin dec 100 500 2000
 setplot noise2
 let vn_in_uv = inoise_total * 1e6
 echo "vn_in_uv = $&vn_in_uv"
+
+* spectrum for the datasheet, over a wider band
+noise v(out) vin dec 50 100 10k
+setplot noise3
+wrdata noise-spectrum inoise_spectrum
 .endc
 .end

@@ -53,6 +53,7 @@ while k <= 9
   let re = mean(signal * cos(phase) * window) / weight
   let im = mean(signal * sin(phase) * window) / weight
   let power = re * re + im * im
+  echo "harmonic $&k $&power"
   if k = 1
     let fundamental = power
   else

@@ -472,3 +472,72 @@ limit).
 In that run the crossings script also counted the two hot current runs as
 broken, because signoff sim exits non-zero when a row is missed; the
 script now takes a run as broken only when it prints no row.
+
+Model sections fitted one stage at a time
+-----------------------------------------
+
+The model's first sections were fitted to each stage's own response in the
+block run of c4_core at code 8 (vo1 over in, and vo2 over vo1). Stage 1's
+response was no second-order band-pass there. Its gain peaked at 7.7 near
+750 Hz, fell to 6.0 at 1.2 kHz and rose again to 6.6 at 2.5 kHz, and the
+best section missed it by up to 25%. Stage 2's C1 loads vo1, and its
+far end is stage 2's inverting input, which moves most near f0, so the load
+on stage 1 changes through the band. Both sections are now fitted together
+to vo2 over in as a quartic with one zero, which is then split into two C4
+sections. The fit misses the extracted core by at most 0.47% at range L and
+1.11% at range H over a third to three times the target (tt).
+
+Model 1.2% below the channel
+----------------------------
+
+With the sections fitted together, the model gave 940.1 Hz at range L code
+8 and tt, and the transistor channel 951.1 Hz. The block run of c4_core held
+vref, vref1 and vref2 at ideal sources. In the channel each reference is
+7.3 pF behind a pseudo-resistor of 1.47 GOhm, and at f0 vref carries 0.69 V
+and vref2 0.10 V for each volt at in, through the feedback pairs' gate and
+well capacitance. The block run of bias_dac now measures each reference's
+resistance (at 1 Hz) and capacitance (at 1 kHz), and the block run of c4_core
+drives its references through them. The model testbench then gave errors of
+0.031%, 0.032% and 0.027% at tt, ss_cold and ff_hot.
+
+OpenVAF crash on a case statement
+---------------------------------
+
+OpenVAF 23.5 stops with an internal error ("entered unreachable code" in its
+small-signal network) when a case statement selects on an integer that is
+computed from pin voltages, as the model's code decoding first did. The
+same selection written as an if chain compiles, so the model uses one.
+
+Correction fit biased by the upper skirt
+----------------------------------------
+
+The first ``make fit`` swept from target/4 to 4 x target. The channel's
+upper skirt falls at about 25 dB per decade against 40 for the lower one
+(stage 1's feedthrough), which the symmetric three-term form cannot follow,
+and the fitted f0 came out 20% above the peak at range H code 4 and range L
+code 8 (schematic, tt). The fit now sweeps from peak/1.1 to 1.1 x peak
+after a coarse search for the peak, and f0 sits 0.2% above the peak at both
+codes. A span of 1.2 gives 0.8%.
+
+Model figures split by ngspice notes
+------------------------------------
+
+The first model testbench stopped on a line that read
+"capacitance 7.30Note: Starting dynamic gmin stepping". ngspice writes its
+notes to stderr, and with both streams sent to one file a note landed inside
+a figure line. Each block run now writes stdout and stderr to files of their
+own, and both are searched for errors.
+
+f0map testbench blind below a third of the target
+-------------------------------------------------
+
+The first whole run with the wide offset sink planted (tests/faults/
+wide_offset_sink.patch) did not count as a catch. At ss_cold code 2's f0
+fell below a third of its target, outside the f0map sweep, so the measure
+failed and ngspice stopped the run instead of printing the figure. The
+f0map testbench and the model's block runs now sweep from a tenth to ten
+times the target at 200 points per decade. In a ``signoff sim`` of f0map
+at tt the figures moved by at most 0.02% (f0 over target 0.92684 to 0.96657
+against 0.92665 to 0.96646). The same testbench at ss_cold on a copy with
+the fault planted gives f0 over target from 0.229 to 0.752, so f0_accuracy
+fails.

@@ -2,6 +2,7 @@
 # make density: current per W/L of every input pair device at the two extreme corners
 
 source [file join [file dirname [info script]] setting.tcl]
+source [file join [file dirname [info script]] text.tcl]
 
 namespace eval density {
     variable window {10 100}
@@ -37,16 +38,6 @@ namespace eval density {
         {H2 70C} H 2 ff_hot
         {H15 0C} H 15 ss_cold
     }
-}
-
-proc density::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 # subcircuit name to its instance lines, comments dropped and continuations joined
@@ -305,7 +296,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     if {[catch {
         set groups {}
         foreach {stage path} $density::stages {
-            lappend groups {*}[density::pairs [density::read_file [file join $root ip $stage.sp]] $stage $path]
+            lappend groups {*}[density::pairs [text::load [file join $root ip $stage.sp]] $stage $path]
         }
     } message]} {
         puts stderr "make density: $message"
@@ -333,7 +324,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
             puts stderr "make density: ngspice failed at $corner ($message), see $log and $messages"
             exit 1
         }
-        set output "[density::read_file $log]\n[density::read_file $messages]"
+        set output "[text::load $log]\n[text::load $messages]"
         if {[catch {density::figures $output $settings $groups} found]} {
             puts stderr "make density: $corner, $found, see $log and $messages"
             exit 1

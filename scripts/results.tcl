@@ -2,22 +2,13 @@
 # writes the README's results table from the last signoff run
 
 package require json
+source [file join [file dirname [file normalize [info script]]] text.tcl]
 
 namespace eval results {}
 
-proc results::read_file {path} {
-    if {![file isfile $path]} {
-        error "no file $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
 # signoff's own table, rows kept as they are
 proc results::table {path} {
-    set lines [split [string trim [read_file $path]] \n]
+    set lines [split [string trim [text::load $path]] \n]
     set header {| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |}
     if {[lindex $lines 0] ne $header || ![string match {|---|*} [lindex $lines 1]]} {
         error "$path is not a signoff results table"
@@ -35,7 +26,7 @@ proc results::table {path} {
 }
 
 proc results::verdict {path} {
-    set report [json::json2dict [read_file $path]]
+    set report [json::json2dict [text::load $path]]
     if {![dict exists $report verdict]} {
         error "$path has no verdict"
     }
@@ -75,7 +66,7 @@ if {[info exists argv0] && [file tail $argv0] eq [file tail [info script]]} {
     set table [file join $root build signoff khaki_band spec table.md]
     set readme [file join $root README.md]
     set commit [exec git -C $root describe --always --dirty]
-    set text [results::splice [results::read_file $readme] [results::block $report $table $commit]]
+    set text [results::splice [text::load $readme] [results::block $report $table $commit]]
     set handle [open $readme w]
     puts -nonewline $handle $text
     close $handle

@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] .. scripts density.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases density]
 
 proc stage {name} {
-    density::pairs [density::read_file [file join $::cases $name]] c4_stage1 xkhaki.xcore.xstage1
+    density::pairs [text::load [file join $::cases $name]] c4_stage1 xkhaki.xcore.xstage1
 }
 
 proc group {groups prefix} {

@@ -11,7 +11,7 @@ test table-rows {both rows of the table are kept, worst figures as signoff wrote
 } -result {1 1 1 1}
 
 test splice-replaces {the old table between the markers is replaced and the rest kept} -body {
-    set readme [results::read_file [file join $cases readme.md]]
+    set readme [text::load [file join $cases readme.md]]
     set text [results::splice $readme "new table\n"]
     list [regexp {old table} $text] [regexp {new table\n<!-- results end -->} $text] [regexp {## Pins} $text]
 } -result {0 1 1}
@@ -33,7 +33,7 @@ test table-short-row {a row with missing cells stops} -body {
 } -returnCodes error -match glob -result {*has a garbled row*}
 
 test readme-no-markers {a README without the markers stops} -body {
-    results::splice [results::read_file [file join $cases nomarkers.md]] "new table\n"
+    results::splice [text::load [file join $cases nomarkers.md]] "new table\n"
 } -returnCodes error -result {the README has no results markers}
 
 cleanupTests

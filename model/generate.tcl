@@ -1,0 +1,372 @@
+#!/usr/bin/env tclsh
+# khaki-band model parameters from block runs, and the model against the transistor channel
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here sections.tcl]
+source [file join $here .. scripts text.tcl]
+source [file join $here .. fit fit.tcl]
+
+namespace eval model {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable osdi [file join $root build model khaki_band.osdi]
+    variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+    variable bands {0 L 1 H}
+
+    # a finite number as ngspice prints it, so nan and inf stop a run
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+}
+
+# one ngspice run in its folder; any error line voids it
+# Notes go to stderr and would split the figure lines on stdout, so each has its own file.
+proc model::simulate {folder name text} {
+    text::save [file join $folder $name.sp] $text
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b $name.sp > $name.log 2> $name.err} message]
+    cd $here
+    set log [text::load [file join $folder $name.log]]
+    if {$status} {
+        error "ngspice failed on $name.sp ($message), see [file join $folder $name.log]"
+    }
+    foreach line [split $log\n[text::load [file join $folder $name.err]] \n] {
+        if {[regexp -nocase {^\s*error|\merror:} $line]} {
+            error "$name.sp: '$line', see [file join $folder $name.log]"
+        }
+    }
+    return $log
+}
+
+proc model::fill {template map} {
+    variable root
+    return [string map $map [text::load [file join $root model $template]]]
+}
+
+# the channel's own subcircuit without its includes, whose cells come from the netlist
+proc model::channel {} {
+    variable root
+    set lines {}
+    foreach line [split [text::load [file join $root ip khaki_band.sp]] \n] {
+        if {![regexp -nocase {^\s*\.include} $line]} {
+            lappend lines $line
+        }
+    }
+    return [join $lines \n]
+}
+
+# "word value word value" after a tag, as a dict
+proc model::fields {log tag count} {
+    variable number
+    set found {}
+    foreach line [split $log \n] {
+        set all [regexp -all -inline {\S+} $line]
+        if {[lindex $all 0] ne $tag} {
+            continue
+        }
+        set words [lrange $all $count end]
+        if {[llength $words] % 2} {
+            error "unreadable line '$line'"
+        }
+        foreach {name value} $words {
+            if {![regexp $number $value]} {
+                error "no number for $name in '$line'"
+            }
+        }
+        dict set found [lrange $all 1 [expr {$count - 1}]] $words
+    }
+    return $found
+}
+
+# complex columns of a wrdata file: frequency, then real and imaginary of each vector
+proc model::columns {path names} {
+    set data [dict create]
+    set header 1
+    foreach line [split [text::load $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        if {$header} {
+            set header 0
+            continue
+        }
+        set values [regexp -all -inline {\S+} $line]
+        set frequency [lindex $values 0]
+        set index 1
+        foreach name $names {
+            dict lappend data $name $frequency [lindex $values $index] [lindex $values [expr {$index + 1}]]
+            incr index 2
+        }
+    }
+    return $data
+}
+
+# one AC run of c4_core for each code of both ranges
+proc model::runs {currents vdd} {
+    variable bands
+    variable codes
+    set lines {}
+    foreach {band name} $bands {
+        lappend lines "alter vrange dc = [expr {$band * $vdd}]"
+        foreach code $codes {
+            set target [expr {$code * 125 * ($band ? 8 : 1)}]
+            lappend lines \
+                "alter iidac dc = [dict get $currents $code]" \
+                "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
+                "let slope = deriv(vdb(vo2))" \
+                "meas ac f0 when slope=0 fall=1" \
+                "meas ac peak max vdb(vo2)" \
+                "echo \"core $band $code f0 \$&f0 peak \$&peak\""
+            if {$code == 8} {
+                lappend lines \
+                    "let stage1 = v(xcore.vo1)" \
+                    "let stage2 = v(vo2) / v(xcore.vo1)" \
+                    "let follower = v(out) / v(vo2)" \
+                    "let input = i(vin)" \
+                    "wrdata sections_$name stage1 stage2 follower input"
+            }
+            lappend lines "destroy all"
+        }
+    }
+    return [join $lines \n]\n
+}
+
+proc model::blocks {folder header netlist vdd} {
+    variable codes
+    variable bands
+
+    # bias_dac into c4_core's input diode
+    set log [simulate $folder dac [fill dac.sp.in [list @HEADER@ $header @NETLIST@ $netlist @VDD@ $vdd]]]
+    set dac [fields $log dac 2]
+    set pin [fields $log pin 1]
+    if {![dict exists $pin {}]} {
+        error "no reference pin figures in [file join $folder dac.log]"
+    }
+    set pin [dict get $pin {}]
+    set sources [fields $log source 2]
+    set currents {}
+    foreach code $codes {
+        if {![dict exists $dac $code]} {
+            error "no bias_dac figures for code $code in [file join $folder dac.log]"
+        }
+        dict set currents $code [dict get $dac $code idac]
+    }
+    set levels [dict get $dac 8]
+
+    # c4_core at those currents, the references and buffer gate held where bias_dac puts them
+    set map [list @HEADER@ $header @NETLIST@ $netlist @VDD@ $vdd @RUNS@ [runs $currents $vdd] \
+            @IDAC8@ [dict get $currents 8]]
+    foreach name {vref vref1 vref2 vbuf} {
+        lappend map @[string toupper $name]@ [dict get $levels $name]
+    }
+    foreach name {vref vref1 vref2} index {0 1 2} {
+        if {![dict exists $sources $index]} {
+            error "no source impedance of $name in [file join $folder dac.log]"
+        }
+        lappend map @R[string toupper $name]@ [dict get $sources $index resistance] \
+            @C[string toupper $name]@ [dict get $sources $index capacitance]
+    }
+    set log [simulate $folder core [fill core.sp.in $map]]
+    set core [fields $log core 3]
+    set level [fields $log level 1]
+    set output [fields $log pin 1]
+    if {![dict exists $level {}] || ![dict exists $output {}]} {
+        error "no output figures in [file join $folder core.log]"
+    }
+    set pin [dict merge $pin [dict get $output {}]]
+    foreach {band name} $bands {
+        foreach code $codes {
+            if {![dict exists $core [list $band $code]]} {
+                error "no c4_core figures for range $name code $code in [file join $folder core.log]"
+            }
+        }
+    }
+    foreach name {iref_resistance out_resistance} {
+        if {![dict exists $pin $name]} {
+            error "no $name in the block runs of $folder"
+        }
+    }
+    return [dict create dac $dac core $core level [dict get $level {}] pin $pin]
+}
+
+# the model card, every figure from the block runs
+proc model::card {folder runs} {
+    variable codes
+    variable bands
+    set gains {}
+    foreach {stage pair} $fit::capacitors {
+        lassign $pair c1 c2
+        lappend gains [expr {double($c1) / $c2}]
+    }
+    lassign $gains gain1 gain2
+    set lines [list ".model khaki_band_model khaki_band" "+ gain1=$gain1 gain2=$gain2"]
+    set notes {}
+
+    foreach {band name} $bands {
+        set row {}
+        foreach code $codes {
+            lappend row "f0_[string tolower $name]$code=[dict get $runs core [list $band $code] f0]"
+        }
+        lappend lines "+ [join $row { }]"
+    }
+
+    foreach {band name} $bands {
+        set data [columns [file join $folder sections_$name] {stage1 stage2 follower input}]
+        # a third to three times the target, below the parasitic poles of the extracted core
+        set target [expr {8 * 125 * ($band ? 8 : 1)}]
+        set core {}
+        foreach {frequency a1 b1} [dict get $data stage1] {- a2 b2} [dict get $data stage2] {
+            if {$frequency >= $target / 3.0 && $frequency <= $target * 3.0} {
+                lappend core $frequency [expr {$a1 * $a2 - $b1 * $b2}] [expr {$a1 * $b2 + $a2 * $b1}]
+            }
+        }
+        set sections [sections::fit $core $gains]
+        set suffix [string tolower $name]
+        foreach index {1 2} {
+            set row {}
+            foreach tau {tau_l tau_h tau_b tau_f} {
+                lappend row "${tau}${index}_$suffix=[dict get $sections $index $tau]"
+            }
+            lappend lines "+ [join $row { }]"
+        }
+        lappend notes "range $name sections against c4_core at code 8, worst [format %.2f [expr {100 * [dict get $sections worst]}]]%"
+        if {$band == 0} {
+            set follower [dict get $data follower]
+            set input [dict get $data input]
+        }
+    }
+
+    # follower gain and input capacitance at the middle of the code 8 sweep
+    set middle [expr {[llength $follower] / 6 * 3}]
+    lassign [lrange $follower $middle [expr {$middle + 2}]] frequency real imaginary
+    set buffer_gain [expr {hypot($real, $imaginary)}]
+    lassign [lrange $input $middle [expr {$middle + 2}]] frequency real imaginary
+    set capacitance [expr {hypot($real, $imaginary) / (2 * acos(-1) * $frequency)}]
+
+    set dac [dict get $runs dac 8]
+    set pin [dict get $runs pin]
+    set resistance [dict get $pin iref_resistance]
+    set vsg [expr {$::env(SIGNOFF_VDD) - [dict get $dac iref] - $resistance * abs([dict get $dac irefdc])}]
+    lappend lines "+ buffer_gain=$buffer_gain out_dc=[dict get $runs level out] out_resistance=[dict get $pin out_resistance]"
+    lappend lines "+ in_capacitance=$capacitance iref_vsg=$vsg iref_resistance=$resistance"
+    return [list [join $lines \n]\n $notes]
+}
+
+proc model::agreement {folder header netlist card} {
+    variable root
+    variable osdi
+    set log [simulate $folder agreement [fill agreement.sp.in [list @HEADER@ $header @NETLIST@ $netlist \
+            @CHANNEL@ [channel] @ROOT@ $root @CARD@ $card @OSDI@ $osdi]]]
+    set found [fields $log agreement 1]
+    if {![dict exists $found {}]} {
+        error "no agreement figures in [file join $folder agreement.log]"
+    }
+    return [dict get $found {}]
+}
+
+# the model alone at every code: its f0 map, and a sweep of each code for the correction fit
+proc model::records {folder card vdd} {
+    variable osdi
+    variable bands
+    variable codes
+    set lines {}
+    foreach {band name} $bands {
+        lappend lines "alter vrange dc = [expr {$band * $vdd}]"
+        foreach code $codes {
+            foreach bit {0 1 2 3} {
+                lappend lines "alter vcode$bit dc = [expr {($code >> $bit) % 2 * $vdd}]"
+            }
+            set target [expr {$code * 125 * ($band ? 8 : 1)}]
+            set sweep [format sweep_%s%02d $name $code]
+            lappend lines \
+                "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
+                "let slope = deriv(vdb(out))" \
+                "meas ac f0 when slope=0 fall=1" \
+                "meas ac peak max vdb(out)" \
+                "echo \"map $band $code f0 \$&f0 peak \$&peak\"" \
+                "let start = f0 / $fit::span" \
+                "let stop = f0 * $fit::span" \
+                "set start = \"\$&start\"" \
+                "set stop = \"\$&stop\"" \
+                "destroy all" \
+                "ac dec $fit::per_decade \$start \$stop" \
+                "let magnitude = mag(v(out))" \
+                "wrdata $sweep magnitude" \
+                "destroy all"
+        }
+    }
+    set log [simulate $folder records [fill records.sp.in [list @CARD@ $card @VDD@ $vdd @OSDI@ $osdi \
+            @RUNS@ [join $lines \n]]]]
+    set map [fields $log map 3]
+
+    set table [list "# the model's f0 map and the correction fit of its sweeps, written by model/generate.tcl (make model)" \
+        "# range code target_hz model_f0_hz f0_over_target peak_db fit_f0_hz fit_over_target corrected_code"]
+    foreach {band name} $bands {
+        foreach code $codes {
+            if {![dict exists $map [list $band $code]]} {
+                error "no model figures for range $name code $code in [file join $folder records.log]"
+            }
+            set channel [setting::parse $name $code]
+            set sweep [file join $folder [format sweep_%s%02d $name $code]]
+            set text "# |v(out)| of the model for 1 V at in, range $name code $code\n[text::load $sweep]"
+            text::save $sweep.txt $text
+            file delete $sweep
+            set found [fit::result $channel [fit::sweep $sweep.txt]]
+            set f0 [dict get $map [list $band $code] f0]
+            set target [dict get $channel target_hz]
+            lappend table [format "%s %2d %6.0f %10.2f %7.4f %6.2f %10.2f %7.4f %2d" $name $code $target $f0 \
+                [expr {$f0 / $target}] [dict get $map [list $band $code] peak] [dict get $found f0_hz] \
+                [dict get $found ratio] [dict get $found corrected]]
+        }
+    }
+    text::save [file join $folder f0_map.txt] [join $table \n]\n
+}
+
+proc model::main {} {
+    variable osdi
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
+        if {![info exists ::env($name)]} {
+            error "$name is not set, so no corner is given"
+        }
+    }
+    if {![file isfile $osdi]} {
+        error "no compiled model at $osdi (make model builds it)"
+    }
+
+    # make model keeps its records, which the testbench never writes
+    set keep {}
+    if {[info exists ::env(MODEL_RECORDS)] && $::env(MODEL_RECORDS) ne ""} {
+        set keep [file normalize $::env(MODEL_RECORDS)]
+    }
+    set folder $::env(SIGNOFF_DIR)
+    cd $folder
+
+    set runs [blocks $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
+    lassign [card $folder $runs] text notes
+    set card [file join $folder khaki_band_model.spice]
+    text::save $card "* generated by model/generate.tcl from block runs at $::env(SIGNOFF_CORNER)\n$text"
+    foreach note $notes {
+        puts "note: $note"
+    }
+
+    set figures [agreement $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $card]
+    set channel [dict get $figures f0_channel]
+    set own [dict get $figures f0_model]
+    puts "channel_f0_hz = $channel"
+    puts "model_f0_hz = $own"
+    puts "f0_error_pct = [expr {100.0 * abs($own - $channel) / $channel}]"
+
+    if {$keep ne ""} {
+        file mkdir $keep
+        file copy -force $card [file join $keep khaki_band_model.spice]
+        text::save [file join $keep agreement.txt] \
+            "corner $::env(SIGNOFF_CORNER) channel_f0_hz $channel model_f0_hz $own\n"
+        records $keep [file join $keep khaki_band_model.spice] $::env(SIGNOFF_VDD)
+        puts "note: records in $keep"
+    }
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {model::main} message]} {
+        puts stderr "model: $message"
+        exit 1
+    }
+}

@@ -1,0 +1,497 @@
+#!/usr/bin/env tclsh
+# make datasheet: doc/datasheet.md and its plots from the last whole signoff runs and the model
+
+package require json
+source [file join [file dirname [file normalize [info script]]] results.tcl]
+
+namespace eval datasheet {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+    variable corners {tt ss_cold ff_hot}
+    variable bands {0 L 1 H}
+    variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+}
+
+# the run's report, which must be of the tree as it stands
+proc datasheet::report {path} {
+    variable root
+    set report [json::json2dict [text::load $path]]
+    foreach key {verdict inputs checks} {
+        if {![dict exists $report $key]} {
+            error "$path has no $key"
+        }
+    }
+    set changed {}
+    dict for {name digest} [dict get $report inputs] {
+        set file [file join $root $name]
+        if {![file isfile $file] || [lindex [exec sha256sum $file] 0] ne $digest} {
+            lappend changed $name
+        }
+    }
+    if {[llength $changed]} {
+        error "$path is of another tree ([join [lrange $changed 0 2] {, }] changed since), so signoff must run again"
+    }
+    return $report
+}
+
+proc datasheet::stamp {path} {
+    clock format [file mtime $path] -format {%Y-%m-%d %H:%M UTC} -gmt 1
+}
+
+# name, figure and about of each [[spec]] in a configuration
+proc datasheet::specs {path} {
+    set rows {}
+    set inside 0
+    foreach line [split [text::load $path] \n] {
+        set line [string trim $line]
+        if {[string index $line 0] eq "\["} {
+            if {$inside} {
+                lappend rows $row
+            }
+            set inside [expr {$line eq {[[spec]]}}]
+            set row {}
+            continue
+        }
+        if {$inside && [regexp {^(\w+)\s*=\s*"(.*)"$} $line -> key value]} {
+            dict set row $key $value
+        }
+    }
+    if {$inside} {
+        lappend rows $row
+    }
+    return $rows
+}
+
+# process, supply, temperature and passives of a corner, from the first line of a deck that signoff wrote
+proc datasheet::condition {deck} {
+    set text [text::load $deck]
+    if {![regexp -line {^\* run at (\w+), ([0-9.]+) V, (-?[0-9.]+) C(?:, res (\w+), cap (\w+))?$} $text \
+            -> process vdd temp res cap]} {
+        error "$deck names no corner"
+    }
+    if {$res eq ""} {
+        set res nominal
+        set cap nominal
+    }
+    return [list $process $vdd $temp $res $cap]
+}
+
+# "range B code N: f0 F Hz" lines of the f0map testbench
+proc datasheet::f0map {log} {
+    set found {}
+    foreach {- band code f0} [regexp -all -inline -line {^range ([01]) code (\d+): f0 (\S+) Hz$} [text::load $log]] {
+        dict set found $band $code $f0
+    }
+    if {[llength [concat {*}[dict values $found]]] != 56} {
+        error "$log does not give f0 at all 28 codes"
+    }
+    return $found
+}
+
+proc datasheet::harmonics {log} {
+    set levels {}
+    foreach {- order power} [regexp -all -inline -line {^harmonic (\d+) (\S+)$} [text::load $log]] {
+        lappend levels $order $power
+    }
+    if {[llength $levels] != 18} {
+        error "$log does not give nine harmonics"
+    }
+    return $levels
+}
+
+# the model's own records of one corner, from make model
+proc datasheet::records {folder} {
+    set map {}
+    foreach line [split [text::load [file join $folder f0_map.txt]] \n] {
+        if {[regexp {^([LH])\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)$} $line \
+                -> range code target f0 ratio peak fitted fitted_ratio corrected]} {
+            dict set map $range $code [dict create target $target f0 $f0 ratio $ratio corrected $corrected]
+        }
+    }
+    if {[llength [concat {*}[dict values $map]]] != 56} {
+        error "[file join $folder f0_map.txt] does not hold all 28 codes"
+    }
+    return $map
+}
+
+proc datasheet::gnuplot {folder name script} {
+    text::save [file join $folder $name.gp] $script
+    if {[catch {exec gnuplot [file join $folder $name.gp] 2>@1} message]} {
+        error "gnuplot failed on $name.gp: $message"
+    }
+}
+
+proc datasheet::plots {folder run model} {
+    variable root
+    variable corners
+    variable bands
+    variable codes
+    set doc [file join $root doc]
+    set style "set terminal pngcairo size 640,400 font 'sans,10'\nset termoption noenhanced\nset grid\nset key outside right\n"
+
+    # response of every code at tt
+    set lines {}
+    foreach {band name} $bands {
+        foreach code $codes {
+            set data [file join $run spec f0map tt response_$band$code]
+            if {![file isfile $data]} {
+                error "no response of range $name code $code in [file dirname $data]"
+            }
+            lappend lines "'$data' using 1:2 with lines lc rgb '[expr {$band ? "#c0392b" : "#1f618d"}]' notitle"
+        }
+    }
+    gnuplot $folder ac_family "$style
+set output '[file join $doc datasheet_ac_family.png]'
+set logscale x
+set xrange \[60:50000\]
+set yrange \[0:40\]
+set xlabel 'frequency (Hz)'
+set ylabel 'gain, in to out (dB)'
+set title 'every code, range L (blue) and H (red), tt'
+plot [join $lines {, }]
+"
+
+    # f0 over target, transistors and model
+    set table {}
+    foreach corner $corners {
+        set measured [f0map [file join $run spec f0map $corner run.log]]
+        set modelled [records [file join $model $corner]]
+        foreach {band name} $bands {
+            set rows {}
+            foreach code $codes {
+                set target [expr {$code * 125.0 * ($band ? 8 : 1)}]
+                lappend rows "[expr {$code + ($band ? 0.15 : -0.15)}] [expr {[dict get $measured $band $code] / $target}]\
+                    [dict get $modelled $name $code ratio]"
+            }
+            text::save [file join $folder ratio_${corner}_$name.txt] [join $rows \n]\n
+        }
+    }
+    set lines {}
+    foreach corner $corners colour {#1e8449 #1f618d #c0392b} {
+        foreach name {L H} point {7 5} {
+            lappend lines "'[file join $folder ratio_${corner}_$name.txt]' using 1:2 with linespoints pt $point lc rgb '$colour' title '$corner $name'"
+        }
+        lappend lines "'[file join $folder ratio_${corner}_L.txt]' using 1:3 with points pt 1 lc rgb '$colour' notitle"
+        lappend lines "'[file join $folder ratio_${corner}_H.txt]' using 1:3 with points pt 1 lc rgb '$colour' notitle"
+    }
+    gnuplot $folder f0_ratio "$style
+set output '[file join $doc datasheet_f0_ratio.png]'
+set xrange \[1.5:15.5\]
+set yrange \[0.75:1.25\]
+set xlabel 'code N'
+set ylabel 'f0 / target'
+set title 'transistors (filled), model (crosses); limits 0.8 and 1.2'
+set arrow from 1.5,0.8 to 15.5,0.8 nohead dt 2
+set arrow from 1.5,1.2 to 15.5,1.2 nohead dt 2
+plot [join $lines {, }]
+"
+
+    # input-referred noise at range L code 8
+    set lines {}
+    foreach corner $corners colour {#1e8449 #1f618d #c0392b} {
+        set data [file join $run spec noise $corner noise-spectrum]
+        if {![file isfile $data]} {
+            error "no noise spectrum in [file dirname $data]"
+        }
+        lappend lines "'$data' using 1:(\$2*1e9) with lines lc rgb '$colour' title '$corner'"
+    }
+    gnuplot $folder noise "$style
+set output '[file join $doc datasheet_noise.png]'
+set logscale xy
+set xlabel 'frequency (Hz)'
+set ylabel 'input-referred noise (nV/sqrt(Hz))'
+set title 'range L code 8, the 10 kOhm source included'
+set arrow from 500, graph 0 to 500, graph 1 nohead dt 2
+set arrow from 2000, graph 0 to 2000, graph 1 nohead dt 2
+plot [join $lines {, }]
+"
+
+    # harmonics of a tone at f0, 200 mVpp at out
+    set lines {}
+    foreach corner $corners colour {#1e8449 #1f618d #c0392b} offset {-0.2 0 0.2} {
+        set levels [harmonics [file join $run spec thd $corner run.log]]
+        set fundamental [lindex $levels 1]
+        set rows {}
+        foreach {order power} $levels {
+            if {$order > 1} {
+                lappend rows "[expr {$order + $offset}] [expr {10 * log10($power / $fundamental)}]"
+            }
+        }
+        text::save [file join $folder harmonics_$corner.txt] [join $rows \n]\n
+        lappend lines "'[file join $folder harmonics_$corner.txt]' using 1:2:(-120):2 with yerrorbars pt 7 lc rgb '$colour' title '$corner'"
+    }
+    gnuplot $folder spectrum "$style
+set output '[file join $doc datasheet_spectrum.png]'
+set xrange \[1.5:9.5\]
+set yrange \[-120:-30\]
+set xtics 2,1,9
+set xlabel 'harmonic of f0'
+set ylabel 'level (dBc)'
+set title 'range L code 8, a tone at f0 and 200 mVpp at out'
+plot [join $lines {, }]
+"
+}
+
+# the README's table under a heading, as it stands
+proc datasheet::section {readme heading} {
+    set lines {}
+    set inside 0
+    foreach line [split $readme \n] {
+        if {[string match "## *" $line]} {
+            set inside [expr {$line eq "## $heading"}]
+            continue
+        }
+        if {$inside && [string match |* $line]} {
+            lappend lines $line
+        }
+    }
+    if {[llength $lines] < 3} {
+        error "the README has no table under $heading"
+    }
+    return [join $lines \n]
+}
+
+# the characteristics table: signoff's rows with the netlist that each figure comes from
+proc datasheet::characteristics {channel core} {
+    variable root
+    set sources {}
+    foreach path {signoff/khaki_band.limits.toml signoff/khaki_band.toml signoff/c4_core.limits.toml} {
+        foreach row [specs [file join $root $path]] {
+            if {![dict exists $row about] || ![dict exists $row figure]} {
+                continue
+            }
+            set bench [lindex [split [dict get $row figure] .] 0]
+            if {$bench eq "model"} {
+                set source "model against transistors"
+            } elseif {$path eq "signoff/c4_core.limits.toml"} {
+                set source "c4_core alone, extracted"
+            } else {
+                set source "transistors"
+            }
+            dict set sources [dict get $row about] $source
+        }
+    }
+    set lines {
+        "| Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |"
+        "|---|---|---|---|---|---|---|---|---|"
+    }
+    foreach table [list $channel $core] {
+        foreach row [lrange [split [results::table $table] \n] 2 end] {
+            set cells [lrange [split $row |] 1 end-1]
+            set about [string trim [lindex $cells 0]]
+            if {![dict exists $sources $about]} {
+                error "no source for the row '$about' of $table"
+            }
+            set status [string map {{ on the schematic} {}} [string trim [lindex $cells 7]]]
+            lappend lines "|[join [lrange $cells 0 6] |]| [dict get $sources $about] | $status |"
+        }
+    }
+    return [join $lines \n]
+}
+
+# signoff/pending as a table, each row's reason as it stands
+proc datasheet::pending {} {
+    variable root
+    set lines {"| Item | Reason |" "|---|---|"}
+    foreach line [split [string trim [text::load [file join $root signoff pending]]] \n] {
+        if {[regexp {^(\S+)\s+(.*)$} $line -> key reason]} {
+            lappend lines "| $key | [string map {| /} $reason] |"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::corners {run} {
+    variable corners
+    set lines {"| Corner | Process | vdd | Temperature | Resistors | Capacitors |" "|---|---|---|---|---|---|"}
+    foreach corner $corners {
+        lassign [condition [file join $run spec f0map $corner run.sp]] process vdd temp res cap
+        lappend lines "| $corner | $process | $vdd V | $temp C | $res | $cap |"
+    }
+    return [join $lines \n]
+}
+
+# corrected code of every code at each corner, from the model's sweeps
+proc datasheet::corrections {model} {
+    variable corners
+    variable codes
+    set lines [list "| Range | Corner | [join $codes { | }] |" "|---|---|[string repeat ---| [llength $codes]]"]
+    foreach range {L H} {
+        foreach corner $corners {
+            set map [records [file join $model $corner]]
+            set row [lmap code $codes {dict get $map $range $code corrected}]
+            lappend lines "| $range | $corner | [join $row { | }] |"
+        }
+    }
+    return [join $lines \n]
+}
+
+# figures of the model testbench at each corner of the whole run
+proc datasheet::agreement {run} {
+    variable corners
+    set lines {"| Corner | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |" "|---|---|---|---|"}
+    foreach corner $corners {
+        set log [text::load [file join $run spec model $corner command.log]]
+        set row [list $corner]
+        foreach name {channel_f0_hz model_f0_hz f0_error_pct} {
+            if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
+                error "no $name in the model testbench of $corner"
+            }
+            lappend row [format [expr {$name eq "f0_error_pct" ? "%.3f" : "%.1f"}] $value]
+        }
+        lappend lines "| [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::document {run core model example} {
+    variable root
+    variable corners
+    set readme [text::load [file join $root README.md]]
+    set channel_report [file join $run report.json]
+    set core_report [file join $core report.json]
+    set commit [exec git -C $root describe --always --dirty]
+    set stamps {}
+    foreach corner $corners {
+        lappend stamps "$corner [stamp [file join $model $corner f0_map.txt]]"
+    }
+
+    append text "# khaki-band datasheet\n\n"
+    append text "<!-- generated by scripts/datasheet.tcl (make datasheet) with its plots; do not edit by hand -->\n\n"
+    append text "khaki-band is a programmable audio band-pass channel for SKY130 that sits between an\n"
+    append text "acoustic or vibration sensor and a microcontroller's SAR ADC. Two capacitively\n"
+    append text "coupled current conveyor (C4) stages in subthreshold form a fourth-order band-pass,\n"
+    append text "whose centre frequency is N x 125 Hz in range L and N x 1 kHz in range H for a\n"
+    append text "static code N from 2 to 15. Every time constant follows a bias current mirrored from\n"
+    append text "the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source\n"
+    append text "follower drives the ADC's 4 pF sample capacitor. There is no logic.\n\n"
+    append text "The figures come from the `signoff run signoff/khaki_band.toml` of [stamp $channel_report]\n"
+    append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]) and the `signoff run signoff/c4_core.toml` of\n"
+    append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]), both on commit $commit.\n"
+    append text "The channel's figures simulate c4_core from its drawn layout, extracted with its\n"
+    append text "wiring capacitance, and bias_dac and buffer from their schematics with estimated\n"
+    append text "wire loads. The model's records come from `make model` at each corner\n"
+    append text "([join $stamps {, }]).\n\n"
+
+    append text "## Blocks\n\n[section $readme Blocks]\n\n"
+    append text "## Pins\n\n[section $readme Pins]\n\n"
+
+    append text "## Operating conditions\n\n"
+    append text "The supply runs from 1.62 V to 1.98 V and the temperature from 0 C to 70 C. The\n"
+    append text "host sinks a PTAT reference current from iref, 50 nA at 27 C, which is not counted in\n"
+    append text "the supply current. The testbenches drive in through 10 kOhm and load out with the\n"
+    append text "ADC's sampling switch and 4 pF capacitor, precharged to vdd before each acquisition.\n"
+    append text "Every row is held at these corners.\n\n"
+    append text "[corners $run]\n\n"
+
+    append text "## Characteristics\n\n"
+    append text "Each row is the specification's, with its worst figure over the corners, where it\n"
+    append text "was found and the lowest and highest figures. Transistors means the whole channel\n"
+    append text "with c4_core extracted. The mismatch rows are the sigma over mean of 30 fixed-seed\n"
+    append text "samples at tt. Stretch rows are printed and gate nothing.\n\n"
+    append text "[characteristics [file join $run spec table.md] [file join $core spec table.md]]\n\n"
+    append text "These items are open, and signoff/pending gives each reason.\n\n[pending]\n\n"
+
+    append text "## Typical curves\n\n"
+    append text "!\[response of every code\](datasheet_ac_family.png)\n\n"
+    append text "Gain from in to out at every code of both ranges at tt, from the f0map testbench\n"
+    append text "of the khaki_band run above.\n\n"
+    append text "!\[f0 over target\](datasheet_f0_ratio.png)\n\n"
+    append text "f0 over its target at every code, at the three corners. The transistor figures are\n"
+    append text "the f0map testbench's of the khaki_band run above, and the crosses are the model's\n"
+    append text "own f0 map from `make model`.\n\n"
+    append text "!\[input-referred noise\](datasheet_noise.png)\n\n"
+    append text "Input-referred noise density at range L code 8, from the .noise analysis of the\n"
+    append text "noise testbench of the khaki_band run above. The row integrates it from 500 Hz to\n"
+    append text "2 kHz (dashed).\n\n"
+    append text "!\[output spectrum\](datasheet_spectrum.png)\n\n"
+    append text "Harmonics of out for a tone at f0 that gives 200 mVpp there, range L code 8, from the\n"
+    append text "transient of the thd testbench of the khaki_band run above (a Fourier transform over\n"
+    append text "four whole periods after ten).\n\n"
+    append text "!\[c4_core layout\](c4_core_layout.png)\n\n"
+    append text "The drawn core, 474 um by 552 um, from `make layout`, which the c4_core run above\n"
+    append text "checks for DRC and LVS and extracts.\n\n"
+
+    append text "## Behavioural model\n\n"
+    append text "model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and\n"
+    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit and reads code0 to\n"
+    append text "code3 and range as CMOS levels. Each of its two sections is the C4 transfer function\n\n"
+    append text "    H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)\n\n"
+    append text "from \"A Programmable Bandpass Array Using Floating-Gate Elements\", section 2,\n"
+    append text "equation 1, where tau_b stands for tau_l + tau_f (C_O/(kappa C_2) - 1). C1/C2 is 10\n"
+    append text "for the first section and 9 for the second. out is the buffer's DC level plus its\n"
+    append text "gain times the second section's output, behind the buffer's output resistance, and\n"
+    append text "in carries stage 1's input capacitance.\n\n"
+    append text "`make model CORNER=tt` (or ss_cold, ff_hot) writes the parameters as a .model card,\n"
+    append text "build/model/CORNER/khaki_band_model.spice, from block runs at that corner. bias_dac\n"
+    append text "feeds the input of c4_core and gives idac at every code, the references and their\n"
+    append text "source impedances. c4_core, extracted and loaded by the buffer, is swept at each\n"
+    append text "idac in both ranges, and its f0 at each code is the model's f0 map. Both sections\n"
+    append text "are fitted together to c4_core's complex response at code 8 of each range, because\n"
+    append text "stage 2's input loads stage 1 near f0, and every time constant is scaled by the map\n"
+    append text "at the other codes. An instance reads\n\n"
+    append text "    .control\n    pre_osdi build/model/khaki_band.osdi\n    .endc\n"
+    append text "    .include build/model/tt/khaki_band_model.spice\n"
+    append text "    nkhaki in out code0 code1 code2 code3 range iref vdd vss khaki_band_model\n\n"
+    append text "The model testbench of the khaki_band run above makes the block runs afresh at\n"
+    append text "each corner and compares the model with the transistor channel at range L code 8.\n\n"
+    append text "[agreement $run]\n\n"
+    append text "The model is noiseless and draws no supply current. It keeps code 8's section\n"
+    append text "shape at every code, so its peak gain does not follow the code, and its f0 does not\n"
+    append text "follow iref.\n\n"
+
+    append text "## Correction fit\n\n"
+    append text "f0 is untrimmed and lies within 20% of its target. A host that needs it closer\n"
+    append text "measures the response once and corrects the code, as in \"A Programmable Bandpass\n"
+    append text "Array Using Floating-Gate Elements\", section 4, equation 2. For two equal stages\n"
+    append text "1/|H| = a + b/omega^2 + c omega^2, with b = 1/(P tau_L^2) and c = tau_H^2/P, where\n"
+    append text "P = 90 is the product of both stages' C1/C2. The firmware procedure is:\n\n"
+    append text "1. Set range and code N, and wait 120 ms for the references to settle.\n"
+    append text "2. Find the peak of the response with a coarse sweep from target/3 to 3 x target.\n"
+    append text "3. Sweep from peak/1.1 to 1.1 x peak, at least 8 frequencies, measuring |H| as the\n"
+    append text "   ratio of the output's rms to the input's at each, with out at most 200 mVpp.\n"
+    append text "4. Fit a, b and c by least squares, each row weighted by |H|.\n"
+    append text "5. tau_L = 1/sqrt(P b), tau_H = sqrt(P c) and f0 = 1/(2 pi sqrt(tau_L tau_H)).\n"
+    append text "6. The corrected code is N x target/f0, rounded and held within 2 to 15, because f0\n"
+    append text "   follows the code's current.\n\n"
+    append text "The span of step 3 is narrow because the upper skirt falls more slowly than the\n"
+    append text "lower one, which the three-term form cannot follow. At a span of 1.1 the fitted f0\n"
+    append text "sits about 0.2% above the peak. `make fit RANGE=H CODE=4` runs steps 2 to 6 on the\n"
+    append text "schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured\n"
+    append text "sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is\n\n"
+    foreach line [split [string trim $example] \n] {
+        append text "    $line\n"
+    }
+    append text "\nThe codes that the fit gives for every code at each corner, from the model's sweeps of\n"
+    append text "`make model`, are\n\n"
+    append text "[corrections $model]\n"
+    return $text
+}
+
+proc datasheet::main {} {
+    variable root
+    set run [file join $root build signoff khaki_band]
+    set core [file join $root build signoff c4_core]
+    set model [file join $root build model]
+    set folder [file join $root build datasheet]
+    file mkdir $folder
+    if {[auto_execok gnuplot] eq ""} {
+        error "gnuplot is not installed (Debian package gnuplot-nox), and the plots need it"
+    }
+
+    # the make fit example, which also checks that the fit runs
+    if {[catch {exec [info nameofexecutable] [file join $root fit fit.tcl] H 4 2>@1} example]} {
+        error "make fit RANGE=H CODE=4 failed: $example"
+    }
+
+    set text [document $run $core $model $example]
+    plots $folder $run $model
+    text::save [file join $root doc datasheet.md] $text
+    puts "doc/datasheet.md and its plots, from [file join build signoff khaki_band report.json]"
+}
+
+if {[info exists ::argv0] && [file normalize $::argv0] eq [file normalize [info script]]} {
+    if {[catch {datasheet::main} message]} {
+        puts stderr "make datasheet: $message"
+        exit 1
+    }
+}

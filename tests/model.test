@@ -1,0 +1,134 @@
+package require tcltest
+namespace import ::tcltest::*
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root model generate.tcl]
+set cases [file join $root tests cases model]
+
+# a response of two sections on a log sweep, as {frequency real imaginary ...}
+proc sweep {sections gains first last count} {
+    set points {}
+    for {set index 0} {$index < $count} {incr index} {
+        set frequency [expr {$first * (double($last) / $first) ** ($index / double($count - 1))}]
+        lappend points $frequency {*}[sections::response $sections $gains $frequency]
+    }
+    return $points
+}
+
+proc near {value expected} {
+    expr {abs($value / $expected - 1) < 1e-3}
+}
+
+# both sections keep tau_l/tau_h at 1.5, so the split of the fit gives them back
+set lower {tau_l 2.4e-4 tau_h 1.6e-4 tau_b 3.0e-4 tau_f -3.0e-5}
+set upper {tau_l 1.2e-4 tau_h 0.8e-4 tau_b 1.1e-4 tau_f 0.0}
+
+test sections-known {two sections come back within 0.1%, the lower natural frequency first} -body {
+    set found [sections::fit [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 120] {10 9}]
+    set checks {}
+    foreach index {1 2} truth [list $lower $upper] {
+        foreach name {tau_l tau_h tau_b} {
+            lappend checks [near [dict get $found $index $name] [dict get $truth $name]]
+        }
+    }
+    lappend checks [near [dict get $found 1 tau_f] -3.0e-5] [expr {abs([dict get $found 2 tau_f]) < 1e-12}]
+    lappend checks [expr {[dict get $found worst] < 1e-6}]
+} -result {1 1 1 1 1 1 1 1 1}
+
+test sections-order {the same sections given the other way round come back in the same order} -body {
+    set zero [dict replace $lower tau_f 0.0]
+    set found [sections::fit [sweep [dict create 1 $upper 2 $zero] {10 9} 300 3000 120] {10 9}]
+    list [near [dict get $found 1 tau_l] 2.4e-4] [near [dict get $found 1 tau_h] 1.6e-4] \
+        [near [dict get $found 2 tau_l] 1.2e-4] [near [dict get $found 2 tau_b] 1.1e-4]
+} -result {1 1 1 1}
+
+test sections-zero-sign {a feedthrough zero of either sign keeps its sign} -body {
+    set found [sections::fit [sweep [dict create 1 [dict replace $lower tau_f 2.0e-5] 2 $upper] {10 9} \
+        300 3000 120] {10 9}]
+    near [dict get $found 1 tau_f] 2.0e-5
+} -result 1
+
+test sections-gains {twice the gain halves tau_l and doubles tau_h for the same response} -body {
+    set data [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 120]
+    set found [sections::fit $data {20 9}]
+    set first [dict get $found 1]
+    list [near [dict get $first tau_l] [expr {2.4e-4 / sqrt(2)}]] [near [dict get $first tau_h] [expr {1.6e-4 * sqrt(2)}]] \
+        [near [dict get $first tau_b] 3.0e-4]
+} -result {1 1 1}
+
+test sections-inverted {a response of the wrong sign is no band-pass of two inverting stages} -body {
+    set data {}
+    foreach {frequency real imaginary} [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 60] {
+        lappend data $frequency [expr {-$real}] [expr {-$imaginary}]
+    }
+    sections::fit $data {10 9}
+} -returnCodes error -match glob -result {the response is no band-pass of two inverting stages*}
+
+test sections-short {fewer than 10 points stop} -body {
+    sections::fit [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 9] {10 9}
+} -returnCodes error -match glob -result {a section fit needs at least 10 points*}
+
+test sections-falling {frequencies that do not rise stop} -body {
+    set data [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 20]
+    lset data 30 [lindex $data 27]
+    sections::fit $data {10 9}
+} -returnCodes error -match glob -result {frequencies must rise*}
+
+test sections-garbled {a word that is no number stops} -body {
+    set data [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 20]
+    lset data 4 nan
+    sections::fit $data {10 9}
+} -returnCodes error -result {not a number: 'nan'}
+
+test sections-one-gain {a single gain stops} -body {
+    sections::fit [sweep [dict create 1 $lower 2 $upper] {10 9} 300 3000 20] {10}
+} -returnCodes error -match glob -result {two positive stage gains are needed*}
+
+test roots-known {a quartic with roots -1, -2 and -1 +/- 2j} -body {
+    # (1 + x)(1 + x/2)(1 + 0.4x + 0.2x^2)
+    lsort [lmap pair [sections::roots 1.9 1.3 0.5 0.1] {format {%.6f %.6f} {*}$pair}]
+} -result {{-1.000000 -2.000000} {-1.000000 0.000000} {-1.000000 2.000000} {-2.000000 0.000000}}
+
+test quadratics-order {a quartic splits into its two quadratics, the lower natural frequency first} -body {
+    # (1 + 0.5x + 0.25x^2)(1 + 0.4x + x^2)
+    lmap pair [sections::quadratics 0.9 1.45 0.6 0.25] {format {%.6f %.6f} {*}$pair}
+} -result {{0.400000 1.000000} {0.500000 0.250000}}
+
+test fields-dac {the figures of each code are read by code} -body {
+    set log [text::load [file join $cases dac.log]]
+    set found [model::fields $log dac 2]
+    list [dict keys $found] [dict get $found 8 idac] [dict get $found 2 vidac] \
+        [dict get [model::fields $log pin 1] {} iref_resistance] [dict get [model::fields $log source 2] 0 capacitance]
+} -result {{2 8} 6.64321E-09 0.299212 1.03099E+06 7.30775E-12}
+
+test fields-failed-measure {a measure that failed leaves a name without its number and stops} -body {
+    model::fields [text::load [file join $cases failed_measure.log]] core 3
+} -returnCodes error -result {unreadable line 'core 0 8 f0  peak 37.0496'}
+
+test fields-split {a line cut short stops} -body {
+    model::fields [text::load [file join $cases split.log]] dac 2
+} -returnCodes error -result {unreadable line 'dac 8 idac 6.64321E-09 vidac'}
+
+test fields-nan {a figure of nan stops} -body {
+    model::fields [text::load [file join $cases nan.log]] dac 2
+} -returnCodes error -result {no number for idac in 'dac 8 idac nan vidac 0.354229'}
+
+test fields-brace {a stray brace in a line is read as a word, and the line still stops} -body {
+    model::fields [text::load [file join $cases brace.log]] dac 2
+} -returnCodes error -match glob -result {no number for note in 'dac 8 idac 6.6E-09 vidac 0.35 note ?unbalanced'}
+
+test columns-wrdata {complex columns of a wrdata file, after its header line} -body {
+    set data [model::columns [file join $cases sections] {stage1 stage2}]
+    list [lrange [dict get $data stage1] 0 2] [lrange [dict get $data stage2] 3 5]
+} -result {{3.3333333333e+02 -1.6420261224e+00 -3.6095489736e+00} {3.3487278453e+02 -7.5050785227e-01 -2.6588290418e+00}}
+
+test generator-no-corner {without a corner from signoff the generator stops with status 1} -body {
+    set saved [array get ::env SIGNOFF_*]
+    foreach {name value} $saved {
+        unset ::env($name)
+    }
+    set status [catch {exec [info nameofexecutable] [file join $root model generate.tcl] 2>@1} message]
+    array set ::env $saved
+    list $status [string match {*SIGNOFF_HEADER is not set*} $message]
+} -result {1 1}
+
+cleanupTests

@@ -23,9 +23,15 @@ to 15. There is no logic. The code pins gate nfet switches in the DAC, so
 idac is N code units in both ranges. Each OTA is split into an L segment,
 always biased, and an H segment with seven times its pair's W/L, which the
 range pin biases through nfet switches in bias_mirror. Every input pair so
-runs between 10 and 100 nA per W/L at every code of its range, where
-pfet_01v8's gm/Id is flattest. In range L each H diode is pulled to vdd and
-each H tail is clamped to vss, so the H segments are off.
+runs near the 10 to 100 nA per W/L window where pfet_01v8's gm/Id is
+flattest, and within it except at the end codes at the ends of the
+temperature range (up to 11% below and 14% above, listed as density_window
+in signoff/pending). In range L each H diode is pulled to vdd and each H
+tail is clamped to vss, so the H segments are off.
+
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with
+its worst figure, the main curves, the behavioural model and the firmware
+procedure of the correction fit.
 
 ## Results
 
@@ -103,9 +109,9 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make results` | rewrites the results table above from the last sign-off run |
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
 | `make crossings` | the shortest testbench of each block at the crossings of the specification's ranges, with a summary in build/crossings/summary.txt |
-
-`make fit`, `make model` and `make datasheet` are not built yet, and stop
-with a message. signoff/pending lists them.
+| `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and a correction-fit sweep of each code to build/model/CORNER |
+| `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line instead |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, and `make model` at the three corners |
 
 ## Sign-off
 
@@ -121,6 +127,22 @@ LVS, extraction, and its peak gain alone on the extracted netlist). Only a
 last line of `SIGNOFF PASS` means a configuration is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed, with its reason,
 in signoff/pending.
+
+The model testbench is a command, `tclsh model/generate.tcl`, that signoff
+runs once at each corner with that corner's models and netlists. It makes
+the block runs of bias_dac and c4_core afresh, writes the model's
+parameters into its own run folder, and simulates the model and the
+transistor channel side by side at range L code 8. Nothing is shared with
+other testbenches or kept between runs.
+
+Three faults are planted in copies of the project by the sign-off runs, and
+each must fail a row that passes without it.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/short_dac_leg.patch | bias_dac's code-3 leg has seven of its eight unit pairs | f0_accuracy, signoff/khaki_band.toml |
+| tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
+| tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
 ![c4_core layout](doc/c4_core_layout.png)
 
@@ -155,9 +177,10 @@ crossing. The results are recorded in doc/design_notes.rst.
 
 ## Tools
 
-ngspice 45, signoff, Magic with the SKY130 PDK under $PDK_ROOT (sky130A,
-with libs.tech/combined and libs.tech/magic), Tcl 8.6 with tcllib (its json
-package) and GNU make. `make typ` also needs gnuplot (Debian package
-gnuplot-nox) for its plot, and `make layout` needs the klayout module of
-$PYTHON_EXE for the picture. .ci/run installs make, Tcl, tcllib and
+ngspice 45, signoff, OpenVAF (for the model, compiled with
+`--target_cpu generic`), Magic with the SKY130 PDK under $PDK_ROOT
+(sky130A, with libs.tech/combined and libs.tech/magic), Tcl 8.6 with tcllib
+(its json package) and GNU make. `make typ` and `make datasheet` also need
+gnuplot (Debian package gnuplot-nox) for their plots, and `make layout`
+needs the klayout module of $PYTHON_EXE for the picture. .ci/run installs make, Tcl, tcllib and
 gnuplot-nox from Debian where they are missing, and checks for the rest.
