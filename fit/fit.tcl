@@ -11,6 +11,9 @@ namespace eval fit {
     variable codes {2 15}
     variable fewest 8
 
+    # a finite number as written, so nan and inf are refused
+    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+
     # ac run from peak/span to peak*span, after a search from target/3 to 3*target
     # The span is kept narrow because the channel's upper skirt falls at about 25 dB per
     # decade against 40 for its lower one, which the symmetric three-term form cannot follow.
@@ -38,7 +41,7 @@ proc fit::gain {} {
 # frequency and magnitude pairs of a sweep file, every line checked
 proc fit::sweep {path} {
     variable fewest
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
+    variable number
     set points {}
     set previous {}
     set line_number 0

@@ -2,6 +2,7 @@
 # khaki-band model parameters from block runs, and the model against the transistor channel
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here .. scripts setting.tcl]
 source [file join $here sections.tcl]
 source [file join $here .. scripts text.tcl]
 source [file join $here .. fit fit.tcl]
@@ -11,9 +12,6 @@ namespace eval model {
     variable osdi [file join $root build model khaki_band.osdi]
     variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable bands {0 L 1 H}
-
-    # a finite number as ngspice prints it, so nan and inf stop a run
-    variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 }
 
 # one ngspice run in its folder; any error line voids it
@@ -55,7 +53,6 @@ proc model::channel {} {
 
 # "word value word value" after a tag, as a dict
 proc model::fields {log tag count} {
-    variable number
     set found {}
     foreach line [split $log \n] {
         set all [regexp -all -inline {\S+} $line]
@@ -67,7 +64,7 @@ proc model::fields {log tag count} {
             error "unreadable line '$line'"
         }
         foreach {name value} $words {
-            if {![regexp $number $value]} {
+            if {![regexp $fit::number $value]} {
                 error "no number for $name in '$line'"
             }
         }
@@ -99,6 +96,19 @@ proc model::columns {path names} {
     return $data
 }
 
+# control lines of one code's sweep, printing "tag band code f0 F peak P" for node
+# Two decades, so a code far off its target still shows its peak. f0 is where the slope of
+# the gain crosses zero, so it falls between points.
+proc model::sweep {node tag band name code} {
+    set target [dict get [setting::parse $name $code] target_hz]
+    return [list \
+        "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
+        "let slope = deriv(vdb($node))" \
+        "meas ac f0 when slope=0 fall=1" \
+        "meas ac peak max vdb($node)" \
+        "echo \"$tag $band $code f0 \$&f0 peak \$&peak\""]
+}
+
 # one AC run of c4_core for each code of both ranges
 proc model::runs {currents vdd} {
     variable bands
@@ -107,14 +117,7 @@ proc model::runs {currents vdd} {
     foreach {band name} $bands {
         lappend lines "alter vrange dc = [expr {$band * $vdd}]"
         foreach code $codes {
-            set target [expr {$code * 125 * ($band ? 8 : 1)}]
-            lappend lines \
-                "alter iidac dc = [dict get $currents $code]" \
-                "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
-                "let slope = deriv(vdb(vo2))" \
-                "meas ac f0 when slope=0 fall=1" \
-                "meas ac peak max vdb(vo2)" \
-                "echo \"core $band $code f0 \$&f0 peak \$&peak\""
+            lappend lines "alter iidac dc = [dict get $currents $code]" {*}[sweep vo2 core $band $name $code]
             if {$code == 8} {
                 lappend lines \
                     "let stage1 = v(xcore.vo1)" \
@@ -211,7 +214,7 @@ proc model::card {folder runs} {
     foreach {band name} $bands {
         set data [columns [file join $folder sections_$name] {stage1 stage2 follower input}]
         # a third to three times the target, below the parasitic poles of the extracted core
-        set target [expr {8 * 125 * ($band ? 8 : 1)}]
+        set target [dict get [setting::parse $name 8] target_hz]
         set core {}
         foreach {frequency a1 b1} [dict get $data stage1] {- a2 b2} [dict get $data stage2] {
             if {$frequency >= $target / 3.0 && $frequency <= $target * 3.0} {
@@ -274,14 +277,8 @@ proc model::records {folder card vdd} {
             foreach bit {0 1 2 3} {
                 lappend lines "alter vcode$bit dc = [expr {($code >> $bit) % 2 * $vdd}]"
             }
-            set target [expr {$code * 125 * ($band ? 8 : 1)}]
             set sweep [format sweep_%s%02d $name $code]
-            lappend lines \
-                "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
-                "let slope = deriv(vdb(out))" \
-                "meas ac f0 when slope=0 fall=1" \
-                "meas ac peak max vdb(out)" \
-                "echo \"map $band $code f0 \$&f0 peak \$&peak\"" \
+            lappend lines {*}[sweep out map $band $name $code] \
                 "let start = f0 / $fit::span" \
                 "let stop = f0 * $fit::span" \
                 "set start = \"\$&start\"" \

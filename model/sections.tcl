@@ -94,12 +94,11 @@ proc sections::fit {response gains} {
     if {[llength $gains] != 2 || !($gain1 > 0) || !($gain2 > 0)} {
         error "two positive stage gains are needed, not '$gains'"
     }
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
     set previous 0
     set logsum 0.0
     foreach {frequency real imaginary} $response {
         foreach value [list $frequency $real $imaginary] {
-            if {![regexp $number $value]} {
+            if {![regexp $fit::number $value]} {
                 error "not a number: '$value'"
             }
         }

@@ -3,6 +3,7 @@
 
 package require json
 source [file join [file dirname [file normalize [info script]]] results.tcl]
+source [file join [file dirname [file normalize [info script]]] setting.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -158,7 +159,7 @@ plot [join $lines {, }]
         foreach {band name} $bands {
             set rows {}
             foreach code $codes {
-                set target [expr {$code * 125.0 * ($band ? 8 : 1)}]
+                set target [dict get [setting::parse $name $code] target_hz]
                 lappend rows "[expr {$code + ($band ? 0.15 : -0.15)}] [expr {[dict get $measured $band $code] / $target}]\
                     [dict get $modelled $name $code ratio]"
             }
