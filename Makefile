@@ -53,6 +53,7 @@ $(MODEL): model/khaki_band.va
 # the model's parameters from block runs at CORNER, its f0 map and the fit of each code
 # signoff supplies the corner's models and the extracted core, and the records stay in build/model/CORNER.
 model: $(MODEL) build/layout/c4_core.gds
+	test -n "$(CORNER)"
 	rm -rf build/model/$(CORNER)
 	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER)
 	test -f build/model/$(CORNER)/f0_map.txt
@@ -64,7 +65,7 @@ fit:
 # from the last whole signoff runs, which must be of this tree, and the model at three corners
 RECORDS = $(foreach corner,tt ss_cold ff_hot,build/model/$(corner)/f0_map.txt)
 
-build/model/%/f0_map.txt: $(MODEL) build/layout/c4_core.gds model/generate.tcl model/sections.tcl $(wildcard model/*.sp.in) $(wildcard ip/*.sp) fit/fit.tcl
+build/model/%/f0_map.txt: $(MODEL) build/layout/c4_core.gds $(wildcard model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
 	$(MAKE) model CORNER=$*
 
 datasheet: $(RECORDS)
