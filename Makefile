@@ -5,12 +5,12 @@ SWEEP ?=
 CONFIG = signoff/khaki_band.toml
 MODEL = build/model/khaki_band.osdi
 
-.PHONY: typ corners test unit results layout fit model datasheet density crossings
+.PHONY: typ corners test unit results layout fit model datasheet density crossings rates
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE)
 
-corners: build/layout/c4_core.gds $(MODEL)
+corners: build/layout/c4_core.gds
 	signoff run $(CONFIG)
 
 # input pair densities at ss 0 C and ff 70 C, range L and H codes 2 and 15
@@ -26,7 +26,7 @@ unit:
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
 # The core is signed off first, because every run of the channel simulates its extraction.
-test: unit build/layout/c4_core.gds $(MODEL)
+test: unit build/layout/c4_core.gds
 	signoff run signoff/c4_core.toml
 	signoff run $(CONFIG)
 
@@ -45,7 +45,8 @@ layout: build/layout/c4_core.gds
 	signoff run signoff/c4_core.toml
 	$(PYTHON_EXE) scripts/layout_png.py build/layout/c4_core.gds doc/c4_core_layout.png
 
-# the behavioural model, compiled for any host
+# the behavioural model for loading by hand, compiled for any host
+# The model testbench compiles its own copy in its run folder and never reads this one.
 $(MODEL): model/khaki_band.va
 	mkdir -p build/model
 	openvaf --target_cpu generic model/khaki_band.va -o $@
@@ -65,8 +66,15 @@ fit:
 # from the last whole signoff runs, which must be of this tree, and the model at three corners
 RECORDS = $(foreach corner,tt ss_cold ff_hot,build/model/$(corner)/f0_map.txt)
 
-build/model/%/f0_map.txt: $(MODEL) build/layout/c4_core.gds $(wildcard model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
+build/model/%/f0_map.txt: build/layout/c4_core.gds $(wildcard model/*.va model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
 	$(MAKE) model CORNER=$*
 
-datasheet: $(RECORDS)
+# supply current against sample rate at tt, with the schematic core
+rates:
+	tclsh scripts/rates.tcl
+
+build/rates/rates.txt: scripts/rates.tcl scripts/rates.sp.in scripts/setting.tcl scripts/text.tcl $(wildcard ip/*.sp) benches/adc_model.sp benches/fixture.sp
+	$(MAKE) rates
+
+datasheet: $(RECORDS) build/rates/rates.txt
 	tclsh scripts/datasheet.tcl

@@ -7,16 +7,25 @@ vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd})
 bref iref_sink 0 i={50n*(temper+273.15)/300.15}
 viref iref iref_sink 0
 
-vcode0 code0_drive 0 {vdd*(code%2)}
-vcode1 code1_drive 0 {vdd*(floor(code/2)%2)}
-vcode2 code2_drive 0 {vdd*(floor(code/4)%2)}
-vcode3 code3_drive 0 {vdd*(floor(code/8)%2)}
+* the code pins hold code, or code_before until code_change where a testbench sets it
+.param code_before=-1 code_change=1
+.func level(value, weight) {vdd*(floor(value/weight)%2)}
+.func first(value) {code_before < 0 ? value : code_before}
+vcode0 code0_drive 0 pwl(0 {level(first(code), 1)} {code_change} {level(first(code), 1)} {code_change+10n} {level(code, 1)})
+vcode1 code1_drive 0 pwl(0 {level(first(code), 2)} {code_change} {level(first(code), 2)} {code_change+10n} {level(code, 2)})
+vcode2 code2_drive 0 pwl(0 {level(first(code), 4)} {code_change} {level(first(code), 4)} {code_change+10n} {level(code, 4)})
+vcode3 code3_drive 0 pwl(0 {level(first(code), 8)} {code_change} {level(first(code), 8)} {code_change+10n} {level(code, 8)})
 vrange range_drive 0 {vdd*range_h}
 rcode0 code0_drive code0 1k
 rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 rrange range_drive range 1k
+
+* sample is tied high unless a testbench pulses it through sample_idle = 0
+.param sample_idle=1 sample_delay=0 sample_width=1 sample_period=2
+vsample sample_drive 0 pulse({vdd*sample_idle} {vdd} {sample_delay} 5n 5n {sample_width} {sample_period})
+rsample sample_drive sample 1k
 
 rin in_drive in 10k
 

@@ -541,3 +541,74 @@ at tt the figures moved by at most 0.02% (f0 over target 0.92684 to 0.96657
 against 0.92665 to 0.96646). The same testbench at ss_cold on a copy with
 the fault planted gives f0 over target from 0.229 to 0.752, so f0_accuracy
 fails.
+
+Gated buffer bias from a diode of its own
+-----------------------------------------
+
+The first cut of the sample-synchronous buffer gave the 59 gated units a pfet
+diode of their own, fed by a sink that sample switches, so that vbuf kept only
+the trickle. Without decoupling on the gated gates the ADC sample error at
+ss_cold range L code 2 rose from 0.20 LSB to 1.38 LSB (precharge 0.2 V below
+out), because the acquisition step couples through the units' drain overlap.
+With 4 pF on the gated gates the error came back to 0.26 LSB, but the 25 nA
+diode then needs about 180 us to slew those gates from vdd to their bias after
+each rising edge, and a faster diode would add its current to the supply at
+range H code 15. The gated gates now join vbuf, its diode and its 4 pF through
+an nfet gated by sample, and a pfet gated by sample holds them at vdd while it
+is low. With sample high the buffer is exactly the previous one. A switch in
+the units' source or drain was not used, because a pin turns an nfet on when
+high and a pfet on when low, and such a switch would need an inverter.
+
+Lead of sample on the acquisition
+---------------------------------
+
+At each rising edge of sample the gated gates' 0.6 pF lifts vbuf by about
+0.1 V, and the 25 nA diode must remove 0.58 pC before the gated current is back.
+The sync testbench (scratch runs of benches/sync.sp with the extracted core)
+gave these worst held-sample errors, mean difference removed, and the
+syncsupply testbench the supply current at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - t_lead
+     - worst error, ss_cold range H code 15
+     - offset there
+     - supply at tt, range L code 8, 4 kS/s
+   * - 40 us
+     - 0.506 LSB
+     - -22.5 LSB
+     - 0.353 uA
+   * - 50 us
+     - 0.193 LSB
+     - -10.3 LSB
+     - 0.413 uA
+   * - 60 us
+     - 0.083 LSB
+     - -4.7 LSB
+     - 0.475 uA
+
+At 40 us the gated current at ss_cold is still about 14% low when the
+acquisition starts, so the follower tracks the 15 kHz tone with a longer time
+constant and the error depends on the signal's slope. Every other case at 40 us
+stayed under 0.2 LSB. t_lead is 50 us, which keeps both rows with margin.
+
+Wake testbench stopped at the code step
+---------------------------------------
+
+The first wake testbench stopped the transient at 1 ms, changed the code
+source with alter and resumed. ngspice then failed to converge, because the
+step fell between two time points. The fixture's code sources are now
+piecewise linear, holding code_before until code_change and code after it, so
+the step is a breakpoint with a 10 ns edge. By default code_before follows
+code and nothing changes for the other testbenches.
+
+Sync testbench run time
+-----------------------
+
+The first sync testbench compared fourteen acquisitions after eight periods at
+reltol 1e-5 with 5 ns control edges, and range L code 2 alone took about 7
+minutes of CPU. Residuals with reltol 1e-4 and 20 ns edges agreed with the
+finer run within 0.002 LSB at range L code 8 (tt), and the drift after the
+second period stayed under 0.07 LSB, so the testbench now compares four
+acquisitions after two periods. It still takes about 9 minutes a corner.

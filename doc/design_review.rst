@@ -178,3 +178,65 @@ and the revised plan was reviewed again against probes of the kit's models.
        finding 13 hold the H pairs off against leakage. A testbench goes from
        L to H and back at code 2 and has its own settling row.
      - rangeswitch (project row range_switch)
+
+Third revision
+--------------
+
+The plan added a sample-synchronous buffer, power-down at code 0 and a quiet
+range L. One reviewer hunted what breaks in ordinary operation and at mode
+changes, with a nodal hand model of both stages and probes of the kit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 18
+     - fatal
+     - With quiet low, a switched-out bank of stage 1's second cell parked
+       on vref1 makes vref1 follow v1's divider, and the peak gain falls
+       from 36.2 dB to 29.5 dB (k = 2) or 24.5 dB (k = 3).
+     - The bank's plates are held at vdd by long pfets gated by quiet and
+       C2's bank is cut from vo1, never parked on a filtered reference.
+     - not built yet, the quiet mode is still to come
+   * - 19
+     - fatal
+     - With sample pulsed, out steps by about 182 mV and kicks vo2, and the
+       gated units kick vbuf. With a 2 us lead the held sample is off by
+       several LSB.
+     - The gated gates join vbuf through an nfet gated by sample and sit at
+       vdd while it is low. Their charge lifts vbuf by about 0.1 V at each
+       rising edge, so sample leads the acquisition by 50 us, chosen from
+       runs (doc/design_notes.rst). The held sample is compared with a
+       channel with sample tied high, the mean difference removed and
+       printed as the mode's offset.
+     - sync (project row sync_settling), syncsupply (project row
+       sync_current), fault gated_on_vbuf
+   * - 20
+     - serious
+     - With quiet high stage 1's load does not scale with the cell, so f0
+       moves by x1.18 to x1.21, and stage 2's noise does not scale either.
+     - Quiet is centred as its own network, and its noise row holds 18 uV.
+     - not built yet, the quiet mode is still to come
+   * - 21
+     - serious
+     - At code 0 the buffer's bias tap with its diode and sinks and the idac
+       offset tap keep running, 32 to 35 nA at 70 C, and a four-input NOR
+       would be a logic gate.
+     - Every fixed tap (buffer, both vref taps, idac offset) has four
+       parallel nfets gated by code0 to code3 in series, and four series
+       pfets gated by the code pins pull vbuf and vgate to vdd at code 0.
+     - powerdown (project row powerdown_current), wake (project row wake),
+       fault open_buffer_tap
+   * - 22
+     - serious
+     - Quiet high in range H joins an unbiased bank to v1, since a pfet gated
+       by range cannot switch the 0.35 V plates, and ss_cold H15 falls near
+       0.77.
+     - quiet is a range L pin that the host holds low in range H, and the
+       datasheet names the misuse.
+     - not built yet, the quiet mode is still to come

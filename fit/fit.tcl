@@ -54,7 +54,12 @@ proc fit::sweep {path} {
         if {$line eq "" || [string index $line 0] eq "#"} {
             continue
         }
-        set words [regexp -all -inline {\S+} $line]
+        # instruments write frequency,magnitude with one comma
+        if {[string first , $line] >= 0} {
+            set words [lmap word [split $line ,] {string trim $word}]
+        } else {
+            set words [regexp -all -inline {\S+} $line]
+        }
         if {[llength $words] != 2 || ![regexp $number [lindex $words 0]] || ![regexp $number [lindex $words 1]]} {
             error "$path line $line_number: '$line' is not a frequency and a magnitude"
         }
@@ -180,16 +185,21 @@ proc fit::taus {points} {
 }
 
 # f0 follows the code's current, so the code scales by the inverse of the error
+proc fit::unclipped {code ratio} {
+    return [expr {round($code / $ratio)}]
+}
+
 proc fit::correct {code ratio} {
     variable codes
     lassign $codes lowest highest
-    return [expr {min($highest, max($lowest, round($code / $ratio)))}]
+    return [expr {min($highest, max($lowest, [unclipped $code $ratio]))}]
 }
 
 proc fit::result {channel points} {
     set found [taus $points]
     set ratio [expr {[dict get $found f0_hz] / [dict get $channel target_hz]}]
     dict set found ratio $ratio
+    dict set found unclipped [unclipped [dict get $channel code] $ratio]
     dict set found corrected [correct [dict get $channel code] $ratio]
     return $found
 }
@@ -204,7 +214,20 @@ proc fit::report {heading channel found} {
             f0_over_target [dict get $found ratio]] {
         lappend lines [format "%s = %.6g" $name $value]
     }
-    lappend lines "corrected_code = [dict get $found corrected]"
+    set corrected [dict get $found corrected]
+    set unclipped [dict get $found unclipped]
+    lappend lines "corrected_code = $corrected"
+
+    # clipped codes
+    if {$corrected == $unclipped} {
+        lappend lines "clipped = no"
+    } elseif {$unclipped < $corrected} {
+        lappend lines "clipped = yes" "The code range cannot bring f0 down to its target,\
+                because f0 is too high even for code $corrected and the unclipped code would be $unclipped."
+    } else {
+        lappend lines "clipped = yes" "The code range cannot bring f0 up to its target,\
+                because f0 is too low even for code $corrected and the unclipped code would be $unclipped."
+    }
     return [join $lines \n]
 }
 

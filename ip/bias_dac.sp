@@ -1,4 +1,4 @@
-.subckt bias_dac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vdd vss
+.subckt bias_dac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd vss
 
 * reference diode, 120 units
 xrefa iref iref vdd bias_dac_pgroup
@@ -45,14 +45,18 @@ xsw3 bin3 code3 idac vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd
 * idac offset
 * A tenth of a code unit is taken off idac. f0 over target rises at the low codes, most of all
 * when hot, and the offset trims the rise at code 2 by 5% while code 15 moves by under 1%.
-xoffa offtap iref vdd bias_dac_punit
+xoffa offsw iref vdd bias_dac_punit
+xoffon offsw offtap code0 code1 code2 code3 vss bias_dac_awake
 xoffdiode offtap offtap vss vss bias_dac_nfive
 xoffsink idac offtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * buffer bias, 2.52 nA tap times ten
-xbtapa btap iref vdd bias_dac_ppair
-xbtapb btap iref vdd bias_dac_ppair
-xbtapc btap iref vdd bias_dac_ppair
+* Each fixed tap passes four parallel code switches, so it stops at code 0 and the sinks and
+* the buffer follow it down.
+xbtapa btapsw iref vdd bias_dac_ppair
+xbtapb btapsw iref vdd bias_dac_ppair
+xbtapc btapsw iref vdd bias_dac_ppair
+xbtapon btapsw btap code0 code1 code2 code3 vss bias_dac_awake
 * same unit as the sinks
 xbdiode btap btap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsinka vbuf btap vss vss bias_dac_nfive
@@ -61,10 +65,12 @@ xbsinkb vbuf btap vss vss bias_dac_nfive
 xbuf vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * vref taps, 1.68 nA through the gate bias and 1.68 nA straight into the diode
-xvtopa vtop iref vdd bias_dac_ppair
-xvtopb vtop iref vdd bias_dac_ppair
-xvrawa vraw iref vdd bias_dac_ppair
-xvrawb vraw iref vdd bias_dac_ppair
+xvtopa vtopsw iref vdd bias_dac_ppair
+xvtopb vtopsw iref vdd bias_dac_ppair
+xvtopon vtopsw vtop code0 code1 code2 code3 vss bias_dac_awake
+xvrawa vrawsw iref vdd bias_dac_ppair
+xvrawb vrawsw iref vdd bias_dac_ppair
+xvrawon vrawsw vraw code0 code1 code2 code3 vss bias_dac_awake
 
 * gate bias for the pseudo-resistor, stacked on the vref diode
 xvgatea vtop vtop vraw vss bias_dac_nseven
@@ -103,9 +109,16 @@ xvcap2b vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap2c vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap2d vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* buffer gates held off at code 0
+* Without its diode current vbuf would creep up over tens of milliseconds, and the gated
+* gates pass through the buffer's sample switch only up to a threshold below vdd.
+xbufoff vbuf code0 code1 code2 code3 vdd bias_dac_asleep
+xgateoff vgate code0 code1 code2 code3 vdd bias_dac_asleep
+
 * wiring estimates
 cw_idac idac vss 30f
 cw_vbuf vbuf vss 20f
+cw_vgate vgate vss 20f
 cw_vref vref vss 30f
 cw_vref1 vref1 vss 30f
 cw_vref2 vref2 vss 30f
@@ -151,3 +164,19 @@ xunite d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunitf d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunitg d g s b sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends bias_dac_nseven
+
+.subckt bias_dac_awake a b code0 code1 code2 code3 vss
+* code switches of a fixed branch, so it conducts at every code but 0
+xon0 a code0 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon1 a code1 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon2 a code2 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xon3 a code3 b vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bias_dac_awake
+
+.subckt bias_dac_asleep gate code0 code1 code2 code3 vdd
+* pull-up chain, on only when every code pin is low
+xoff0 stack0 code0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff1 stack1 code1 stack0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff2 stack2 code2 stack1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff3 gate code3 stack2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+.ends bias_dac_asleep

@@ -9,7 +9,6 @@ source [file join $here .. fit fit.tcl]
 
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
-    variable osdi [file join $root build model khaki_band.osdi]
     variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
     variable bands {0 L 1 H}
 }
@@ -34,6 +33,20 @@ proc model::simulate {folder name text} {
     return $log
 }
 
+# the model compiled into the run folder, so no build of another run is loaded
+proc model::compile {source folder} {
+    set osdi [file join $folder [file rootname [file tail $source]].osdi]
+    file delete $osdi
+    set log [file join $folder openvaf.log]
+    if {[catch {exec openvaf --target_cpu generic $source -o $osdi > $log 2>@1} message]} {
+        error "openvaf could not compile $source ($message), see $log"
+    }
+    if {![file isfile $osdi]} {
+        error "openvaf left no $osdi, see $log"
+    }
+    return $osdi
+}
+
 proc model::fill {template map} {
     variable root
     return [string map $map [text::load [file join $root model $template]]]
@@ -51,7 +64,7 @@ proc model::channel {} {
     return [join $lines \n]
 }
 
-# "word value word value" after a tag, as a dict
+# "word value word value" after a tag, as a dict; lines of the same key add their words
 proc model::fields {log tag count} {
     set found {}
     foreach line [split $log \n] {
@@ -68,9 +81,60 @@ proc model::fields {log tag count} {
                 error "no number for $name in '$line'"
             }
         }
-        dict set found [lrange $all 1 [expr {$count - 1}]] $words
+        set key [lrange $all 1 [expr {$count - 1}]]
+        if {[dict exists $found $key]} {
+            set words [dict merge [dict get $found $key] $words]
+        }
+        dict set found $key $words
     }
     return $found
+}
+
+# one tagged line that must be there
+proc model::line {log tag count} {
+    set found [fields $log $tag $count]
+    if {![dict exists $found {}]} {
+        error "no '$tag' line"
+    }
+    return [dict get $found {}]
+}
+
+proc model::figure {words name} {
+    if {![dict exists $words $name]} {
+        error "no $name in '$words'"
+    }
+    return [dict get $words $name]
+}
+
+# out of the buffer with sample high and with sample low, at range L code 8
+proc model::buffer {log} {
+    set high [line $log level 1]
+    set low [line $log trickle 1]
+    set pin [line $log pin 1]
+
+    # vgate reaches vbuf through the buffer's own switch, so a wrong pin order shows here
+    set step [expr {abs([figure $high vgate] - [figure $high vbuf])}]
+    if {$step > 1e-3} {
+        error "vgate is [format %.1f [expr {1e3 * $step}]] mV off vbuf with sample high"
+    }
+    set offset [expr {[figure $high out] - [figure $low out]}]
+    if {$offset <= 0} {
+        error "out does not fall with sample low (offset $offset V)"
+    }
+    return [dict create out_dc [figure $high out] trickle_offset $offset \
+        out_resistance [figure $pin out_resistance] trickle_resistance [figure $pin trickle_resistance]]
+}
+
+# out at code 0, refusing an operating point that a transient stood in for
+proc model::powered_down {log} {
+    foreach note {{Transient op} {iteration limit} {aborted}} {
+        if {[string first $note $log] >= 0} {
+            error "the operating point at code 0 did not converge ('$note' in the log)"
+        }
+    }
+    set level [line $log off 1]
+    set pin [line $log pin 1]
+    return [dict create out_off [figure $level out] off_resistance [figure $pin off_resistance]]
 }
 
 # complex columns of a wrdata file: frequency, then real and imaginary of each vector
@@ -169,12 +233,6 @@ proc model::blocks {folder header netlist vdd} {
     }
     set log [simulate $folder core [fill core.sp.in $map]]
     set core [fields $log core 3]
-    set level [fields $log level 1]
-    set output [fields $log pin 1]
-    if {![dict exists $level {}] || ![dict exists $output {}]} {
-        error "no output figures in [file join $folder core.log]"
-    }
-    set pin [dict merge $pin [dict get $output {}]]
     foreach {band name} $bands {
         foreach code $codes {
             if {![dict exists $core [list $band $code]]} {
@@ -182,12 +240,19 @@ proc model::blocks {folder header netlist vdd} {
             }
         }
     }
-    foreach name {iref_resistance out_resistance} {
-        if {![dict exists $pin $name]} {
-            error "no $name in the block runs of $folder"
-        }
+    if {[catch {buffer $log} output]} {
+        error "$output in [file join $folder core.log]"
     }
-    return [dict create dac $dac core $core level [dict get $level {}] pin $pin]
+    if {![dict exists $pin iref_resistance]} {
+        error "no iref_resistance in [file join $folder dac.log]"
+    }
+
+    # the whole channel at code 0, with ngspice's stepping notes from stderr
+    set log [simulate $folder off [fill off.sp.in [list @HEADER@ $header @NETLIST@ $netlist @CHANNEL@ [channel]]]]
+    if {[catch {powered_down $log\n[text::load [file join $folder off.err]]} off]} {
+        error "$off in [file join $folder off.log]"
+    }
+    return [dict create dac $dac core $core output [dict merge $output $off] pin $pin]
 }
 
 # the model card, every figure from the block runs
@@ -245,17 +310,18 @@ proc model::card {folder runs} {
     set capacitance [expr {hypot($real, $imaginary) / (2 * acos(-1) * $frequency)}]
 
     set dac [dict get $runs dac 8]
-    set pin [dict get $runs pin]
-    set resistance [dict get $pin iref_resistance]
+    set resistance [dict get $runs pin iref_resistance]
     set vsg [expr {$::env(SIGNOFF_VDD) - [dict get $dac iref] - $resistance * abs([dict get $dac irefdc])}]
-    lappend lines "+ buffer_gain=$buffer_gain out_dc=[dict get $runs level out] out_resistance=[dict get $pin out_resistance]"
+    set output [dict get $runs output]
+    lappend lines "+ buffer_gain=$buffer_gain out_dc=[dict get $output out_dc] out_resistance=[dict get $output out_resistance]"
     lappend lines "+ in_capacitance=$capacitance iref_vsg=$vsg iref_resistance=$resistance"
+    lappend lines "+ trickle_offset=[dict get $output trickle_offset] trickle_resistance=[dict get $output trickle_resistance]"
+    lappend lines "+ out_off=[dict get $output out_off] off_resistance=[dict get $output off_resistance]"
     return [list [join $lines \n]\n $notes]
 }
 
-proc model::agreement {folder header netlist card} {
+proc model::agreement {folder header netlist card osdi} {
     variable root
-    variable osdi
     set log [simulate $folder agreement [fill agreement.sp.in [list @HEADER@ $header @NETLIST@ $netlist \
             @CHANNEL@ [channel] @ROOT@ $root @CARD@ $card @OSDI@ $osdi]]]
     set found [fields $log agreement 1]
@@ -266,8 +332,7 @@ proc model::agreement {folder header netlist card} {
 }
 
 # the model alone at every code: its f0 map, and a sweep of each code for the correction fit
-proc model::records {folder card vdd} {
-    variable osdi
+proc model::records {folder card vdd osdi} {
     variable bands
     variable codes
     set lines {}
@@ -318,14 +383,11 @@ proc model::records {folder card vdd} {
 }
 
 proc model::main {} {
-    variable osdi
+    variable root
     foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD SIGNOFF_CORNER} {
         if {![info exists ::env($name)]} {
             error "$name is not set, so no corner is given"
         }
-    }
-    if {![file isfile $osdi]} {
-        error "no compiled model at $osdi (make model builds it)"
     }
 
     # make model keeps its records, which the testbench never writes
@@ -335,6 +397,7 @@ proc model::main {} {
     }
     set folder $::env(SIGNOFF_DIR)
     cd $folder
+    set osdi [compile [file join $root model khaki_band.va] $folder]
 
     set runs [blocks $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $::env(SIGNOFF_VDD)]
     lassign [card $folder $runs] text notes
@@ -344,7 +407,7 @@ proc model::main {} {
         puts "note: $note"
     }
 
-    set figures [agreement $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $card]
+    set figures [agreement $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $card $osdi]
     set channel [dict get $figures f0_channel]
     set own [dict get $figures f0_model]
     puts "channel_f0_hz = $channel"
@@ -356,7 +419,7 @@ proc model::main {} {
         file copy -force $card [file join $keep khaki_band_model.spice]
         text::save [file join $keep agreement.txt] \
             "corner $::env(SIGNOFF_CORNER) channel_f0_hz $channel model_f0_hz $own\n"
-        records $keep [file join $keep khaki_band_model.spice] $::env(SIGNOFF_VDD)
+        records $keep [file join $keep khaki_band_model.spice] $::env(SIGNOFF_VDD) $osdi
         puts "note: records in $keep"
     }
 }

@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module khaki_band(in, out, code0, code1, code2, code3, range, iref, vdd, vss);
-    inout in, out, code0, code1, code2, code3, range, iref, vdd, vss;
-    electrical in, out, code0, code1, code2, code3, range, iref, vdd, vss;
+module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss);
+    inout in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss;
+    electrical in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss;
     electrical x1, y1, x2, y2;
 
     // f0 map of the channel, Hz
@@ -66,7 +66,16 @@ module khaki_band(in, out, code0, code1, code2, code3, range, iref, vdd, vss);
     parameter real iref_vsg = 1.0;
     parameter real iref_resistance = 1e6 from (0:inf);
 
-    real high, scale, f0;
+    // sample low, trickle units only
+    parameter real trickle_offset = 0.18;
+    parameter real trickle_resistance = 2e7 from (0:inf);
+
+    // code 0, buffer unbiased
+    parameter real out_off = 0;
+    parameter real off_resistance = 1e9 from (0:inf);
+
+    real high, sampled, scale, f0;
+    real level, resistance, gain;
     real tau_l1, tau_h1, tau_b1, tau_f1, tau_l2, tau_h2, tau_b2, tau_f2;
     real stage1, stage2;
     integer code;
@@ -76,8 +85,9 @@ module khaki_band(in, out, code0, code1, code2, code3, range, iref, vdd, vss);
         code = (V(code0, vss) > V(vdd, vss) / 2) + 2 * (V(code1, vss) > V(vdd, vss) / 2)
             + 4 * (V(code2, vss) > V(vdd, vss) / 2) + 8 * (V(code3, vss) > V(vdd, vss) / 2);
         high = V(range, vss) > V(vdd, vss) / 2;
+        sampled = V(sample, vss) > V(vdd, vss) / 2;
 
-        // codes 0 and 1 lie outside the map and take code 2
+        // codes 0 and 1 lie outside the map and take code 2, code 0 then turns the buffer off
         // an if chain, because OpenVAF 23.5 crashes on a case of a pin-derived integer
         if (code == 3) f0 = high ? f0_h3 : f0_l3;
         else if (code == 4) f0 = high ? f0_h4 : f0_l4;
@@ -127,8 +137,23 @@ module khaki_band(in, out, code0, code1, code2, code3, range, iref, vdd, vss);
         I(x2) <+ tau_h2 * ddt(V(y2)) + tau_b2 / tau_l2 * V(y2) + V(x2) - stage1;
         stage2 = -gain2 * (V(y2) - tau_f2 * ddt(V(y2)));
 
+        // buffer bias, off at code 0 and down to its trickle units with sample low
+        if (code == 0) begin
+            level = out_off;
+            resistance = off_resistance;
+            gain = 0;
+        end else if (sampled) begin
+            level = out_dc;
+            resistance = out_resistance;
+            gain = buffer_gain;
+        end else begin
+            level = out_dc - trickle_offset;
+            resistance = trickle_resistance;
+            gain = buffer_gain;
+        end
+
         // buffer, with its output resistance
-        I(out, vss) <+ (V(out, vss) - out_dc - buffer_gain * stage2) / out_resistance;
+        I(out, vss) <+ (V(out, vss) - level - gain * stage2) / resistance;
 
         // input coupling capacitor and reference diode
         I(in, vss) <+ in_capacitance * ddt(V(in, vss));

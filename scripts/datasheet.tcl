@@ -4,6 +4,7 @@
 package require json
 source [file join [file dirname [file normalize [info script]]] results.tcl]
 source [file join [file dirname [file normalize [info script]]] setting.tcl]
+source [file join [file dirname [file normalize [info script]]] rates.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -230,6 +231,33 @@ set ylabel 'level (dBc)'
 set title 'range L code 8, a tone at f0 and 200 mVpp at out'
 plot [join $lines {, }]
 "
+
+    rate_plot $folder $doc $style
+}
+
+# supply current against sample rate, from make rates
+proc datasheet::rate_plot {folder doc style} {
+    variable root
+    set found [sample_rates [file join $root build rates rates.txt]]
+    set rows [lmap rate $rates::rates {list $rate [dict get $found $rate]}]
+    text::save [file join $folder rates.txt] [join $rows \n]\n
+    set lowest [lindex $rates::rates 0]
+    set highest [lindex $rates::rates end]
+    set limit [ceiling sync_current]
+    set top [expr {0.5 * ceil(2 * [dict get $found tied] + 1)}]
+    gnuplot $folder rates "$style
+set output '[file join $doc datasheet_rates.png]'
+set logscale x 2
+set xrange \[$lowest:$highest\]
+set xtics $lowest,2,$highest
+set yrange \[0:$top\]
+set xlabel 'sample rate (kS/s)'
+set ylabel 'supply current (uA)'
+set title 'range L code 8, tt, schematic core; limit $limit uA dashed'
+set arrow from $lowest,$limit to $highest,$limit nohead dt 2
+plot '[file join $folder rates.txt]' using 1:2 with linespoints pt 7 lc rgb '#1f618d' title 'sample pulsed',\
+    [dict get $found tied] with lines lc rgb '#c0392b' title 'sample tied high'
+"
 }
 
 # the README's table under a heading, as it stands
@@ -344,6 +372,163 @@ proc datasheet::agreement {run} {
     return [join $lines \n]
 }
 
+# offset_lsb after each "range B code N" line of the sync testbench
+proc datasheet::offsets {log} {
+    set found {}
+    set setting {}
+    foreach line [split [text::load $log] \n] {
+        if {[regexp {^range ([01]) code (\d+),} $line -> band code]} {
+            set setting [list $band $code]
+        } elseif {[regexp {^offset_lsb = (.*)$} $line -> value]} {
+            set value [string trim $value]
+            if {$setting eq ""} {
+                error "$log gives offset_lsb = $value for no setting"
+            }
+            if {![regexp $rates::number $value]} {
+                error "$log gives '$value' as offset_lsb at range [lindex $setting 0] code [lindex $setting 1]"
+            }
+            dict set found {*}$setting $value
+            set setting {}
+        }
+    }
+    foreach {band code} {0 2 0 8 1 15} {
+        if {![dict exists $found $band $code]} {
+            error "$log gives no offset_lsb at range $band code $code"
+        }
+    }
+    return $found
+}
+
+proc datasheet::offset_table {run} {
+    variable corners
+    set lines [list "| Range and code | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    set found {}
+    foreach corner $corners {
+        dict set found $corner [offsets [file join $run spec sync $corner run.log]]
+    }
+    foreach {band code} {0 2 0 8 1 15} {
+        set row [lmap corner $corners {format %.2f [dict get $found $corner $band $code]}]
+        lappend lines "| [expr {$band ? "H" : "L"}] $code | [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+# the rows of both modes must be in the run's table, which the section points to
+proc datasheet::mode_rows {table} {
+    variable root
+    set abouts {}
+    foreach row [specs [file join $root signoff khaki_band.toml]] {
+        if {[dict exists $row name] && [dict exists $row about]} {
+            dict set abouts [dict get $row name] [dict get $row about]
+        }
+    }
+    set present {}
+    foreach row [lrange [split [results::table $table] \n] 2 end] {
+        lappend present [string trim [lindex [split $row |] 1]]
+    }
+    foreach name {sync_settling sync_current powerdown_current wake} {
+        if {![dict exists $abouts $name]} {
+            error "signoff/khaki_band.toml has no row $name"
+        }
+        if {[dict get $abouts $name] ni $present} {
+            error "$table has no row $name"
+        }
+    }
+}
+
+# the max of a row of signoff/khaki_band.toml, which specs does not read
+proc datasheet::ceiling {name} {
+    variable root
+    set path [file join $root signoff khaki_band.toml]
+    foreach block [lrange [split [string map {{[[} \x00} [text::load $path]] \x00] 1 end] {
+        if {[regexp {^spec\]\]} $block] && [regexp -line "^name = \"$name\"\$" $block]
+                && [regexp -line {^max = (\S+)$} $block -> max]} {
+            return $max
+        }
+    }
+    error "$path gives no maximum for $name"
+}
+
+# rate and current of each line of make rates, and the tied line
+proc datasheet::sample_rates {path} {
+    set found {}
+    foreach line [split [text::load $path] \n] {
+        if {[regexp {^(\S+)\s+(\S+)$} $line -> rate current] && [regexp $rates::number $current]} {
+            dict set found $rate $current
+        }
+    }
+    foreach rate [list {*}$rates::rates tied] {
+        if {![dict exists $found $rate]} {
+            set what [expr {$rate eq "tied" ? "with sample tied high" : "at $rate kS/s"}]
+            error "$path gives no current $what, so make rates must run again"
+        }
+    }
+    return $found
+}
+
+proc datasheet::modes {run} {
+    variable root
+    set path [file join $root build rates rates.txt]
+    sample_rates $path
+    mode_rows [file join $run spec table.md]
+    set lead $rates::lead_us
+    set high [expr {$lead + 2}]
+    set lowest [lindex $rates::rates 0]
+    set highest [lindex $rates::rates end]
+    set period [format %g [expr {1000.0 / $highest}]]
+    set low [format %g [expr {$period - $high}]]
+
+    append text "## Sample-synchronous buffer and power-down\n\n"
+    append text "The buffer's current source is split into 3 trickle units, biased from vbuf at all\n"
+    append text "times, and 59 gated units on vgate. A high level on sample connects vgate to vbuf and\n"
+    append text "a low level holds vgate at vdd, so the gated units conduct only while sample is high.\n\n"
+    append text "| sample | Units biased | out |\n|---|---|---|\n"
+    append text "| high | all 62 | at its normal DC level |\n"
+    append text "| low | the 3 trickle units | about 0.18 V lower |\n\n"
+    append text "The stages and the references are biased in both states, so only the buffer's\n"
+    append text "current follows sample. Every row of the characteristics table other than those of\n"
+    append text "these modes is held with sample tied high. At each rising edge of sample the gate\n"
+    append text "charge of the gated units lifts vbuf by about 0.1 V, and the 25 nA bias diode takes\n"
+    append text "this step off again, which is why sample must rise well ahead of the acquisition.\n"
+    append text "The host drives sample as follows:\n\n"
+    append text "1. Drive sample from an output of the timer that triggers the ADC, set to rise\n"
+    append text "   t_lead = $lead us before each trigger.\n"
+    append text "2. Precharge the ADC's sample capacitor to vdd and acquire for 2 us from the\n"
+    append text "   trigger, as with sample tied high.\n"
+    append text "3. Lower sample when the acquisition ends, so that it is high for $high us of each\n"
+    append text "   period.\n"
+    append text "4. Run the ADC at $lowest kS/s to $highest kS/s, the span of the plot below. At $highest kS/s\n"
+    append text "   the $period us period still leaves sample low for $low us. With a period of $high us\n"
+    append text "   or less sample would never fall, so it is then tied high instead.\n\n"
+    append text "The rows of both modes are in the characteristics table above. They are the error\n"
+    append text "of each held sample with sample pulsed (sync_settling), the supply current with\n"
+    append text "sample pulsed at 4 kS/s (sync_current, held at tt only), the supply current at code\n"
+    append text "0 (powerdown_current) and the time to wake from code 0 (wake).\n\n"
+    append text "Samples held with sample pulsed differ from those of a channel with sample tied\n"
+    append text "high by an offset, and sync_settling bounds each sample's spread around it. The\n"
+    append text "table gives the offset in LSB of vdd/4096 at each corner, as the mean of pulsed less\n"
+    append text "tied over the four compared samples of the sync testbench of the khaki_band run\n"
+    append text "above (4 kS/s, a tone at f0). Firmware that mixes samples taken both ways must\n"
+    append text "allow for it.\n\n"
+    append text "[offset_table $run]\n\n"
+    append text "!\[supply current against sample rate\](datasheet_rates.png)\n\n"
+    append text "Supply current at range L code 8 with the input idle, against the sample rate, with\n"
+    append text "sample driven as above. The figures come from `make rates` (build/rates/rates.txt of\n"
+    append text "[stamp $path]), which simulates the whole channel at tt with the schematic core\n"
+    append text "and averages the current over four whole periods after two, with the reference\n"
+    append text "current excluded. The current rises with the rate because the gated units run for\n"
+    append text "$high us of every period. The solid line is the current with sample tied high, and the\n"
+    append text "dashed line is the limit of sync_current, which is held at 4 kS/s.\n\n"
+    append text "With every code pin low (code 0) every bias branch stops. The DAC's legs carry no\n"
+    append text "code current, the idac offset, buffer and vref taps are switched off, and vbuf and\n"
+    append text "vgate are pulled to vdd, so the buffer is off whatever sample does. The supply\n"
+    append text "current is then the powerdown_current row, reference current excluded. Leaving\n"
+    append text "code 0 is a power-up of the references, so out must be ignored for the time of the\n"
+    append text "wake row after the code pins change. That row was simulated from code 0 to code 2\n"
+    append text "in range L with the reference current flowing throughout.\n\n"
+    return $text
+}
+
 proc datasheet::document {run core model example} {
     variable root
     variable corners
@@ -412,16 +597,23 @@ proc datasheet::document {run core model example} {
     append text "The drawn core, 474 um by 552 um, from `make layout`, which the c4_core run above\n"
     append text "checks for DRC and LVS and extracts.\n\n"
 
+    append text [modes $run]
+
     append text "## Behavioural model\n\n"
     append text "model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and\n"
-    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit and reads code0 to\n"
-    append text "code3 and range as CMOS levels. Each of its two sections is the C4 transfer function\n\n"
+    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit, sample included,\n"
+    append text "and reads code0 to code3, range and sample as CMOS levels. Each of its two sections\n"
+    append text "is the C4 transfer function\n\n"
     append text "    H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)\n\n"
     append text "from \"A Programmable Bandpass Array Using Floating-Gate Elements\", section 2,\n"
     append text "equation 1, where tau_b stands for tau_l + tau_f (C_O/(kappa C_2) - 1). C1/C2 is 10\n"
-    append text "for the first section and 9 for the second. out is the buffer's DC level plus its\n"
-    append text "gain times the second section's output, behind the buffer's output resistance, and\n"
-    append text "in carries stage 1's input capacitance.\n\n"
+    append text "for the first section and 9 for the second. With sample high, out is the buffer's DC\n"
+    append text "level plus its gain times the second section's output, behind the buffer's output\n"
+    append text "resistance, and in carries stage 1's input capacitance. With sample low only the\n"
+    append text "buffer's trickle units run, so out falls by trickle_offset and sits behind\n"
+    append text "trickle_resistance. With every code pin low the channel is powered down, and out\n"
+    append text "sits at out_off behind off_resistance and carries no signal. Code 1 takes the f0 of\n"
+    append text "code 2.\n\n"
     append text "`make model CORNER=tt` (or ss_cold, ff_hot) writes the parameters as a .model card,\n"
     append text "build/model/CORNER/khaki_band_model.spice, from block runs at that corner. bias_dac\n"
     append text "feeds the input of c4_core and gives idac at every code, the references and their\n"
@@ -429,12 +621,16 @@ proc datasheet::document {run core model example} {
     append text "idac in both ranges, and its f0 at each code is the model's f0 map. Both sections\n"
     append text "are fitted together to c4_core's complex response at code 8 of each range, because\n"
     append text "stage 2's input loads stage 1 near f0, and every time constant is scaled by the map\n"
-    append text "at the other codes. An instance reads\n\n"
+    append text "at the other codes. The buffer's levels and resistances with sample high and low\n"
+    append text "are taken in the same run at range L code 8, and out_off and off_resistance from a\n"
+    append text "DC operating point of the whole channel at code 0. `make model` also compiles\n"
+    append text "build/model/khaki_band.osdi, with which an instance reads\n\n"
     append text "    .control\n    pre_osdi build/model/khaki_band.osdi\n    .endc\n"
     append text "    .include build/model/tt/khaki_band_model.spice\n"
-    append text "    nkhaki in out code0 code1 code2 code3 range iref vdd vss khaki_band_model\n\n"
-    append text "The model testbench of the khaki_band run above makes the block runs afresh at\n"
-    append text "each corner and compares the model with the transistor channel at range L code 8.\n\n"
+    append text "    nkhaki in out code0 code1 code2 code3 range sample iref vdd vss khaki_band_model\n\n"
+    append text "The model testbench of the khaki_band run above compiles the model into its own run\n"
+    append text "folder, makes the block runs afresh at each corner and compares the model with the\n"
+    append text "transistor channel at range L code 8.\n\n"
     append text "[agreement $run]\n\n"
     append text "The model is noiseless and draws no supply current. It keeps code 8's section\n"
     append text "shape at every code, so its peak gain does not follow the code, and its f0 does not\n"

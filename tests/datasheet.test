@@ -65,5 +65,60 @@ test report-missing {a run that left no report stops} -body {
     datasheet::report [file join $cases nothere.json]
 } -returnCodes error -match glob -result {no file *}
 
+test offsets-known {the offset of each setting is read after its own setting line} -body {
+    set found [datasheet::offsets [file join $cases sync.log]]
+    list [dict get $found 0 2] [dict get $found 0 8] [dict get $found 1 15]
+} -result {-1.84213 -2.10577 0.731904}
+
+test offsets-short {a sync log that names range H code 15 but gives no offset stops} -body {
+    datasheet::offsets [file join $cases sync_short.log]
+} -returnCodes error -match glob -result {*gives no offset_lsb at range 1 code 15}
+
+test offsets-garbled {an offset printed without its figure stops} -body {
+    datasheet::offsets [file join $cases sync_garbled.log]
+} -returnCodes error -match glob -result {*gives '' as offset_lsb at range 0 code 8}
+
+test offset-table {one row per setting and one column per corner, in LSB to two places} -setup {
+    set run [file join $scratch run]
+    set log [text::load [file join $cases sync.log]]
+    foreach corner {tt ss_cold ff_hot} change {{} {-1.84213 -3.5} {0.731904 1.249}} {
+        file mkdir [file join $run spec sync $corner]
+        text::save [file join $run spec sync $corner run.log] [string map $change $log]
+    }
+} -body {
+    split [datasheet::offset_table $run] \n
+} -cleanup {
+    file delete -force $run
+} -result {{| Range and code | tt | ss_cold | ff_hot |} |---|---|---|---| {| L 2 | -1.84 | -3.50 | -1.84 |} {| L 8 | -2.11 | -2.11 | -2.11 |} {| H 15 | 0.73 | 0.73 | 1.25 |}}
+
+test offset-table-corner {a corner without its sync run stops} -setup {
+    set run [file join $scratch run]
+    foreach corner {tt ff_hot} {
+        file mkdir [file join $run spec sync $corner]
+        file copy -force [file join $cases sync.log] [file join $run spec sync $corner run.log]
+    }
+} -body {
+    datasheet::offset_table $run
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {no file *ss_cold*}
+
+test sample-rates {every rate of make rates and the tied line} -body {
+    set found [datasheet::sample_rates [file join $cases rates.txt]]
+    list [dict get $found 0.5] [dict get $found 16] [dict get $found tied]
+} -result {0.2248 0.7907 1.7771}
+
+test sample-rates-no-tied {a table without the tied line stops} -body {
+    datasheet::sample_rates [file join $cases rates_no_tied.txt]
+} -returnCodes error -match glob -result {*gives no current with sample tied high*}
+
+test ceiling-sync-current {the limit of sync_current from the configuration} -body {
+    datasheet::ceiling sync_current
+} -result 0.5
+
+test mode-rows-missing {a run whose table lacks the wake row stops} -body {
+    datasheet::mode_rows [file join $cases table_no_wake.md]
+} -returnCodes error -match glob -result {*has no row wake}
+
 cleanupTests
 file delete -force $scratch

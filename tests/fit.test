@@ -170,13 +170,43 @@ test code-rounded {the corrected code is rounded, not truncated} -body {
     list [fit::correct 10 [expr {10 / 8.6}]] [fit::correct 10 [expr {10 / 8.4}]]
 } -result {9 8}
 
+test code-unclipped-in-range {a code within 2 to 15 is its own unclipped code} -body {
+    set found [fit::result [setting::parse H 10] [centred 12000]]
+    list [dict get $found unclipped] [dict get $found corrected]
+} -result {8 8}
+
+test code-far-above {range L code 2 at 110 times its target would need code 0 and gets 2} -body {
+    set found [fit::result [setting::parse L 2] [fit::sweep tests/cases/fit/far_above.txt]]
+    list [near [dict get $found ratio] 110] [dict get $found unclipped] [dict get $found corrected]
+} -result {1 0 2}
+
+test code-far-below {range H code 15 at a tenth of its target would need code 150 and gets 15} -body {
+    set found [fit::result [setting::parse H 15] [fit::sweep tests/cases/fit/far_below.txt]]
+    list [near [dict get $found ratio] 0.1] [dict get $found unclipped] [dict get $found corrected]
+} -result {1 150 15}
+
+test report-clipped-high {a code clipped to 2 is reported with the code it would have needed} -body {
+    set channel [setting::parse L 3]
+    lrange [split [fit::report heading $channel [fit::result $channel [centred 1000]]] \n] end-2 end
+} -result {{corrected_code = 2} {clipped = yes} {The code range cannot bring f0 down to its target, because f0 is too high even for code 2 and the unclipped code would be 1.}}
+
+test report-clipped-low {a code clipped to 15 is reported with the code it would have needed} -body {
+    set channel [setting::parse H 14]
+    lrange [split [fit::report heading $channel [fit::result $channel [centred 10000]]] \n] end-2 end
+} -result {{corrected_code = 15} {clipped = yes} {The code range cannot bring f0 up to its target, because f0 is too low even for code 15 and the unclipped code would be 20.}}
+
+test report-in-range {a code within range ends the report with clipped = no} -body {
+    set channel [setting::parse L 8]
+    lrange [split [fit::report heading $channel [fit::result $channel [centred 800]]] \n] end-1 end
+} -result {{corrected_code = 10} {clipped = no}}
+
 # sweep files
 test sweep-good {comments and blank lines are skipped and every point is kept} -body {
     set points [fit::sweep tests/cases/fit/good.txt]
     list [expr {[llength $points] / 2}] [lrange $points 0 1] [lrange $points end-1 end]
 } -result {11 {300.0 10.8151} {3200.0 16.8085}}
 
-test sweep-garbled {a comma-separated file stops at its first line} -body {
+test sweep-garbled {a comma-separated file whose header has no # stops at its first line} -body {
     fit::sweep tests/cases/fit/garbled.txt
 } -returnCodes error -result {tests/cases/fit/garbled.txt line 1: 'frequency_hz,magnitude' is not a frequency and a magnitude}
 
@@ -203,6 +233,30 @@ test sweep-negative {a magnitude below zero stops} -body {
 test sweep-zero {a magnitude of zero stops} -body {
     fit::sweep tests/cases/fit/zero.txt
 } -returnCodes error -result {tests/cases/fit/zero.txt line 10: magnitude 0 is not above 0}
+
+test sweep-comma {a comma-separated copy, with spaces around some commas, gives the same points} -body {
+    expr {[fit::sweep tests/cases/fit/good_comma.txt] eq [fit::sweep tests/cases/fit/good.txt]}
+} -result 1
+
+test sweep-comma-empty {an empty field after the comma stops at its line} -body {
+    fit::sweep tests/cases/fit/comma_empty.txt
+} -returnCodes error -result {tests/cases/fit/comma_empty.txt line 7: '1000,' is not a frequency and a magnitude}
+
+test sweep-comma-double {two commas stop at their line} -body {
+    fit::sweep tests/cases/fit/comma_double.txt
+} -returnCodes error -result {tests/cases/fit/comma_double.txt line 8: '1250,,39.6103' is not a frequency and a magnitude}
+
+test sweep-comma-three {three comma-separated fields stop at their line} -body {
+    fit::sweep tests/cases/fit/comma_three.txt
+} -returnCodes error -result {tests/cases/fit/comma_three.txt line 6: '800,36.1137,0.01' is not a frequency and a magnitude}
+
+test sweep-semicolon {a semicolon is no separator} -body {
+    fit::sweep tests/cases/fit/semicolon.txt
+} -returnCodes error -result {tests/cases/fit/semicolon.txt line 2: '300;10.8151' is not a frequency and a magnitude}
+
+test sweep-comma-header {a comma-separated header without '#' stops at line 1} -body {
+    fit::sweep tests/cases/fit/comma_header.txt
+} -returnCodes error -result {tests/cases/fit/comma_header.txt line 1: 'frequency_hz, magnitude' is not a frequency and a magnitude}
 
 test sweep-missing {a missing file stops} -body {
     fit::sweep tests/cases/fit/nothere.txt
@@ -246,11 +300,47 @@ test command-fast {a sweep of range H code 10 at 12 kHz prints and writes code 8
         [near [dict get $values tau_l_s] [expr {1 / (acos(-1) * 12000)}]] \
         [near [dict get $values tau_h_s] [expr {1 / (4 * acos(-1) * 12000)}]] \
         [near [dict get $values f0_hz] 12000] [near [dict get $values f0_over_target] 1.2] \
-        [dict get $values target_hz] [dict get $values corrected_code] [expr {[viewFile $result] eq $out}]
+        [dict get $values target_hz] [dict get $values corrected_code] [dict get $values clipped] \
+        [lindex $lines end] [expr {[viewFile $result] eq $out}]
 } -cleanup {
     file delete $result
     removeFile fast_h10.txt
-} -match glob -result {0 {} {khaki-band range H code 10, sweep from */fast_h10.txt} {corrected_code f0_hz f0_over_target target_hz tau_h_s tau_l_s} 1 1 1 1 10000 8 1}
+} -match glob -result {0 {} {khaki-band range H code 10, sweep from */fast_h10.txt} {clipped corrected_code f0_hz f0_over_target target_hz tau_h_s tau_l_s} 1 1 1 1 10000 8 no {clipped = no} 1}
+
+test command-far-above {a sweep 110 times above its target prints code 2, clipped, and why} -setup {
+    set result [file join $output L2_far_above.txt]
+    file delete $result
+} -body {
+    lassign [run L 2 tests/cases/fit/far_above.txt] status out err
+    set lines [split $out \n]
+    list $status $err [llength $lines] [lrange $lines 5 end] [expr {[viewFile $result] eq $out}]
+} -cleanup {
+    file delete $result
+} -result {0 {} 9 {{f0_over_target = 110} {corrected_code = 2} {clipped = yes} {The code range cannot bring f0 down to its target, because f0 is too high even for code 2 and the unclipped code would be 0.}} 1}
+
+test command-far-below {a sweep at a tenth of its target prints code 15, clipped, and why} -setup {
+    set result [file join $output H15_far_below.txt]
+    file delete $result
+} -body {
+    lassign [run H 15 tests/cases/fit/far_below.txt] status out err
+    set lines [split $out \n]
+    list $status $err [llength $lines] [lrange $lines 5 end] [expr {[viewFile $result] eq $out}]
+} -cleanup {
+    file delete $result
+} -result {0 {} 9 {{f0_over_target = 0.1} {corrected_code = 15} {clipped = yes} {The code range cannot bring f0 up to its target, because f0 is too low even for code 15 and the unclipped code would be 150.}} 1}
+
+test command-comma {a comma-separated sweep prints the same fit as its whitespace copy} -setup {
+    set results [list [file join $output L9_good.txt] [file join $output L9_good_comma.txt]]
+    file delete {*}$results
+} -body {
+    lassign [run L 9 tests/cases/fit/good.txt] status out err
+    lassign [run L 9 tests/cases/fit/good_comma.txt] comma_status comma_out comma_err
+    list $status $err $comma_status $comma_err [lindex [split $comma_out \n] 0] \
+        [expr {[string map {good_comma.txt good.txt} $comma_out] eq $out}] [lindex [split $out \n] end] \
+        [expr {[viewFile [lindex $results 1]] eq $comma_out}]
+} -cleanup {
+    file delete {*}$results
+} -result {0 {} 0 {} {khaki-band range L code 9, sweep from tests/cases/fit/good_comma.txt} 1 {clipped = no} 1}
 
 test command-range {a bad range stops with status 1 and writes nothing} -body {
     refused M 8 tests/cases/fit/good.txt
@@ -271,6 +361,26 @@ test command-missing {a missing sweep file stops with status 1 and writes nothin
 test command-garbled {a garbled sweep stops with status 1 and writes nothing} -body {
     refused H 4 tests/cases/fit/garbled.txt
 } -result {1 {} 1 {make fit: tests/cases/fit/garbled.txt line 1: 'frequency_hz,magnitude' is not a frequency and a magnitude}}
+
+test command-comma-empty {an empty comma-separated field stops with status 1 and writes nothing} -body {
+    refused L 8 tests/cases/fit/comma_empty.txt
+} -result {1 {} 1 {make fit: tests/cases/fit/comma_empty.txt line 7: '1000,' is not a frequency and a magnitude}}
+
+test command-comma-double {two commas stop with status 1 and write nothing} -body {
+    refused L 8 tests/cases/fit/comma_double.txt
+} -result {1 {} 1 {make fit: tests/cases/fit/comma_double.txt line 8: '1250,,39.6103' is not a frequency and a magnitude}}
+
+test command-comma-three {three comma-separated fields stop with status 1 and write nothing} -body {
+    refused L 8 tests/cases/fit/comma_three.txt
+} -result {1 {} 1 {make fit: tests/cases/fit/comma_three.txt line 6: '800,36.1137,0.01' is not a frequency and a magnitude}}
+
+test command-semicolon {a semicolon-separated sweep stops with status 1 and writes nothing} -body {
+    refused L 8 tests/cases/fit/semicolon.txt
+} -result {1 {} 1 {make fit: tests/cases/fit/semicolon.txt line 2: '300;10.8151' is not a frequency and a magnitude}}
+
+test command-comma-header {a header without '#' stops with status 1 and writes nothing} -body {
+    refused L 8 tests/cases/fit/comma_header.txt
+} -result {1 {} 1 {make fit: tests/cases/fit/comma_header.txt line 1: 'frequency_hz, magnitude' is not a frequency and a magnitude}}
 
 test command-not-numeric {a sweep with a word for a number stops with status 1 and writes nothing} -body {
     refused H 4 tests/cases/fit/not_numeric.txt

@@ -4,6 +4,11 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root model generate.tcl]
 set cases [file join $root tests cases model]
 
+# scratch files go to a folder of their own, never into the project
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] khaki-band-model-[pid]]
+file mkdir $scratch
+configure -tmpdir $scratch
+
 # a response of two sections on a log sweep, as {frequency real imaginary ...}
 proc sweep {sections gains first last count} {
     set points {}
@@ -121,6 +126,57 @@ test columns-wrdata {complex columns of a wrdata file, after its header line} -b
     list [lrange [dict get $data stage1] 0 2] [lrange [dict get $data stage2] 3 5]
 } -result {{3.3333333333e+02 -1.6420261224e+00 -3.6095489736e+00} {3.3487278453e+02 -7.5050785227e-01 -2.6588290418e+00}}
 
+test fields-merge {lines of the same tag and key add their words} -body {
+    model::fields "pin out_resistance 38063.5\npin trickle_resistance 671367" pin 1
+} -result {{} {out_resistance 38063.5 trickle_resistance 671367}}
+
+test buffer-known {the buffer's level and resistance with sample high and low} -body {
+    set found [model::buffer [text::load [file join $cases buffer.log]]]
+    list [dict get $found out_dc] [format %.5f [dict get $found trickle_offset]] \
+        [dict get $found out_resistance] [dict get $found trickle_resistance]
+} -result {1.20459 0.18100 38063.5 671367}
+
+test buffer-no-trickle {a run without its sample-low line stops} -body {
+    model::buffer [text::load [file join $cases buffer_no_trickle.log]]
+} -returnCodes error -result {no 'trickle' line}
+
+test buffer-split {a sample-low line cut short stops} -body {
+    model::buffer [text::load [file join $cases buffer_split.log]]
+} -returnCodes error -result {unreadable line 'trickle vo2 0.363403 out'}
+
+test buffer-vgate {vgate away from vbuf with sample high stops} -body {
+    model::buffer [text::load [file join $cases buffer_vgate.log]]
+} -returnCodes error -result {vgate is 834.7 mV off vbuf with sample high}
+
+test off-known {out's level and resistance at code 0, after gmin stepping} -body {
+    model::powered_down [text::load [file join $cases off.log]]
+} -result {out_off 0.391209 off_resistance 3.85461E+08}
+
+test off-transient {an operating point found by a transient stops} -body {
+    model::powered_down [text::load [file join $cases off_transient.log]]
+} -returnCodes error -result {the operating point at code 0 did not converge ('Transient op' in the log)}
+
+test off-no-resistance {a run without its resistance line stops} -body {
+    model::powered_down [text::load [file join $cases off_no_resistance.log]]
+} -returnCodes error -result {no 'pin' line}
+
+test compile-model {the model compiles into the folder given} -setup {
+    set folder [makeDirectory model]
+} -body {
+    file tail [model::compile [file join $root model khaki_band.va] $folder]
+} -cleanup {
+    removeDirectory model
+} -result khaki_band.osdi
+
+test compile-broken {a model openvaf refuses stops, and leaves no library} -setup {
+    set folder [makeDirectory compile]
+} -body {
+    set status [catch {model::compile [file join $cases broken.va] $folder} message]
+    list $status [string match {openvaf could not compile*} $message] [file exists [file join $folder broken.osdi]]
+} -cleanup {
+    removeDirectory compile
+} -result {1 1 0}
+
 test generator-no-corner {without a corner from signoff the generator stops with status 1} -body {
     set saved [array get ::env SIGNOFF_*]
     foreach {name value} $saved {
@@ -132,3 +188,4 @@ test generator-no-corner {without a corner from signoff the generator stops with
 } -result {1 1}
 
 cleanupTests
+file delete -force $scratch

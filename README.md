@@ -11,11 +11,11 @@ follower drives the ADC's 4 pF sample capacitor.
 
 ```
  in ──► c4_stage1 ──vo1──► c4_stage2 ──vo2──► buffer ──► out (to the ADC, 4 pF)
-          ▲   ▲              ▲   ▲                ▲
-          └───┴─ bias_mirror ┴───┘ ◄── range      │     c4_core = both stages + bias_mirror
+          ▲   ▲              ▲   ▲                ▲  ▲
+          └───┴─ bias_mirror ┴───┘ ◄── range      │  └── sample
                    ▲ idac, vref, vref1, vref2     │
- iref ──► bias_dac ┴──────────────────────────────┘ vbuf
- code0..3 ─┘
+ iref ──► bias_dac ┴──────────────────────────────┘ vbuf, vgate
+ code0..3 ─┘                                        c4_core = both stages + bias_mirror
 ```
 
 Range L gives f0 = N x 125 Hz and range H gives f0 = N x 1 kHz, for N = 2
@@ -28,6 +28,20 @@ flattest, and within it except at the end codes at the ends of the
 temperature range (up to 11% below and 14% above, listed as density_window
 in signoff/pending). In range L each H diode is pulled to vdd and each H
 tail is clamped to vss, so the H segments are off.
+
+Two modes are added to the specification's channel, and neither changes it in
+its default state (sample high, code 2 to 15). The buffer's current source is
+split into 3 trickle units on vbuf and 59 gated units on vgate. While sample is
+high the buffer's switches join vgate to vbuf, and while it is low they hold
+vgate at vdd, so only the trickle runs and out sits about 180 mV lower. A host
+raises sample 50 us before each 2 us acquisition, from a timer output that leads
+the ADC trigger, and lowers it when the acquisition ends. The supply current at
+4 kS/s is the row sync_current below. Code 0 (every code pin
+low) powers the channel down without a logic gate. Each bias branch that does
+not pass through the DAC's code switches (the buffer tap, the two vref taps and
+the idac offset tap) has four parallel nfets gated by code0 to code3 in series,
+and four series pfets gated by the code pins pull vbuf and vgate to vdd only at
+code 0. Leaving code 0 is a power-up of the references. Code 1 is unchanged.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with
 its worst figure, the main curves, the behavioural model and the firmware
@@ -70,16 +84,18 @@ reasons in signoff/pending.
 |---|---|---|
 | in | input | signal, AC coupled through stage 1's C1, any DC level from vss to vdd |
 | out | output | to the ADC pin, DC about 1.2 V at tt, 200 mVpp full swing |
-| code0 to code3 | input | static CMOS levels, N = 2 to 15 |
+| code0 to code3 | input | static CMOS levels, N = 2 to 15; N = 0 powers the channel down |
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
+| sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
 The inner nets are idac (the DAC current into the bias mirror), vref (about
 0.35 V, for the feedback pairs), vref1 and vref2 (separately filtered
 copies for the forward pairs of stage 1 and stage 2, which amplify their
-reference like the signal), vbuf (gate of the buffer's current source) and
-vo2 (stage 2's output).
+reference like the signal), vbuf (gate of the buffer's trickle units and of its
+bias diode), vgate (gate of the buffer's gated units) and vo2 (stage 2's
+output).
 
 The ADC must precharge its sample capacitor to vdd before each
 acquisition. The follower then discharges it within the 2 us acquisition,
@@ -95,8 +111,8 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, one pfet diode per OTA segment, H diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator |
-| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
+| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
 
 ## Use
 
@@ -109,8 +125,9 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make results` | rewrites the results table above from the last sign-off run |
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
 | `make crossings` | the shortest testbench of each block at the crossings of the specification's ranges, with a summary in build/crossings/summary.txt |
+| `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
 | `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and a correction-fit sweep of each code to build/model/CORNER |
-| `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line instead |
+| `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
 | `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, and `make model` at the three corners |
 
 ## Sign-off
@@ -129,19 +146,22 @@ last line of `SIGNOFF PASS` means a configuration is signed off.
 in signoff/pending.
 
 The model testbench is a command, `tclsh model/generate.tcl`, that signoff
-runs once at each corner with that corner's models and netlists. It makes
-the block runs of bias_dac and c4_core afresh, writes the model's
+runs once at each corner with that corner's models and netlists. It compiles
+model/khaki_band.va into its own run folder, makes the block runs of
+bias_dac, c4_core and the whole channel at code 0 afresh, writes the model's
 parameters into its own run folder, and simulates the model and the
 transistor channel side by side at range L code 8. Nothing is shared with
 other testbenches or kept between runs.
 
-Three faults are planted in copies of the project by the sign-off runs, and
+Five faults are planted in copies of the project by the sign-off runs, and
 each must make a check fail that passes without it.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/short_dac_leg.patch | bias_dac's code-3 leg has seven of its eight unit pairs | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
+| tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
+| tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
 With tests/faults/wide_offset_sink.patch applied to a clone of commit
