@@ -3,10 +3,11 @@ c4_core alone at range L code 8, peak gain from input to vo2
 .include ../ip/buffer.sp
 
 xcore in vo2 idac range vref vref1 vref2 vdd 0 c4_core
-xbuffer vo2 out vbuf vdd 0 buffer
+xbuffer vo2 out vbuf vgate sample vdd 0 buffer
 cadc out 0 4p
 
 vdd vdd 0 {vdd}
+rsample vdd sample 1k
 
 * code 8 of the dac, less its tenth-unit offset, PTAT like the host's reference
 bidac vdd idac i={7.9*50n/60*(temper+273.15)/300.15}
