@@ -10,13 +10,13 @@ static code N from 2 to 15. Every time constant follows a bias current mirrored 
 the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source
 follower drives the ADC's 4 pF sample capacitor. There is no logic.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 06:13 UTC
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 12:30 UTC
 (verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-23 05:57 UTC (verdict SIGNOFF PASS), both on commit 7b79464.
+2026-12-23 12:18 UTC (verdict SIGNOFF PASS), both on commit 61f669b-dirty.
 The channel's figures simulate c4_core from its drawn layout, extracted with its
 wiring capacitance, and bias_dac and buffer from their schematics with estimated
 wire loads. The model's records come from `make model` at each corner
-(tt 2026-12-23 06:00 UTC, ss_cold 2026-12-23 06:05 UTC, ff_hot 2026-12-23 06:08 UTC).
+(tt 2026-12-23 12:11 UTC, ss_cold 2026-12-23 12:14 UTC, ff_hot 2026-12-23 12:15 UTC).
 
 ## Blocks
 
@@ -27,8 +27,8 @@ wire loads. The model's records come from `make model` at each corner
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, one pfet diode per OTA segment, H diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator |
-| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
+| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
 
 ## Pins
 
@@ -36,8 +36,9 @@ wire loads. The model's records come from `make model` at each corner
 |---|---|---|
 | in | input | signal, AC coupled through stage 1's C1, any DC level from vss to vdd |
 | out | output | to the ADC pin, DC about 1.2 V at tt, 200 mVpp full swing |
-| code0 to code3 | input | static CMOS levels, N = 2 to 15 |
+| code0 to code3 | input | static CMOS levels, N = 2 to 15; N = 0 powers the channel down |
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
+| sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
@@ -64,23 +65,27 @@ samples at tt. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.81917 |  | ss_cold | 0.81917 | 1.173 | transistors | met |
-| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0661 |  | ff_hot | 1.0661 | 1.5183 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.679 | dB | ff_hot | 35.679 | 36.994 | transistors | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.258 | uV | ff_hot | 24.031 | 29.258 | transistors | met |
-| input-referred noise, stretch goal | at most 18 | 29.258 | uV | ff_hot | 24.031 | 29.258 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -35.13 | dB | ff_hot | -35.664 | -35.13 | transistors | met |
-| THD, stretch goal | at most -40 | -35.13 | dB | ff_hot | -35.664 | -35.13 | transistors | missed (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.022103 |  | tt, sigma/mean of 30 samples | 0.022103 | 0.022103 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.017832 |  | tt, sigma/mean of 30 samples | 0.017832 | 0.017832 | transistors | met |
-| supply current at range H code 15, reference current excluded | at most 3 | 2.9487 | uA | tt | 2.9487 | 2.9487 | transistors | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.81922 |  | ss_cold | 0.81922 | 1.1733 | transistors | met |
+| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0661 |  | ff_hot | 1.0661 | 1.518 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.677 | dB | ff_hot | 35.677 | 36.994 | transistors | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.261 | uV | ff_hot | 24.029 | 29.261 | transistors | met |
+| input-referred noise, stretch goal | at most 18 | 29.261 | uV | ff_hot | 24.029 | 29.261 | transistors | missed (stretch) |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -35.127 | dB | ff_hot | -35.664 | -35.127 | transistors | met |
+| THD, stretch goal | at most -40 | -35.127 | dB | ff_hot | -35.664 | -35.127 | transistors | missed (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.027361 |  | tt, sigma/mean of 30 samples | 0.027361 | 0.027361 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.016602 |  | tt, sigma/mean of 30 samples | 0.016602 | 0.016602 | transistors | met |
+| supply current at range H code 15, reference current excluded | at most 3 | 2.9448 | uA | tt | 2.9448 | 2.9448 | transistors | met |
 | whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.778 | dB | tt | 36.778 | 36.778 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.778 | dB | tt | 36.778 | 36.836 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.2048 | LSB | ss_cold | 0.011378 | 0.2048 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.778 | dB | tt | 36.778 | 36.837 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.20986 | LSB | ss_cold | 0.011378 | 0.20986 | transistors | met |
 | phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 81.696 | deg | ff_hot | 81.696 | 123.46 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.03161 | % | ss_cold | 0.027354 | 0.03161 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 72.056 | ms | ss_cold | 33.169 | 72.056 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 43.551 | ms | ss_cold | 1.0968 | 43.551 | transistors | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.031607 | % | ss_cold | 0.027353 | 0.031607 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 72.241 | ms | ss_cold | 33.164 | 72.241 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 43.702 | ms | ss_cold | 1.0967 | 43.702 | transistors | met |
+| held sample with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.19397 | LSB | ss_cold | 0.0016889 | 0.19397 | transistors | met |
+| supply current at range L code 8 with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.41295 | uA | tt | 0.41295 | 0.41295 | transistors | met |
+| supply current at code 0, reference current excluded | at most 30 | 1.2559 | nA | ff_hot | 0.50058 | 1.2559 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 44.961 | ms | ss_cold | 33.741 | 44.961 | transistors | met |
 | peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.984 | dB | ss_cold | 36.984 | 37.106 | c4_core alone, extracted | met |
 
 These items are open, and signoff/pending gives each reason.
@@ -121,19 +126,88 @@ four whole periods after ten).
 The drawn core, 474 um by 552 um, from `make layout`, which the c4_core run above
 checks for DRC and LVS and extracts.
 
+## Sample-synchronous buffer and power-down
+
+The buffer's current source is split into 3 trickle units, biased from vbuf at all
+times, and 59 gated units on vgate. A high level on sample connects vgate to vbuf and
+a low level holds vgate at vdd, so the gated units conduct only while sample is high.
+
+| sample | Units biased | out |
+|---|---|---|
+| high | all 62 | at its normal DC level |
+| low | the 3 trickle units | about 0.18 V lower |
+
+The stages and the references are biased in both states, so only the buffer's
+current follows sample. Every row of the characteristics table other than those of
+these modes is held with sample tied high. At each rising edge of sample the gate
+charge of the gated units lifts vbuf by about 0.1 V, and the 25 nA bias diode takes
+this step off again, which is why sample must rise well ahead of the acquisition.
+The host drives sample as follows:
+
+1. Drive sample from an output of the timer that triggers the ADC, set to rise
+   t_lead = 50 us before each trigger.
+2. Precharge the ADC's sample capacitor to vdd and acquire for 2 us from the
+   trigger, as with sample tied high.
+3. Lower sample when the acquisition ends, so that it is high for 52 us of each
+   period.
+4. Run the ADC at 0.5 kS/s to 16 kS/s, the span of the plot below. At 16 kS/s
+   the 62.5 us period still leaves sample low for 10.5 us. With a period of 52 us
+   or less sample would never fall, so it is then tied high instead.
+
+The rows of both modes are in the characteristics table above. They are the error
+of each held sample with sample pulsed (sync_settling), the supply current with
+sample pulsed at 4 kS/s (sync_current, held at tt only), the supply current at code
+0 (powerdown_current) and the time to wake from code 0 (wake).
+
+Samples held with sample pulsed differ from those of a channel with sample tied
+high by an offset, and sync_settling bounds each sample's spread around it. The
+table gives the offset in LSB of vdd/4096 at each corner, as the mean of pulsed less
+tied over the four compared samples of the sync testbench of the khaki_band run
+above (4 kS/s, a tone at f0). Firmware that mixes samples taken both ways must
+allow for it.
+
+| Range and code | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| L 2 | -2.26 | -8.61 | 0.45 |
+| L 8 | -2.68 | -8.90 | -0.07 |
+| H 15 | -4.07 | -10.26 | -1.36 |
+
+![supply current against sample rate](datasheet_rates.png)
+
+Supply current at range L code 8 with the input idle, against the sample rate, with
+sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
+2026-12-23 12:11 UTC), which simulates the whole channel at tt with the schematic core
+and averages the current over four whole periods after two, with the reference
+current excluded. The current rises with the rate because the gated units run for
+52 us of every period. The solid line is the current with sample tied high, and the
+dashed line is the limit of sync_current, which is held at 4 kS/s.
+
+With every code pin low (code 0) every bias branch stops. The DAC's legs carry no
+code current, the idac offset, buffer and vref taps are switched off, and vbuf and
+vgate are pulled to vdd, so the buffer is off whatever sample does. The supply
+current is then the powerdown_current row, reference current excluded. Leaving
+code 0 is a power-up of the references, so out must be ignored for the time of the
+wake row after the code pins change. That row was simulated from code 0 to code 2
+in range L with the reference current flowing throughout.
+
 ## Behavioural model
 
 model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and
-loaded into ngspice. It has the pins of the khaki_band subcircuit and reads code0 to
-code3 and range as CMOS levels. Each of its two sections is the C4 transfer function
+loaded into ngspice. It has the pins of the khaki_band subcircuit, sample included,
+and reads code0 to code3, range and sample as CMOS levels. Each of its two sections
+is the C4 transfer function
 
     H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)
 
 from "A Programmable Bandpass Array Using Floating-Gate Elements", section 2,
 equation 1, where tau_b stands for tau_l + tau_f (C_O/(kappa C_2) - 1). C1/C2 is 10
-for the first section and 9 for the second. out is the buffer's DC level plus its
-gain times the second section's output, behind the buffer's output resistance, and
-in carries stage 1's input capacitance.
+for the first section and 9 for the second. With sample high, out is the buffer's DC
+level plus its gain times the second section's output, behind the buffer's output
+resistance, and in carries stage 1's input capacitance. With sample low only the
+buffer's trickle units run, so out falls by trickle_offset and sits behind
+trickle_resistance. With every code pin low the channel is powered down, and out
+sits at out_off behind off_resistance and carries no signal. Code 1 takes the f0 of
+code 2.
 
 `make model CORNER=tt` (or ss_cold, ff_hot) writes the parameters as a .model card,
 build/model/CORNER/khaki_band_model.spice, from block runs at that corner. bias_dac
@@ -142,22 +216,26 @@ source impedances. c4_core, extracted and loaded by the buffer, is swept at each
 idac in both ranges, and its f0 at each code is the model's f0 map. Both sections
 are fitted together to c4_core's complex response at code 8 of each range, because
 stage 2's input loads stage 1 near f0, and every time constant is scaled by the map
-at the other codes. An instance reads
+at the other codes. The buffer's levels and resistances with sample high and low
+are taken in the same run at range L code 8, and out_off and off_resistance from a
+DC operating point of the whole channel at code 0. `make model` also compiles
+build/model/khaki_band.osdi, with which an instance reads
 
     .control
     pre_osdi build/model/khaki_band.osdi
     .endc
     .include build/model/tt/khaki_band_model.spice
-    nkhaki in out code0 code1 code2 code3 range iref vdd vss khaki_band_model
+    nkhaki in out code0 code1 code2 code3 range sample iref vdd vss khaki_band_model
 
-The model testbench of the khaki_band run above makes the block runs afresh at
-each corner and compares the model with the transistor channel at range L code 8.
+The model testbench of the khaki_band run above compiles the model into its own run
+folder, makes the block runs afresh at each corner and compares the model with the
+transistor channel at range L code 8.
 
 | Corner | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
 |---|---|---|---|
 | tt | 951.1 | 950.8 | 0.031 |
-| ss_cold | 838.3 | 838.1 | 0.032 |
-| ff_hot | 1096.7 | 1096.4 | 0.027 |
+| ss_cold | 838.4 | 838.2 | 0.032 |
+| ff_hot | 1096.8 | 1096.5 | 0.027 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -187,12 +265,13 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.92597e-05
-    tau_h_s = 3.37949e-05
-    f0_hz = 4369.4
+    tau_l_s = 3.92539e-05
+    tau_h_s = 3.37906e-05
+    f0_hz = 4369.99
     target_hz = 4000
-    f0_over_target = 1.09235
+    f0_over_target = 1.0925
     corrected_code = 4
+    clipped = no
 
 The codes that the fit gives for every code at each corner, from the model's sweeps of
 `make model`, are
