@@ -612,3 +612,14 @@ minutes of CPU. Residuals with reltol 1e-4 and 20 ns edges agreed with the
 finer run within 0.002 LSB at range L code 8 (tt), and the drift after the
 second period stayed under 0.07 LSB, so the testbench now compares four
 acquisitions after two periods. It still takes about 9 minutes a corner.
+
+Testbenches that build the channel from its blocks
+--------------------------------------------------
+
+The first whole run after the buffer and bias_dac gained their new pins stopped
+in c4_core's own testbench ("Too few parameters for subcircuit type buffer").
+benches/core.sp and benches/stability.sp instantiate buffer and bias_dac
+directly rather than through khaki_band, and they still had the old pin lists.
+Both now connect vgate and sample, with sample tied high, and the whole run of
+commit 61f669b passed with them (core peak gain 37.03 dB at tt, phase margin
+82.8 degrees at tt in a `signoff sim`).
