@@ -3,7 +3,7 @@ khaki-band channel gain at f0 from the ADC's own samples, range L code 8
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
 
 * 16 kS/s with 2 us acquisitions; the capacitor is precharged to vdd between them
 .param tone=1k amplitude=1m

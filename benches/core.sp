@@ -2,7 +2,7 @@ c4_core alone at range L code 8, peak gain from input to vo2
 .include ../ip/c4_core.sp
 .include ../ip/buffer.sp
 
-xcore in vo2 idac range vref vref1 vref2 vdd 0 c4_core
+xcore in vo2 idac range quiet vref vref1 vref2 vdd 0 c4_core
 xbuffer vo2 out vbuf vgate sample vdd 0 buffer
 cadc out 0 4p
 
@@ -20,6 +20,7 @@ vref vref 0 0.352
 vref1 vref1 0 0.352
 vref2 vref2 0 0.352
 rrange range 0 1k
+rquiet quiet 0 1k
 
 vin in_drive 0 dc {vdd/2} ac 1
 rin in_drive in 10k

@@ -1,6 +1,6 @@
 * supplies, pins and the ADC around the channel
 
-.param code=8 range_h=0 supply_start=1
+.param code=8 range_h=0 quiet_h=0 supply_start=1
 
 * the supply ramps up only where a testbench sets supply_start to 0
 vdd vdd 0 pwl(0 {vdd*supply_start} 10u {vdd})
@@ -21,6 +21,10 @@ rcode1 code1_drive code1 1k
 rcode2 code2_drive code2 1k
 rcode3 code3_drive code3 1k
 rrange range_drive range 1k
+
+* quiet is tied low unless a testbench sets quiet_h
+vquiet quiet_drive 0 {vdd*quiet_h}
+rquiet quiet_drive quiet 1k
 
 * sample is tied high unless a testbench pulses it through sample_idle = 0
 .param sample_idle=1 sample_delay=0 sample_width=1 sample_period=2

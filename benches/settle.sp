@@ -3,7 +3,7 @@ khaki-band ADC sample error after a 2 us acquisition, input idle
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
 
 .options reltol=1e-5
 

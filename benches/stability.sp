@@ -5,8 +5,8 @@ khaki-band phase margin of each stage's forward loop, by voltage and current inj
 
 * c4_core rebuilt from its parts, so each forward OTA output can be opened
 xdac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd 0 bias_dac
-xmirror idac range pb1fl pb1fh pb1bl pb1bh pb2fl pb2fh pb2bl pb2bh vdd 0 bias_mirror
-xstage1 in vo1 ota1 vref vref1 range pb1fl pb1fh pb1bl pb1bh vdd 0 c4_stage1
+xmirror idac range quiet pb1fl pb1fh pb1fq pb1bl pb1bh pb1bq pb2fl pb2fh pb2bl pb2bh vdd 0 bias_mirror
+xstage1 in vo1 ota1 vref vref1 range quiet pb1fl pb1fh pb1fq pb1bl pb1bh pb1bq vdd 0 c4_stage1
 xstage2 vo1 vo2 ota2 vref vref2 range pb2fl pb2fh pb2bl pb2bh vdd 0 c4_stage2
 xbuffer vo2 out vbuf vgate sample vdd 0 buffer
 

@@ -4,10 +4,10 @@ khaki-band held samples with the buffer gated by sample, against a channel with 
 .include fixture.sp
 
 * sample pulsed on the fixture's pins
-xkhaki in out code0 code1 code2 code3 range sample iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
 
 * the same channel with sample tied high, its own supply, reference, source and ADC
-xtied in_tied out_tied code0 code1 code2 code3 range sample_tied iref_tied vdd_tied 0 khaki_band
+xtied in_tied out_tied code0 code1 code2 code3 range sample_tied quiet iref_tied vdd_tied 0 khaki_band
 vdd_tied vdd_tied 0 {vdd}
 rsample_tied vdd_tied sample_tied 1k
 bref_tied iref_tied_sink 0 i={50n*(temper+273.15)/300.15}

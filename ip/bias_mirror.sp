@@ -1,4 +1,4 @@
-.subckt bias_mirror idac range pb1fl pb1fh pb1bl pb1bh pb2fl pb2fh pb2bl pb2bh vdd vss
+.subckt bias_mirror idac range quiet pb1fl pb1fh pb1fq pb1bl pb1bh pb1bq pb2fl pb2fh pb2bl pb2bh vdd vss
 
 * input diode
 xdin_1 idac idac vss bias_mirror_unit  $ 384 um2 for flicker and matching
@@ -75,6 +75,40 @@ xrange1bh pb1bh range sw1bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0
 xrange2fh pb2fh range sw2fh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrange2bh pb2bh range sw2bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
+* fan-out legs of the quiet segments, behind switches gated by quiet and range
+xleg1fq_1 sw1fq idac vss bias_mirror_unit  $ 27/16 of idac into three diode units
+xleg1fq_2 sw1fq idac vss bias_mirror_unit
+xleg1fq_3 sw1fq idac vss bias_mirror_unit
+xleg1fq_4 sw1fq idac vss bias_mirror_unit
+xleg1fq_5 sw1fq idac vss bias_mirror_unit
+xleg1fq_6 sw1fq idac vss bias_mirror_unit
+xleg1fq_7 sw1fq idac vss bias_mirror_unit
+xleg1fq_8 sw1fq idac vss bias_mirror_unit
+xleg1fq_9 sw1fq idac vss bias_mirror_unit
+xleg1fq_10 sw1fq idac vss bias_mirror_unit
+xleg1fq_11 sw1fq idac vss bias_mirror_unit
+xleg1fq_12 sw1fq idac vss bias_mirror_unit
+xleg1fq_13 sw1fq idac vss bias_mirror_unit
+xleg1fq_14 sw1fq idac vss bias_mirror_unit
+xleg1fq_15 sw1fq idac vss bias_mirror_unit
+xleg1fq_16 sw1fq idac vss bias_mirror_unit
+xleg1fq_17 sw1fq idac vss bias_mirror_unit
+xleg1fq_18 sw1fq idac vss bias_mirror_unit
+xleg1fq_19 sw1fq idac vss bias_mirror_unit
+xleg1fq_20 sw1fq idac vss bias_mirror_unit
+xleg1fq_21 sw1fq idac vss bias_mirror_unit
+xleg1fq_22 sw1fq idac vss bias_mirror_unit
+xleg1fq_23 sw1fq idac vss bias_mirror_unit
+xleg1fq_24 sw1fq idac vss bias_mirror_unit
+xleg1fq_25 sw1fq idac vss bias_mirror_unit
+xleg1fq_26 sw1fq idac vss bias_mirror_unit
+xleg1fq_27 sw1fq idac vss bias_mirror_unit
+xleg1bq_1 sw1bq idac vss bias_mirror_unit
+xquiet1fq mid1fq quiet sw1fq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xquiet1bq mid1bq quiet sw1bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrange1fq pb1fq range mid1fq pb1fq sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ open in range H, in a well on the diode to avoid body effect
+xrange1bq pb1bq range mid1bq pb1bq sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
 * tail bias diodes, one per segment
 xd1fl_1 pb1fl pb1fl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one forward tail unit
 xd1fh_1 pb1fh pb1fh vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -98,6 +132,15 @@ xd2bl_6 pb2bl pb2bl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4
 xd2bl_7 pb2bl pb2bl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bl_8 pb2bl pb2bl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bl_9 pb2bl pb2bl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1fq_1 pb1fq pb1fq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd1fq_2 pb1fq pb1fq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd1fq_3 pb1fq pb1fq vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xd1bq_1 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bq_2 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bq_3 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bq_4 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bq_5 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xd1bq_6 pb1bq pb1bq vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bh_1 pb2bh pb2bh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bh_2 pb2bh pb2bh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xd2bh_3 pb2bh pb2bh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -110,6 +153,31 @@ xoff1fh pb1fh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122
 xoff1bh pb1bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff2fh pb2fh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff2bh pb2bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* quiet diodes held at vdd while quiet is low
+xoff1fq pb1fq quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoff1bq pb1bq quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* stage 1's forward tail biases decoupled to vdd
+* The tails' bias noise reaches v1 and vref1 through the pairs' gate to well capacitance, and in
+* quiet mode v1 carries four times the capacitance of vref1, so the two no longer cancel.
+xdecouple1fl_1 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 5.5 pF
+xdecouple1fl_2 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fl_3 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fq_1 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 11 pF
+xdecouple1fq_2 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fq_3 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fq_4 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fq_5 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecouple1fq_6 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* idac decoupled to vss, for the same bias noise
+xdecoupleidac_1 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 11 pF
+xdecoupleidac_2 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecoupleidac_3 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecoupleidac_4 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecoupleidac_5 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xdecoupleidac_6 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 2's feedback tail bias held to vdd
 * Wiring beside the tail couples the tail's swing into this high-impedance gate, which

@@ -187,7 +187,7 @@ proc density::deck {root process vdd temperature settings groups} {
     foreach file {ip/khaki_band.sp benches/adc_model.sp benches/fixture.sp} {
         lappend lines ".include [file join $root $file]"
     }
-    lappend lines "" "xkhaki in out code0 code1 code2 code3 range sample iref vdd 0 khaki_band" \
+    lappend lines "" "xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band" \
         "vin in_drive 0 dc {vdd/2}" "vacq acq_drive 0 {vdd}" "vpre pre_drive 0 0" "vprecharge vpre 0 {vdd}" \
         "" ".control" "set num_threads=1"
     foreach {range code} $settings {
