@@ -1,4 +1,4 @@
-khaki-band f0 at range L codes 2 and 8 for one mismatch sample
+khaki-band f0 at range L codes 2 and 8, quiet low and high, for one mismatch sample
 .include ../ip/khaki_band.sp
 .include adc_model.sp
 .include fixture.sp
@@ -24,5 +24,19 @@ reset
 ac dec 500 300 3000
 let slope = deriv(vdb(out))
 meas ac f0_l8 when slope=0 fall=1
+
+* the same sample in quiet mode
+alterparam quiet_h = 1
+alterparam code = 2
+reset
+ac dec 500 80 800
+let slope = deriv(vdb(out))
+meas ac f0_quiet_l2 when slope=0 fall=1
+
+alterparam code = 8
+reset
+ac dec 500 300 3000
+let slope = deriv(vdb(out))
+meas ac f0_quiet_l8 when slope=0 fall=1
 .endc
 .end

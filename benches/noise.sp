@@ -1,4 +1,4 @@
-khaki-band input-referred noise at range L code 8
+khaki-band input-referred noise at range L code 8, quiet low and high
 .include ../ip/khaki_band.sp
 .include adc_model.sp
 .include fixture.sp
@@ -26,5 +26,15 @@ echo "vn_in_uv = $&vn_in_uv"
 noise v(out) vin dec 50 100 10k
 setplot noise3
 wrdata noise-spectrum inoise_spectrum
+
+alterparam quiet_h = 1
+reset
+noise v(out) vin dec 100 500 2000
+setplot noise4
+let vn_quiet_uv = inoise_total * 1e6
+echo "vn_quiet_uv = $&vn_quiet_uv"
+noise v(out) vin dec 50 100 10k
+setplot noise5
+wrdata noise-spectrum-quiet inoise_spectrum
 .endc
 .end
