@@ -75,7 +75,7 @@ xrange1bh pb1bh range sw1bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0
 xrange2fh pb2fh range sw2fh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrange2bh pb2bh range sw2bh vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* fan-out legs of the quiet segments, behind switches gated by quiet and range
+* fan-out legs of the quiet segments, behind switches gated by quiet
 xleg1fq_1 sw1fq idac vss bias_mirror_unit  $ 27/16 of idac into three diode units
 xleg1fq_2 sw1fq idac vss bias_mirror_unit
 xleg1fq_3 sw1fq idac vss bias_mirror_unit
@@ -104,10 +104,8 @@ xleg1fq_25 sw1fq idac vss bias_mirror_unit
 xleg1fq_26 sw1fq idac vss bias_mirror_unit
 xleg1fq_27 sw1fq idac vss bias_mirror_unit
 xleg1bq_1 sw1bq idac vss bias_mirror_unit
-xquiet1fq mid1fq quiet sw1fq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xquiet1bq mid1bq quiet sw1bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrange1fq pb1fq range mid1fq pb1fq sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ open in range H, in a well on the diode to avoid body effect
-xrange1bq pb1bq range mid1bq pb1bq sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xquiet1fq pb1fq quiet sw1fq vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xquiet1bq pb1bq quiet sw1bq vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail bias diodes, one per segment
 xd1fl_1 pb1fl pb1fl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one forward tail unit
