@@ -30,11 +30,11 @@ wrdata noise-spectrum inoise_spectrum
 alterparam quiet_h = 1
 reset
 noise v(out) vin dec 100 500 2000
-setplot noise4
+setplot noise6
 let vn_quiet_uv = inoise_total * 1e6
 echo "vn_quiet_uv = $&vn_quiet_uv"
 noise v(out) vin dec 50 100 10k
-setplot noise5
+setplot noise7
 wrdata noise-spectrum-quiet inoise_spectrum
 .endc
 .end

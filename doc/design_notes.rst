@@ -623,3 +623,60 @@ directly rather than through khaki_band, and they still had the old pin lists.
 Both now connect vgate and sample, with sample tied high, and the whole run of
 commit 61f669b passed with them (core peak gain 37.03 dB at tt, phase margin
 82.8 degrees at tt in a `signoff sim`).
+
+Quiet cell bias switched by range at the diode
+----------------------------------------------
+
+The quiet cell's forward bias legs were first switched by an nfet gated by
+quiet in series with a pfet gated by range, the pfet's source on the quiet
+diode. At tt the pfet carried the legs only up to range L code 8, because its
+well sat at vdd (body effect), and with the well on its source it still
+starved the legs at ss, 0 C and 1.62 V: the diode there sits near 0.76 V,
+while the pfet's threshold reads 1.05 V (operating point of a scratch run).
+The quiet map at ss_cold then rose from 0.93 of target at L2 to only 0.52 at
+L15 (schematic core). A clamp on the quiet tails gated by range, the next
+attempt, pulled the tails to vss in range H, which forward-biased the quiet
+pairs' drains into their wells and took range H's peak gain at ff_hot to
+28 dB. The quiet legs are now switched by quiet alone, and range reaches the
+quiet cell through one pfet in the quiet tails' supply (source on vdd, gate
+on range), which has the whole supply as gate drive. The quiet map then
+follows the default map within 2% at ss_cold and ff_hot (schematic core),
+and range H is unchanged.
+
+Quiet noise held up by the bias and the mirror
+----------------------------------------------
+
+The first quiet cell (three times the first cell's capacitors and OTA
+segments, a 16-unit load bank) lowered the input noise at range L code 8 only
+from 25.4 uV to 21.9 uV (tt, schematic core, .noise with each device's share
+printed). Two terms did not scale. First, bias noise of the quiet tail
+(its 9 legs, its diode and bias_mirror's input diode) took a third of the
+total, against almost nothing with quiet low. The tail's noise voltage reaches
+both inputs of the pair through the gate to well capacitance, which cancels
+only while v1 and vref1 carry similar capacitance, and in quiet mode v1
+carries four times vref1's. Second, the shared forward mirror load carried
+four times its current, and its flicker noise, referred to the input, does not
+fall with current. Scratch runs of single changes (tt, schematic core) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Input noise, quiet, L8
+   * - first cell
+     - 21.9 uV
+   * - 27 legs into a three-unit quiet diode
+     - 18.7 uV
+   * - 20 pF on each forward tail bias (pb1fl, pb1fq)
+     - 18.0 uV
+   * - 20 pF on idac
+     - 20.8 uV
+   * - 24 more forward mirror units a side
+     - 20.9 uV
+   * - all four
+     - 17.0 uV
+
+The cell now has the 27 legs, 5.5 pF on pb1fl, 11 pF on pb1fq and 11 pF on
+idac of MIM, and 24 forward mirror units a side joined by nfets gated by
+quiet. The load bank was then raised to 28 units to centre the quiet map on
+the default one.
