@@ -1,5 +1,6 @@
 RANGE ?= L
 CODE ?= 8
+QUIET ?= 0
 CORNER ?= tt
 SWEEP ?=
 CONFIG = signoff/khaki_band.toml
@@ -8,7 +9,7 @@ MODEL = build/model/khaki_band.osdi
 .PHONY: typ corners test unit results layout fit model datasheet density crossings rates
 
 typ:
-	tclsh scripts/typ.tcl $(RANGE) $(CODE)
+	tclsh scripts/typ.tcl $(RANGE) $(CODE) '$(QUIET)'
 
 corners: build/layout/c4_core.gds
 	signoff run $(CONFIG)

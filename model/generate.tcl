@@ -10,7 +10,13 @@ source [file join $here .. fit fit.tcl]
 namespace eval model {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
-    variable bands {0 L 1 H}
+
+    # suffix of the card's names, range and quiet level of each mode
+    variable modes {l L 0 h H 0 q L 1}
+}
+
+proc model::describe {name quiet} {
+    return "range $name[expr {$quiet ? " in quiet mode" : ""}]"
 }
 
 # one ngspice run in its folder; any error line voids it
@@ -160,45 +166,63 @@ proc model::columns {path names} {
     return $data
 }
 
-# control lines of one code's sweep, printing "tag band code f0 F peak P" for node
+# control lines of one code's sweep, printing "tag mode code f0 F peak P" for node
 # Two decades, so a code far off its target still shows its peak. f0 is where the slope of
 # the gain crosses zero, so it falls between points.
-proc model::sweep {node tag band name code} {
+proc model::sweep {node tag mode name code} {
     set target [dict get [setting::parse $name $code] target_hz]
     return [list \
         "ac dec 200 [expr {$target / 10.0}] [expr {$target * 10.0}]" \
         "let slope = deriv(vdb($node))" \
         "meas ac f0 when slope=0 fall=1" \
         "meas ac peak max vdb($node)" \
-        "echo \"$tag $band $code f0 \$&f0 peak \$&peak\""]
+        "echo \"$tag $mode $code f0 \$&f0 peak \$&peak\""]
 }
 
-# one AC run of c4_core for each code of both ranges
+# one AC run of c4_core for each code of every mode
 proc model::runs {currents vdd} {
-    variable bands
+    variable modes
     variable codes
     set lines {}
-    foreach {band name} $bands {
-        lappend lines "alter vrange dc = [expr {$band * $vdd}]"
+    foreach {mode name quiet} $modes {
+        lappend lines "alter vrange dc = [expr {($name eq "H") * $vdd}]" "alter vquiet dc = [expr {$quiet * $vdd}]"
         foreach code $codes {
-            lappend lines "alter iidac dc = [dict get $currents $code]" {*}[sweep vo2 core $band $name $code]
+            lappend lines "alter iidac dc = [dict get $currents $code]" {*}[sweep vo2 core $mode $name $code]
             if {$code == 8} {
                 lappend lines \
                     "let stage1 = v(xcore.vo1)" \
                     "let stage2 = v(vo2) / v(xcore.vo1)" \
                     "let follower = v(out) / v(vo2)" \
                     "let input = i(vin)" \
-                    "wrdata sections_$name stage1 stage2 follower input"
+                    "wrdata sections_$mode stage1 stage2 follower input"
             }
             lappend lines "destroy all"
         }
     }
+    lappend lines "alter vquiet dc = 0"
     return [join $lines \n]\n
+}
+
+# f0 and peak of c4_core at every code of every mode
+proc model::core_map {log} {
+    variable modes
+    variable codes
+    set core [fields $log core 3]
+    foreach {mode name quiet} $modes {
+        foreach code $codes {
+            if {![dict exists $core [list $mode $code]]} {
+                error "no c4_core figures for [describe $name $quiet] code $code"
+            }
+            foreach figure {f0 peak} {
+                figure [dict get $core [list $mode $code]] $figure
+            }
+        }
+    }
+    return $core
 }
 
 proc model::blocks {folder header netlist vdd} {
     variable codes
-    variable bands
 
     # bias_dac into c4_core's input diode
     set log [simulate $folder dac [fill dac.sp.in [list @HEADER@ $header @NETLIST@ $netlist @VDD@ $vdd]]]
@@ -232,13 +256,8 @@ proc model::blocks {folder header netlist vdd} {
             @C[string toupper $name]@ [dict get $sources $index capacitance]
     }
     set log [simulate $folder core [fill core.sp.in $map]]
-    set core [fields $log core 3]
-    foreach {band name} $bands {
-        foreach code $codes {
-            if {![dict exists $core [list $band $code]]} {
-                error "no c4_core figures for range $name code $code in [file join $folder core.log]"
-            }
-        }
+    if {[catch {core_map $log} core]} {
+        error "$core in [file join $folder core.log]"
     }
     if {[catch {buffer $log} output]} {
         error "$output in [file join $folder core.log]"
@@ -258,7 +277,7 @@ proc model::blocks {folder header netlist vdd} {
 # the model card, every figure from the block runs
 proc model::card {folder runs} {
     variable codes
-    variable bands
+    variable modes
     set gains {}
     foreach {stage pair} $fit::capacitors {
         lassign $pair c1 c2
@@ -268,16 +287,17 @@ proc model::card {folder runs} {
     set lines [list ".model khaki_band_model khaki_band" "+ gain1=$gain1 gain2=$gain2"]
     set notes {}
 
-    foreach {band name} $bands {
+    foreach {mode name quiet} $modes {
         set row {}
         foreach code $codes {
-            lappend row "f0_[string tolower $name]$code=[dict get $runs core [list $band $code] f0]"
+            lappend row "f0_$mode$code=[dict get $runs core [list $mode $code] f0]"
         }
         lappend lines "+ [join $row { }]"
     }
 
-    foreach {band name} $bands {
-        set data [columns [file join $folder sections_$name] {stage1 stage2 follower input}]
+    set capacitances {}
+    foreach {mode name quiet} $modes {
+        set data [columns [file join $folder sections_$mode] {stage1 stage2 follower input}]
         # a third to three times the target, below the parasitic poles of the extracted core
         set target [dict get [setting::parse $name 8] target_hz]
         set core {}
@@ -287,34 +307,33 @@ proc model::card {folder runs} {
             }
         }
         set sections [sections::fit $core $gains]
-        set suffix [string tolower $name]
         foreach index {1 2} {
             set row {}
             foreach tau {tau_l tau_h tau_b tau_f} {
-                lappend row "${tau}${index}_$suffix=[dict get $sections $index $tau]"
+                lappend row "${tau}${index}_$mode=[dict get $sections $index $tau]"
             }
             lappend lines "+ [join $row { }]"
         }
-        lappend notes "range $name sections against c4_core at code 8, worst [format %.2f [expr {100 * [dict get $sections worst]}]]%"
-        if {$band == 0} {
-            set follower [dict get $data follower]
-            set input [dict get $data input]
+        lappend notes "[describe $name $quiet] sections against c4_core at code 8, worst [format %.2f [expr {100 * [dict get $sections worst]}]]%"
+
+        # follower gain and input capacitance at the middle of the code 8 sweep
+        set input [dict get $data input]
+        set middle [expr {[llength $input] / 6 * 3}]
+        lassign [lrange $input $middle [expr {$middle + 2}]] frequency real imaginary
+        dict set capacitances $mode [expr {hypot($real, $imaginary) / (2 * acos(-1) * $frequency)}]
+        if {$mode eq "l"} {
+            lassign [lrange [dict get $data follower] $middle [expr {$middle + 2}]] frequency real imaginary
+            set buffer_gain [expr {hypot($real, $imaginary)}]
         }
     }
-
-    # follower gain and input capacitance at the middle of the code 8 sweep
-    set middle [expr {[llength $follower] / 6 * 3}]
-    lassign [lrange $follower $middle [expr {$middle + 2}]] frequency real imaginary
-    set buffer_gain [expr {hypot($real, $imaginary)}]
-    lassign [lrange $input $middle [expr {$middle + 2}]] frequency real imaginary
-    set capacitance [expr {hypot($real, $imaginary) / (2 * acos(-1) * $frequency)}]
 
     set dac [dict get $runs dac 8]
     set resistance [dict get $runs pin iref_resistance]
     set vsg [expr {$::env(SIGNOFF_VDD) - [dict get $dac iref] - $resistance * abs([dict get $dac irefdc])}]
     set output [dict get $runs output]
     lappend lines "+ buffer_gain=$buffer_gain out_dc=[dict get $output out_dc] out_resistance=[dict get $output out_resistance]"
-    lappend lines "+ in_capacitance=$capacitance iref_vsg=$vsg iref_resistance=$resistance"
+    lappend lines "+ in_capacitance=[dict get $capacitances l] in_capacitance_q=[dict get $capacitances q]"
+    lappend lines "+ iref_vsg=$vsg iref_resistance=$resistance"
     lappend lines "+ trickle_offset=[dict get $output trickle_offset] trickle_resistance=[dict get $output trickle_resistance]"
     lappend lines "+ out_off=[dict get $output out_off] off_resistance=[dict get $output off_resistance]"
     return [list [join $lines \n]\n $notes]
@@ -324,26 +343,39 @@ proc model::agreement {folder header netlist card osdi} {
     variable root
     set log [simulate $folder agreement [fill agreement.sp.in [list @HEADER@ $header @NETLIST@ $netlist \
             @CHANNEL@ [channel] @ROOT@ $root @CARD@ $card @OSDI@ $osdi]]]
-    set found [fields $log agreement 1]
-    if {![dict exists $found {}]} {
-        error "no agreement figures in [file join $folder agreement.log]"
+    if {[catch {compared $log} found]} {
+        error "$found in [file join $folder agreement.log]"
     }
-    return [dict get $found {}]
+    return $found
+}
+
+# f0 of the transistor channel and of the model at range L code 8, quiet low and high
+proc model::compared {log} {
+    set found [fields $log agreement 2]
+    foreach quiet {0 1} {
+        if {![dict exists $found $quiet]} {
+            error "no agreement figures with quiet [expr {$quiet ? "high" : "low"}]"
+        }
+        foreach name {f0_channel f0_model} {
+            figure [dict get $found $quiet] $name
+        }
+    }
+    return $found
 }
 
 # the model alone at every code: its f0 map, and a sweep of each code for the correction fit
 proc model::records {folder card vdd osdi} {
-    variable bands
+    variable modes
     variable codes
     set lines {}
-    foreach {band name} $bands {
-        lappend lines "alter vrange dc = [expr {$band * $vdd}]"
+    foreach {mode name quiet} $modes {
+        lappend lines "alter vrange dc = [expr {($name eq "H") * $vdd}]" "alter vquiet dc = [expr {$quiet * $vdd}]"
         foreach code $codes {
             foreach bit {0 1 2 3} {
                 lappend lines "alter vcode$bit dc = [expr {($code >> $bit) % 2 * $vdd}]"
             }
-            set sweep [format sweep_%s%02d $name $code]
-            lappend lines {*}[sweep out map $band $name $code] \
+            set sweep [format sweep_%s%02d $mode $code]
+            lappend lines {*}[sweep out map $mode $name $code] \
                 "let start = f0 / $fit::span" \
                 "let stop = f0 * $fit::span" \
                 "set start = \"\$&start\"" \
@@ -360,22 +392,22 @@ proc model::records {folder card vdd osdi} {
     set map [fields $log map 3]
 
     set table [list "# the model's f0 map and the correction fit of its sweeps, written by model/generate.tcl (make model)" \
-        "# range code target_hz model_f0_hz f0_over_target peak_db fit_f0_hz fit_over_target corrected_code"]
-    foreach {band name} $bands {
+        "# range quiet code target_hz model_f0_hz f0_over_target peak_db fit_f0_hz fit_over_target corrected_code"]
+    foreach {mode name quiet} $modes {
         foreach code $codes {
-            if {![dict exists $map [list $band $code]]} {
-                error "no model figures for range $name code $code in [file join $folder records.log]"
+            if {![dict exists $map [list $mode $code]]} {
+                error "no model figures for [describe $name $quiet] code $code in [file join $folder records.log]"
             }
-            set channel [setting::parse $name $code]
-            set sweep [file join $folder [format sweep_%s%02d $name $code]]
-            set text "# |v(out)| of the model for 1 V at in, range $name code $code\n[text::load $sweep]"
+            set channel [setting::parse $name $code $quiet]
+            set sweep [file join $folder [format sweep_%s%02d $mode $code]]
+            set text "# |v(out)| of the model for 1 V at in, [describe $name $quiet] code $code\n[text::load $sweep]"
             text::save $sweep.txt $text
             file delete $sweep
             set found [fit::result $channel [fit::sweep $sweep.txt]]
-            set f0 [dict get $map [list $band $code] f0]
+            set f0 [dict get $map [list $mode $code] f0]
             set target [dict get $channel target_hz]
-            lappend table [format "%s %2d %6.0f %10.2f %7.4f %6.2f %10.2f %7.4f %2d" $name $code $target $f0 \
-                [expr {$f0 / $target}] [dict get $map [list $band $code] peak] [dict get $found f0_hz] \
+            lappend table [format "%s %d %2d %6.0f %10.2f %7.4f %6.2f %10.2f %7.4f %2d" $name $quiet $code $target $f0 \
+                [expr {$f0 / $target}] [dict get $map [list $mode $code] peak] [dict get $found f0_hz] \
                 [dict get $found ratio] [dict get $found corrected]]
         }
     }
@@ -407,18 +439,23 @@ proc model::main {} {
         puts "note: $note"
     }
 
+    # both modes under the same names, each after its own heading line
     set figures [agreement $folder $::env(SIGNOFF_HEADER) $::env(SIGNOFF_NETLIST) $card $osdi]
-    set channel [dict get $figures f0_channel]
-    set own [dict get $figures f0_model]
-    puts "channel_f0_hz = $channel"
-    puts "model_f0_hz = $own"
-    puts "f0_error_pct = [expr {100.0 * abs($own - $channel) / $channel}]"
+    set lines {}
+    foreach quiet {0 1} {
+        set channel [figure [dict get $figures $quiet] f0_channel]
+        set own [figure [dict get $figures $quiet] f0_model]
+        puts "range L code 8, quiet [expr {$quiet ? "high" : "low"}]"
+        puts "channel_f0_hz = $channel"
+        puts "model_f0_hz = $own"
+        puts "f0_error_pct = [expr {100.0 * abs($own - $channel) / $channel}]"
+        lappend lines "corner $::env(SIGNOFF_CORNER) quiet $quiet channel_f0_hz $channel model_f0_hz $own"
+    }
 
     if {$keep ne ""} {
         file mkdir $keep
         file copy -force $card [file join $keep khaki_band_model.spice]
-        text::save [file join $keep agreement.txt] \
-            "corner $::env(SIGNOFF_CORNER) channel_f0_hz $channel model_f0_hz $own\n"
+        text::save [file join $keep agreement.txt] [join $lines \n]\n
         records $keep [file join $keep khaki_band_model.spice] $::env(SIGNOFF_VDD) $osdi
         puts "note: records in $keep"
     }

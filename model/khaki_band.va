@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss);
-    inout in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss;
-    electrical in, out, code0, code1, code2, code3, range, sample, iref, vdd, vss;
+module khaki_band(in, out, code0, code1, code2, code3, range, sample, quiet, iref, vdd, vss);
+    inout in, out, code0, code1, code2, code3, range, sample, quiet, iref, vdd, vss;
+    electrical in, out, code0, code1, code2, code3, range, sample, quiet, iref, vdd, vss;
     electrical x1, y1, x2, y2;
 
     // f0 map of the channel, Hz
@@ -36,6 +36,22 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
     parameter real f0_h14 = 14000 from (0:inf);
     parameter real f0_h15 = 15000 from (0:inf);
 
+    // f0 map in quiet mode, range L, Hz
+    parameter real f0_q2 = 250 from (0:inf);
+    parameter real f0_q3 = 375 from (0:inf);
+    parameter real f0_q4 = 500 from (0:inf);
+    parameter real f0_q5 = 625 from (0:inf);
+    parameter real f0_q6 = 750 from (0:inf);
+    parameter real f0_q7 = 875 from (0:inf);
+    parameter real f0_q8 = 1000 from (0:inf);
+    parameter real f0_q9 = 1125 from (0:inf);
+    parameter real f0_q10 = 1250 from (0:inf);
+    parameter real f0_q11 = 1375 from (0:inf);
+    parameter real f0_q12 = 1500 from (0:inf);
+    parameter real f0_q13 = 1625 from (0:inf);
+    parameter real f0_q14 = 1750 from (0:inf);
+    parameter real f0_q15 = 1875 from (0:inf);
+
     // sections at code 8, range L
     parameter real gain1 = 10 from (0:inf);
     parameter real gain2 = 9 from (0:inf);
@@ -58,11 +74,22 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
     parameter real tau_b2_h = 2.2e-4 from (0:inf);
     parameter real tau_f2_h = 0;
 
+    // sections at code 8, range L in quiet mode
+    parameter real tau_l1_q = 1.6e-3 from (0:inf);
+    parameter real tau_h1_q = 1.6e-5 from (0:inf);
+    parameter real tau_b1_q = 1.8e-3 from (0:inf);
+    parameter real tau_f1_q = 0;
+    parameter real tau_l2_q = 1.6e-3 from (0:inf);
+    parameter real tau_h2_q = 1.6e-5 from (0:inf);
+    parameter real tau_b2_q = 1.8e-3 from (0:inf);
+    parameter real tau_f2_q = 0;
+
     // pins
     parameter real buffer_gain = 0.9 from (0:inf);
     parameter real out_dc = 1.2;
     parameter real out_resistance = 1e6 from (0:inf);
     parameter real in_capacitance = 1e-12 from [0:inf);
+    parameter real in_capacitance_q = 1e-12 from [0:inf);
     parameter real iref_vsg = 1.0;
     parameter real iref_resistance = 1e6 from (0:inf);
 
@@ -74,8 +101,8 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
     parameter real out_off = 0;
     parameter real off_resistance = 1e9 from (0:inf);
 
-    real high, sampled, scale, f0;
-    real level, resistance, gain;
+    real high, quieted, sampled, scale, f0;
+    real level, resistance, gain, capacitance;
     real tau_l1, tau_h1, tau_b1, tau_f1, tau_l2, tau_h2, tau_b2, tau_f2;
     real stage1, stage2;
     integer code;
@@ -87,22 +114,25 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
         high = V(range, vss) > V(vdd, vss) / 2;
         sampled = V(sample, vss) > V(vdd, vss) / 2;
 
+        // quiet is a range-L pin, and the model does not follow it in range H
+        quieted = high ? 0 : V(quiet, vss) > V(vdd, vss) / 2;
+
         // codes 0 and 1 lie outside the map and take code 2, code 0 then turns the buffer off
         // an if chain, because OpenVAF 23.5 crashes on a case of a pin-derived integer
-        if (code == 3) f0 = high ? f0_h3 : f0_l3;
-        else if (code == 4) f0 = high ? f0_h4 : f0_l4;
-        else if (code == 5) f0 = high ? f0_h5 : f0_l5;
-        else if (code == 6) f0 = high ? f0_h6 : f0_l6;
-        else if (code == 7) f0 = high ? f0_h7 : f0_l7;
-        else if (code == 8) f0 = high ? f0_h8 : f0_l8;
-        else if (code == 9) f0 = high ? f0_h9 : f0_l9;
-        else if (code == 10) f0 = high ? f0_h10 : f0_l10;
-        else if (code == 11) f0 = high ? f0_h11 : f0_l11;
-        else if (code == 12) f0 = high ? f0_h12 : f0_l12;
-        else if (code == 13) f0 = high ? f0_h13 : f0_l13;
-        else if (code == 14) f0 = high ? f0_h14 : f0_l14;
-        else if (code == 15) f0 = high ? f0_h15 : f0_l15;
-        else f0 = high ? f0_h2 : f0_l2;
+        if (code == 3) f0 = high ? f0_h3 : (quieted ? f0_q3 : f0_l3);
+        else if (code == 4) f0 = high ? f0_h4 : (quieted ? f0_q4 : f0_l4);
+        else if (code == 5) f0 = high ? f0_h5 : (quieted ? f0_q5 : f0_l5);
+        else if (code == 6) f0 = high ? f0_h6 : (quieted ? f0_q6 : f0_l6);
+        else if (code == 7) f0 = high ? f0_h7 : (quieted ? f0_q7 : f0_l7);
+        else if (code == 8) f0 = high ? f0_h8 : (quieted ? f0_q8 : f0_l8);
+        else if (code == 9) f0 = high ? f0_h9 : (quieted ? f0_q9 : f0_l9);
+        else if (code == 10) f0 = high ? f0_h10 : (quieted ? f0_q10 : f0_l10);
+        else if (code == 11) f0 = high ? f0_h11 : (quieted ? f0_q11 : f0_l11);
+        else if (code == 12) f0 = high ? f0_h12 : (quieted ? f0_q12 : f0_l12);
+        else if (code == 13) f0 = high ? f0_h13 : (quieted ? f0_q13 : f0_l13);
+        else if (code == 14) f0 = high ? f0_h14 : (quieted ? f0_q14 : f0_l14);
+        else if (code == 15) f0 = high ? f0_h15 : (quieted ? f0_q15 : f0_l15);
+        else f0 = high ? f0_h2 : (quieted ? f0_q2 : f0_l2);
 
         // every time constant scales as 1/I, so with f0 from code 8
         if (high) begin
@@ -115,6 +145,16 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
             tau_h2 = scale * tau_h2_h;
             tau_b2 = scale * tau_b2_h;
             tau_f2 = scale * tau_f2_h;
+        end else if (quieted) begin
+            scale = f0_q8 / f0;
+            tau_l1 = scale * tau_l1_q;
+            tau_h1 = scale * tau_h1_q;
+            tau_b1 = scale * tau_b1_q;
+            tau_f1 = scale * tau_f1_q;
+            tau_l2 = scale * tau_l2_q;
+            tau_h2 = scale * tau_h2_q;
+            tau_b2 = scale * tau_b2_q;
+            tau_f2 = scale * tau_f2_q;
         end else begin
             scale = f0_l8 / f0;
             tau_l1 = scale * tau_l1_l;
@@ -155,8 +195,9 @@ module khaki_band(in, out, code0, code1, code2, code3, range, sample, iref, vdd,
         // buffer, with its output resistance
         I(out, vss) <+ (V(out, vss) - level - gain * stage2) / resistance;
 
-        // input coupling capacitor and reference diode
-        I(in, vss) <+ in_capacitance * ddt(V(in, vss));
+        // input capacitance of each mode, and reference diode
+        capacitance = quieted ? in_capacitance_q : in_capacitance;
+        I(in, vss) <+ capacitance * ddt(V(in, vss));
         I(vdd, iref) <+ (V(vdd, iref) - iref_vsg) / iref_resistance;
     end
 endmodule

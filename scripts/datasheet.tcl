@@ -11,6 +11,16 @@ namespace eval datasheet {
     variable corners {tt ss_cold ff_hot}
     variable bands {0 L 1 H}
     variable codes {2 3 4 5 6 7 8 9 10 11 12 13 14 15}
+
+    # the model's maps, each with the words that name it
+    variable maps {L {range L} H {range H} quiet {range L in quiet mode}}
+
+    # rows of signoff/khaki_band.toml that hold the channel in quiet mode
+    variable quiet_rows {f0_quiet f0_quiet_monotonic peak_gain_quiet noise_quiet thd_quiet thd_quiet_margin
+        f0_mismatch_quiet_l2 f0_mismatch_quiet_l8 quiet_switch}
+
+    # f0 and peak gain at range H code 8 with quiet high, as "name = value" lines
+    variable misuse build/quiet/misuse.txt
 }
 
 # the run's report, which must be of the tree as it stands
@@ -100,19 +110,106 @@ proc datasheet::harmonics {log} {
     return $levels
 }
 
-# the model's own records of one corner, from make model
+# the model's own records of one corner, from make model, keyed by map (L, H or quiet) and code
 proc datasheet::records {folder} {
+    variable maps
+    variable codes
+    set path [file join $folder f0_map.txt]
     set map {}
-    foreach line [split [text::load [file join $folder f0_map.txt]] \n] {
-        if {[regexp {^([LH])\s+(\d+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\d+)$} $line \
-                -> range code target f0 ratio peak fitted fitted_ratio corrected]} {
-            dict set map $range $code [dict create target $target f0 $f0 ratio $ratio corrected $corrected]
+    foreach line [split [text::load $path] \n] {
+        if {[string trim $line] eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        lassign $words range quiet code target f0 ratio peak fitted fitted_ratio corrected
+        if {[llength $words] != 10 || [lsearch -exact {{L 0} {H 0} {L 1}} [list $range $quiet]] < 0
+                || [lsearch -exact $codes $code] < 0 || [lsearch -exact $codes $corrected] < 0} {
+            error "$path has a garbled line: $line"
+        }
+        foreach value [list $target $f0 $ratio $peak $fitted $fitted_ratio] {
+            if {![regexp $rates::number $value]} {
+                error "$path has a garbled line: $line"
+            }
+        }
+        dict set map [expr {$quiet ? "quiet" : $range}] $code \
+            [dict create target $target f0 $f0 ratio $ratio corrected $corrected]
+    }
+    dict for {name words} $maps {
+        if {![dict exists $map $name] || [dict size [dict get $map $name]] != [llength $codes]} {
+            error "$path does not hold all 14 codes of $words"
         }
     }
-    if {[llength [concat {*}[dict values $map]]] != 56} {
-        error "[file join $folder f0_map.txt] does not hold all 28 codes"
-    }
     return $map
+}
+
+# "quiet_range 0 code N: f0 F Hz" lines of the f0map testbench
+proc datasheet::f0map_quiet {log} {
+    variable codes
+    set found {}
+    foreach line [split [text::load $log] \n] {
+        if {![string match quiet_range* $line]} {
+            continue
+        }
+        if {![regexp {^quiet_range 0 code (\d+): f0 (\S+) Hz$} $line -> code f0] || ![regexp $rates::number $f0]} {
+            error "$log has a garbled quiet line: $line"
+        }
+        dict set found $code $f0
+    }
+    foreach code $codes {
+        if {![dict exists $found $code]} {
+            error "$log gives no f0 in quiet mode at code $code"
+        }
+    }
+    return $found
+}
+
+# one "name = value" figure that a run printed exactly once
+proc datasheet::printed {log name} {
+    set values [regexp -all -inline -line "^$name = (.*)\$" [text::load $log]]
+    if {[llength $values] == 0} {
+        error "$log gives no $name"
+    }
+    if {[llength $values] > 2} {
+        error "$log gives $name more than once"
+    }
+    set value [string trim [lindex $values 1]]
+    if {![regexp $rates::number $value]} {
+        error "$log gives '$value' as $name"
+    }
+    return $value
+}
+
+# supply current at range L code 8, quiet low and high, from the current testbench
+proc datasheet::supply {log} {
+    return [dict create low [printed $log idd_l8_ua] high [printed $log idd_quiet_ua]]
+}
+
+# frequency and density of a noise spectrum that wrdata wrote, every line checked
+proc datasheet::spectrum {path} {
+    set rows {}
+    foreach line [split [text::load $path] \n] {
+        if {[string trim $line] eq ""} {
+            continue
+        }
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words] != 2 || ![regexp $rates::number [lindex $words 0]]
+                || ![regexp $rates::number [lindex $words 1]]} {
+            error "$path has a garbled line: $line"
+        }
+        lappend rows $words
+    }
+    if {[llength $rows] < 20} {
+        error "$path holds [llength $rows] points, too few for a spectrum"
+    }
+    return $rows
+}
+
+# f0 and peak gain at range H code 8 with quiet high
+proc datasheet::misuse {path} {
+    if {![file isfile $path]} {
+        error "no file $path, which must give misuse_f0_hz and misuse_peak_gain_db at range H code 8 with quiet high"
+    }
+    return [dict create f0 [printed $path misuse_f0_hz] peak [printed $path misuse_peak_gain_db]]
 }
 
 proc datasheet::gnuplot {folder name script} {
@@ -166,14 +263,20 @@ plot [join $lines {, }]
             }
             text::save [file join $folder ratio_${corner}_$name.txt] [join $rows \n]\n
         }
+        set measured [f0map_quiet [file join $run spec f0map $corner run.log]]
+        set rows {}
+        foreach code $codes {
+            set target [dict get [setting::parse L $code 1] target_hz]
+            lappend rows "$code [expr {[dict get $measured $code] / $target}] [dict get $modelled quiet $code ratio]"
+        }
+        text::save [file join $folder ratio_${corner}_quiet.txt] [join $rows \n]\n
     }
     set lines {}
     foreach corner $corners colour {#1e8449 #1f618d #c0392b} {
-        foreach name {L H} point {7 5} {
-            lappend lines "'[file join $folder ratio_${corner}_$name.txt]' using 1:2 with linespoints pt $point lc rgb '$colour' title '$corner $name'"
+        foreach name {L H quiet} point {7 5 9} title {L H {L quiet}} {
+            lappend lines "'[file join $folder ratio_${corner}_$name.txt]' using 1:2 with linespoints pt $point lc rgb '$colour' title '$corner $title'"
+            lappend lines "'[file join $folder ratio_${corner}_$name.txt]' using 1:3 with points pt 1 lc rgb '$colour' notitle"
         }
-        lappend lines "'[file join $folder ratio_${corner}_L.txt]' using 1:3 with points pt 1 lc rgb '$colour' notitle"
-        lappend lines "'[file join $folder ratio_${corner}_H.txt]' using 1:3 with points pt 1 lc rgb '$colour' notitle"
     }
     gnuplot $folder f0_ratio "$style
 set output '[file join $doc datasheet_f0_ratio.png]'
@@ -202,6 +305,24 @@ set logscale xy
 set xlabel 'frequency (Hz)'
 set ylabel 'input-referred noise (nV/sqrt(Hz))'
 set title 'range L code 8, the 10 kOhm source included'
+set arrow from 500, graph 0 to 500, graph 1 nohead dt 2
+set arrow from 2000, graph 0 to 2000, graph 1 nohead dt 2
+plot [join $lines {, }]
+"
+
+    # input-referred noise at range L code 8 and tt, quiet low and high
+    set lines {}
+    foreach name {noise-spectrum noise-spectrum-quiet} colour {#1f618d #c0392b} title {{quiet low} {quiet high}} {
+        set data [file join $run spec noise tt $name]
+        spectrum $data
+        lappend lines "'$data' using 1:(\$2*1e9) with lines lc rgb '$colour' title '$title'"
+    }
+    gnuplot $folder noise_quiet "$style
+set output '[file join $doc datasheet_noise_quiet.png]'
+set logscale xy
+set xlabel 'frequency (Hz)'
+set ylabel 'input-referred noise (nV/sqrt(Hz))'
+set title 'range L code 8, tt, the 10 kOhm source included'
 set arrow from 500, graph 0 to 500, graph 1 nohead dt 2
 set arrow from 2000, graph 0 to 2000, graph 1 nohead dt 2
 plot [join $lines {, }]
@@ -344,30 +465,58 @@ proc datasheet::corrections {model} {
     variable corners
     variable codes
     set lines [list "| Range | Corner | [join $codes { | }] |" "|---|---|[string repeat ---| [llength $codes]]"]
-    foreach range {L H} {
+    foreach name {L H quiet} label {L H {L, quiet high}} {
         foreach corner $corners {
             set map [records [file join $model $corner]]
-            set row [lmap code $codes {dict get $map $range $code corrected}]
-            lappend lines "| $range | $corner | [join $row { | }] |"
+            set row [lmap code $codes {dict get $map $name $code corrected}]
+            lappend lines "| $label | $corner | [join $row { | }] |"
         }
     }
     return [join $lines \n]
 }
 
+# the model testbench's figures under each of its "range L code 8, quiet low" and "quiet high" lines
+proc datasheet::compared {log} {
+    set found {}
+    set mode {}
+    foreach line [split [text::load $log] \n] {
+        if {[regexp {^range L code 8, quiet (low|high)$} $line -> mode]} {
+            continue
+        }
+        if {[regexp {^(channel_f0_hz|model_f0_hz|f0_error_pct) = (.*)$} $line -> name value]} {
+            set value [string trim $value]
+            if {$mode eq ""} {
+                error "$log gives $name = $value under no quiet level"
+            }
+            if {![regexp $rates::number $value]} {
+                error "$log gives '$value' as $name with quiet $mode"
+            }
+            dict set found $mode $name $value
+        }
+    }
+    foreach mode {low high} {
+        foreach name {channel_f0_hz model_f0_hz f0_error_pct} {
+            if {![dict exists $found $mode $name]} {
+                error "$log gives no $name with quiet $mode"
+            }
+        }
+    }
+    return $found
+}
+
 # figures of the model testbench at each corner of the whole run
 proc datasheet::agreement {run} {
     variable corners
-    set lines {"| Corner | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |" "|---|---|---|---|"}
+    set lines {"| Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |" "|---|---|---|---|---|"}
     foreach corner $corners {
-        set log [text::load [file join $run spec model $corner command.log]]
-        set row [list $corner]
-        foreach name {channel_f0_hz model_f0_hz f0_error_pct} {
-            if {![regexp -line "^$name = (\\S+)\$" $log -> value] || ![string is double -strict $value]} {
-                error "no $name in the model testbench of $corner"
+        set found [compared [file join $run spec model $corner command.log]]
+        foreach mode {low high} {
+            set row [list $corner $mode]
+            foreach name {channel_f0_hz model_f0_hz f0_error_pct} {
+                lappend row [format [expr {$name eq "f0_error_pct" ? "%.3f" : "%.1f"}] [dict get $found $mode $name]]
             }
-            lappend row [format [expr {$name eq "f0_error_pct" ? "%.3f" : "%.1f"}] $value]
+            lappend lines "| [join $row { | }] |"
         }
-        lappend lines "| [join $row { | }] |"
     }
     return [join $lines \n]
 }
@@ -413,8 +562,8 @@ proc datasheet::offset_table {run} {
     return [join $lines \n]
 }
 
-# the rows of both modes must be in the run's table, which the section points to
-proc datasheet::mode_rows {table} {
+# the about of each named row of signoff/khaki_band.toml
+proc datasheet::abouts {} {
     variable root
     set abouts {}
     foreach row [specs [file join $root signoff khaki_band.toml]] {
@@ -422,6 +571,12 @@ proc datasheet::mode_rows {table} {
             dict set abouts [dict get $row name] [dict get $row about]
         }
     }
+    return $abouts
+}
+
+# the rows of both modes must be in the run's table, which the section points to
+proc datasheet::mode_rows {table} {
+    set abouts [abouts]
     set present {}
     foreach row [lrange [split [results::table $table] \n] 2 end] {
         lappend present [string trim [lindex [split $row |] 1]]
@@ -529,6 +684,71 @@ proc datasheet::modes {run} {
     return $text
 }
 
+# the quiet rows of the run's table, each with its worst figure and where it was found
+proc datasheet::quiet_table {table} {
+    variable quiet_rows
+    set abouts [abouts]
+    set found {}
+    foreach row [lrange [split [results::table $table] \n] 2 end] {
+        set cells [lmap cell [lrange [split $row |] 1 end-1] {string trim $cell}]
+        dict set found [lindex $cells 0] $cells
+    }
+    set lines {"| Row | Limit | Worst | Unit | Corner |" "|---|---|---|---|---|"}
+    foreach name $quiet_rows {
+        if {![dict exists $abouts $name]} {
+            error "signoff/khaki_band.toml has no row $name"
+        }
+        if {![dict exists $found [dict get $abouts $name]]} {
+            error "$table has no row $name"
+        }
+        lassign [dict get $found [dict get $abouts $name]] about limit worst unit where
+        if {![regexp $rates::number $worst]} {
+            error "$table gives '$worst' as the worst figure of $name"
+        }
+        lappend lines "| $about | $limit | $worst | $unit | $where |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::quiet {run} {
+    variable root
+    variable misuse
+    set supply [supply [file join $run spec current tt run.log]]
+    set path [file join $root $misuse]
+    set wrong [misuse $path]
+    set default [dict get [f0map [file join $run spec f0map tt run.log]] 1 8]
+
+    append text "## Quiet mode\n\n"
+    append text "In range L a high level on quiet switches a second cell into stage 1, beside the\n"
+    append text "first. The cell has three times the first cell's C1 and C2 and three times its\n"
+    append text "forward and feedback OTA segments, so stage 1 keeps its C1/C2 and its time\n"
+    append text "constants and range L keeps its f0 map, while the input-referred noise falls. A\n"
+    append text "load bank on vo1, switched with the cell, stands in for stage 2's C1 and the wiring\n"
+    append text "of vo1, which do not grow with the cell. With quiet low the cell's plates are held\n"
+    append text "at vdd and its bias legs are switched off, and the channel is the default one.\n\n"
+    append text "| quiet | Stage 1 | Supply current at range L code 8, tt |\n|---|---|---|\n"
+    append text "| low | first cell | [format %.3f [dict get $supply low]] uA |\n"
+    append text "| high | both cells | [format %.3f [dict get $supply high]] uA |\n\n"
+    append text "The supply currents come from the current testbench of the khaki_band run above,\n"
+    append text "with the input idle and the reference current excluded.\n\n"
+    append text "The host may raise quiet in range L when the lower noise is worth the extra current,\n"
+    append text "and must ignore out for the time of the quiet_switch row after each change of\n"
+    append text "quiet. Every row of the characteristics table is held with quiet tied low except\n"
+    append text "the quiet rows, which hold the channel with quiet high and are repeated here.\n\n"
+    append text "[quiet_table [file join $run spec table.md]]\n\n"
+    append text "!\[input-referred noise, quiet low and high\](datasheet_noise_quiet.png)\n\n"
+    append text "Input-referred noise density at range L code 8 and tt, with quiet low and high, from\n"
+    append text "the .noise analyses of the noise testbench of the khaki_band run above. The noise\n"
+    append text "and noise_quiet rows integrate it from 500 Hz to 2 kHz (dashed).\n\n"
+    append text "### Quiet high in range H\n\n"
+    append text "The quiet pin is a range-L pin and must be held low in range H. There the cell's\n"
+    append text "plate switches still join its capacitors to stage 1, while bias_mirror keeps its\n"
+    append text "OTA segments unbiased. With quiet high at range H code 8 and tt, f0 is\n"
+    append text "[format %.1f [dict get $wrong f0]] Hz against [format %.1f $default] Hz with quiet low, and the peak gain\n"
+    append text "is [format %.2f [dict get $wrong peak]] dB. These figures come from $misuse of [stamp $path].\n\n"
+    return $text
+}
+
 proc datasheet::document {run core model example} {
     variable root
     variable corners
@@ -582,9 +802,9 @@ proc datasheet::document {run core model example} {
     append text "Gain from in to out at every code of both ranges at tt, from the f0map testbench\n"
     append text "of the khaki_band run above.\n\n"
     append text "!\[f0 over target\](datasheet_f0_ratio.png)\n\n"
-    append text "f0 over its target at every code, at the three corners. The transistor figures are\n"
-    append text "the f0map testbench's of the khaki_band run above, and the crosses are the model's\n"
-    append text "own f0 map from `make model`.\n\n"
+    append text "f0 over its target at every code, at the three corners, with range L in quiet mode\n"
+    append text "as well. The transistor figures are the f0map testbench's of the khaki_band run\n"
+    append text "above, and the crosses are the model's own f0 map from `make model`.\n\n"
     append text "!\[input-referred noise\](datasheet_noise.png)\n\n"
     append text "Input-referred noise density at range L code 8, from the .noise analysis of the\n"
     append text "noise testbench of the khaki_band run above. The row integrates it from 500 Hz to\n"
@@ -598,11 +818,13 @@ proc datasheet::document {run core model example} {
     append text "checks for DRC and LVS and extracts.\n\n"
 
     append text [modes $run]
+    append text [quiet $run]
 
     append text "## Behavioural model\n\n"
     append text "model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and\n"
-    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit, sample included,\n"
-    append text "and reads code0 to code3, range and sample as CMOS levels. Each of its two sections\n"
+    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit, sample and quiet\n"
+    append text "included, and reads code0 to code3, range, sample and quiet as CMOS levels. Each of\n"
+    append text "its two sections\n"
     append text "is the C4 transfer function\n\n"
     append text "    H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)\n\n"
     append text "from \"A Programmable Bandpass Array Using Floating-Gate Elements\", section 2,\n"
@@ -613,13 +835,15 @@ proc datasheet::document {run core model example} {
     append text "buffer's trickle units run, so out falls by trickle_offset and sits behind\n"
     append text "trickle_resistance. With every code pin low the channel is powered down, and out\n"
     append text "sits at out_off behind off_resistance and carries no signal. Code 1 takes the f0 of\n"
-    append text "code 2.\n\n"
+    append text "code 2. In range L with quiet high the model takes its quiet map, sections and input\n"
+    append text "capacitance. The model ignores quiet in range H.\n\n"
     append text "`make model CORNER=tt` (or ss_cold, ff_hot) writes the parameters as a .model card,\n"
     append text "build/model/CORNER/khaki_band_model.spice, from block runs at that corner. bias_dac\n"
     append text "feeds the input of c4_core and gives idac at every code, the references and their\n"
     append text "source impedances. c4_core, extracted and loaded by the buffer, is swept at each\n"
-    append text "idac in both ranges, and its f0 at each code is the model's f0 map. Both sections\n"
-    append text "are fitted together to c4_core's complex response at code 8 of each range, because\n"
+    append text "idac in both ranges and in range L with quiet high, and its f0 at each code is the\n"
+    append text "model's f0 map. Both sections are fitted together to c4_core's complex response at\n"
+    append text "code 8 of each range and of quiet mode, because\n"
     append text "stage 2's input loads stage 1 near f0, and every time constant is scaled by the map\n"
     append text "at the other codes. The buffer's levels and resistances with sample high and low\n"
     append text "are taken in the same run at range L code 8, and out_off and off_resistance from a\n"
@@ -627,10 +851,10 @@ proc datasheet::document {run core model example} {
     append text "build/model/khaki_band.osdi, with which an instance reads\n\n"
     append text "    .control\n    pre_osdi build/model/khaki_band.osdi\n    .endc\n"
     append text "    .include build/model/tt/khaki_band_model.spice\n"
-    append text "    nkhaki in out code0 code1 code2 code3 range sample iref vdd vss khaki_band_model\n\n"
+    append text "    nkhaki in out code0 code1 code2 code3 range sample quiet iref vdd vss khaki_band_model\n\n"
     append text "The model testbench of the khaki_band run above compiles the model into its own run\n"
     append text "folder, makes the block runs afresh at each corner and compares the model with the\n"
-    append text "transistor channel at range L code 8.\n\n"
+    append text "transistor channel at range L code 8, with quiet low and high.\n\n"
     append text "[agreement $run]\n\n"
     append text "The model is noiseless and draws no supply current. It keeps code 8's section\n"
     append text "shape at every code, so its peak gain does not follow the code, and its f0 does not\n"

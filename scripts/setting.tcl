@@ -1,18 +1,24 @@
-# channel setting from the make variables RANGE and CODE
+# channel setting from the make variables RANGE, CODE and QUIET
 
 namespace eval setting {}
 
-proc setting::parse {range code} {
+proc setting::parse {range code {quiet 0}} {
     if {$range ni {L H}} {
         error "RANGE must be L or H, not '$range'"
     }
     if {![regexp {^[0-9]{1,2}$} $code] || [scan $code %d] < 2 || [scan $code %d] > 15} {
         error "CODE must be a whole number from 2 to 15, not '$code'"
     }
+    if {$quiet ni {0 1}} {
+        error "QUIET must be 0 or 1, not '$quiet'"
+    }
+    if {$quiet && $range eq "H"} {
+        error "QUIET=1 needs RANGE=L, because quiet is a range-L pin"
+    }
     set code [scan $code %d]
     set high [expr {$range eq "H"}]
     set target [expr {$code * ($high ? 1000.0 : 125.0)}]
-    return [dict create range $range code $code range_h $high target_hz $target]
+    return [dict create range $range code $code range_h $high quiet_h $quiet target_hz $target]
 }
 
 proc setting::models {process} {

@@ -5,7 +5,8 @@ source [file join [file dirname [info script]] setting.tcl]
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 lassign $argv range code
-if {[catch {setting::parse $range $code} channel]} {
+set quiet [expr {[llength $argv] > 2 ? [lindex $argv 2] : 0}]
+if {[catch {setting::parse $range $code $quiet} channel]} {
     puts stderr "make typ: $channel"
     exit 2
 }
@@ -25,6 +26,7 @@ set deck [string map [list \
         @RANGE@ [dict get $channel range] \
         @CODE@ [dict get $channel code] \
         @RANGE_H@ [dict get $channel range_h] \
+        @QUIET@ [dict get $channel quiet_h] \
         @TARGET@ [dict get $channel target_hz]] [read $template]]
 close $template
 set handle [open [file join $folder typ.sp] w]
@@ -41,7 +43,8 @@ if {[catch {exec ngspice -b typ.sp > typ.log 2>@1} message]} {
 set log [open typ.log]
 set text [read $log]
 close $log
-puts "khaki-band, range [dict get $channel range] code [dict get $channel code], tt 1.8 V 27 C, schematic"
+set mode [expr {[dict get $channel quiet_h] ? "quiet high" : "quiet low"}]
+puts "khaki-band, range [dict get $channel range] code [dict get $channel code], $mode, tt 1.8 V 27 C, schematic"
 set missing 0
 foreach {name unit} {f0_hz Hz peak_gain_db dB vn_in_uv uV swing_vpp V thd_db dB} {
     if {[regexp -line "^typ $name = (\\S+)\$" $text -> value] && [string is double -strict $value]} {

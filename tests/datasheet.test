@@ -49,9 +49,161 @@ test records-map {the model's map at code 8 of both ranges} -body {
     list [dict get $map L 8 f0] [dict get $map H 8 ratio] [dict get $map L 2 corrected] [dict get $map H 15 corrected]
 } -result {838.07 0.8473 2 15}
 
+test records-quiet {the model's quiet map is read apart from range L} -body {
+    set map [datasheet::records [file join $cases records]]
+    list [dict get $map quiet 8 f0] [dict get $map quiet 15 ratio] [dict get $map quiet 8 corrected] [dict size [dict get $map quiet]]
+} -result {848.13 0.8286 10 14}
+
 test records-short {a map without every code stops} -body {
     datasheet::records [file join $cases records_short]
-} -returnCodes error -match glob -result {*does not hold all 28 codes}
+} -returnCodes error -match glob -result {*does not hold all 14 codes of range*}
+
+test records-no-quiet {a map without its quiet rows stops} -body {
+    datasheet::records [file join $cases records_no_quiet]
+} -returnCodes error -match glob -result {*does not hold all 14 codes of range L in quiet mode}
+
+test records-quiet-garbled {a quiet row whose f0 is no number stops} -body {
+    datasheet::records [file join $cases records_garbled]
+} -returnCodes error -match glob -result {*has a garbled line: L 1  8   1000        nan*}
+
+test records-quiet-range-high {a row of range H in quiet mode is no record of the model} -setup {
+    set folder [file join $scratch range_high]
+    file mkdir $folder
+    set text [text::load [file join $cases records f0_map.txt]]
+    text::save [file join $folder f0_map.txt] [string map {{H 0  8} {H 1  8}} $text]
+} -body {
+    datasheet::records $folder
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*has a garbled line: H 1  8*}
+
+test f0map-quiet {the quiet map is read from its own lines, apart from range L} -body {
+    set found [datasheet::f0map_quiet [file join $cases f0map.log]]
+    list [dict size $found] [dict get $found 2] [dict get $found 15] [dict get [datasheet::f0map [file join $cases f0map.log]] 0 2]
+} -result {14 240.00 1800.00 237.50}
+
+test f0map-quiet-short {a log without f0 in quiet mode at every code stops} -body {
+    datasheet::f0map_quiet [file join $cases f0map_quiet_short.log]
+} -returnCodes error -match glob -result {*gives no f0 in quiet mode at code 11}
+
+test f0map-quiet-garbled {a quiet line whose measure failed stops} -body {
+    datasheet::f0map_quiet [file join $cases f0map_quiet_garbled.log]
+} -returnCodes error -match glob -result {*has a garbled quiet line: quiet_range 0 code 8: f0  Hz}
+
+test f0map-quiet-missing {a log of the default map alone stops} -body {
+    datasheet::f0map_quiet [file join $cases f0map_short.log]
+} -returnCodes error -match glob -result {*gives no f0 in quiet mode at code 2}
+
+test supply-modes {the supply current at range L code 8 with quiet low and high} -body {
+    datasheet::supply [file join $cases current.log]
+} -result {low 1.7771 high 1.9934}
+
+test supply-short {a current log without the quiet figure stops} -body {
+    datasheet::supply [file join $cases current_short.log]
+} -returnCodes error -match glob -result {*gives no idd_quiet_ua}
+
+test supply-garbled {a quiet figure printed without its number stops} -body {
+    datasheet::supply [file join $cases current_garbled.log]
+} -returnCodes error -match glob -result {*gives '' as idd_quiet_ua}
+
+test supply-twice {a figure printed twice is refused, since it cannot say which run it is} -setup {
+    set path [makeFile "idd_l8_ua = 1.7\nidd_l8_ua = 1.8\nidd_quiet_ua = 2.0" twice.log]
+} -body {
+    datasheet::supply $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives idd_l8_ua more than once}
+
+test spectrum-quiet {the quiet noise spectrum as frequency and density} -body {
+    set rows [datasheet::spectrum [file join $cases noise-spectrum-quiet]]
+    list [expr {[llength $rows] >= 20}] [expr {[lindex $rows 0 0] > 0}] [expr {[lindex $rows 0 1] > 0}]
+} -result {1 1 1}
+
+test spectrum-quiet-short {a spectrum of five points stops} -body {
+    datasheet::spectrum [file join $cases noise-spectrum-quiet-short]
+} -returnCodes error -match glob -result {*holds 5 points, too few for a spectrum}
+
+test spectrum-quiet-garbled {a spectrum with a density of nan stops} -body {
+    datasheet::spectrum [file join $cases noise-spectrum-quiet-garbled]
+} -returnCodes error -match glob -result {*has a garbled line:*nan*}
+
+test spectrum-quiet-missing {a run without the quiet spectrum stops} -body {
+    datasheet::spectrum [file join $cases nothere noise-spectrum-quiet]
+} -returnCodes error -match glob -result {no file *}
+
+test misuse-known {f0 and peak gain at range H code 8 with quiet high} -body {
+    datasheet::misuse [file join $cases misuse.txt]
+} -result {f0 4100.5 peak 27.31}
+
+test misuse-missing {without the misuse figures the datasheet stops and says what they are} -body {
+    datasheet::misuse [file join $cases nothere.txt]
+} -returnCodes error -match glob -result {no file *, which must give misuse_f0_hz and misuse_peak_gain_db*}
+
+test misuse-short {a misuse file without its peak gain stops} -body {
+    datasheet::misuse [file join $cases misuse_short.txt]
+} -returnCodes error -match glob -result {*gives no misuse_peak_gain_db}
+
+test misuse-garbled {a misuse figure without its number stops} -body {
+    datasheet::misuse [file join $cases misuse_garbled.txt]
+} -returnCodes error -match glob -result {*gives '' as misuse_peak_gain_db}
+
+test compared-modes {the model's agreement under each quiet level} -body {
+    set found [datasheet::compared [file join $cases model.log]]
+    list [dict get $found low channel_f0_hz] [dict get $found high model_f0_hz] \
+        [format %.3f [dict get $found high f0_error_pct]]
+} -result {1074.84 1090.57 0.075}
+
+test compared-short {a model log without its quiet-high figures stops} -body {
+    datasheet::compared [file join $cases model_short.log]
+} -returnCodes error -match glob -result {*gives no channel_f0_hz with quiet high}
+
+test compared-garbled {an error of nan with quiet high stops} -body {
+    datasheet::compared [file join $cases model_garbled.log]
+} -returnCodes error -match glob -result {*gives 'nan' as f0_error_pct with quiet high}
+
+test quiet-table {every quiet row with its worst figure and where it was found} -body {
+    set lines [split [datasheet::quiet_table [file join $cases table_quiet.md]] \n]
+    list [llength $lines] [lindex $lines 2] [lindex $lines 5]
+} -result {11 {| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 0.84127 |  | ss_cold |} {| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 17.204 | uV | ff_hot |}}
+
+test quiet-table-missing {a run whose table lacks the quiet rows stops} -body {
+    datasheet::quiet_table [file join $cases table_no_wake.md]
+} -returnCodes error -match glob -result {*has no row f0_quiet}
+
+test quiet-table-garbled {a quiet row without its worst figure stops} -body {
+    datasheet::quiet_table [file join $cases table_quiet_garbled.md]
+} -returnCodes error -match glob -result {*gives '' as the worst figure of noise_quiet}
+
+test quiet-section {the section gives both supply currents and the misuse figures of its files} -setup {
+    set run [file join $scratch run]
+    foreach {bench file} {current current.log f0map f0map.log} {
+        file mkdir [file join $run spec $bench tt]
+        file copy -force [file join $cases $file] [file join $run spec $bench tt run.log]
+    }
+    file copy -force [file join $cases table_quiet.md] [file join $run spec table.md]
+    set saved $datasheet::misuse
+    set datasheet::misuse [file join $cases misuse.txt]
+} -body {
+    set text [datasheet::quiet $run]
+    list [string match "## Quiet mode*" $text] [string match {*| low | first cell | 1.777 uA |*} $text] \
+        [string match {*| high | both cells | 1.993 uA |*} $text] [string match {*4100.5 Hz against 7600.0 Hz*} $text] \
+        [string match {*27.31 dB*} $text]
+} -cleanup {
+    set datasheet::misuse $saved
+    file delete -force $run
+} -result {1 1 1 1 1}
+
+test quiet-section-no-current {a run without the current testbench stops the section} -setup {
+    set run [file join $scratch run]
+    file mkdir [file join $run spec]
+    set saved $datasheet::misuse
+    set datasheet::misuse [file join $cases misuse.txt]
+} -body {
+    datasheet::quiet $run
+} -cleanup {
+    set datasheet::misuse $saved
+    file delete -force $run
+} -returnCodes error -match glob -result {no file *current*}
 
 test report-other-tree {a report whose inputs differ from the tree stops} -setup {
     set path [makeFile {{"verdict": "OPEN", "checks": {}, "inputs": {"README.md": "0000"}}} report.json]

@@ -160,6 +160,114 @@ test off-no-resistance {a run without its resistance line stops} -body {
     model::powered_down [text::load [file join $cases off_no_resistance.log]]
 } -returnCodes error -result {no 'pin' line}
 
+test core-map {f0 and peak of every code of both ranges and of quiet mode} -body {
+    set core [model::core_map [text::load [file join $cases core.log]]]
+    list [dict size $core] [dict get $core {l 8} f0] [dict get $core {h 15} peak] [dict get $core {q 8} f0] \
+        [dict get $core {q 2} peak]
+} -result {42 1075.03 37.308 1091.51 37.2835}
+
+test core-map-no-quiet {a core run without its quiet sweeps stops} -body {
+    model::core_map [text::load [file join $cases core_no_quiet.log]]
+} -returnCodes error -result {no c4_core figures for range L in quiet mode code 2}
+
+test core-map-quiet-garbled {a quiet sweep whose measure failed stops} -body {
+    model::core_map [text::load [file join $cases core_quiet_garbled.log]]
+} -returnCodes error -result {unreadable line 'core q 8 f0  peak 38.334'}
+
+test runs-quiet {the core runs sweep quiet mode in range L with quiet high, and leave quiet low} -body {
+    set currents {}
+    foreach code $model::codes {
+        dict set currents $code [expr {$code * 1e-9}]
+    }
+    set lines [split [model::runs $currents 1.8] \n]
+    set first [lsearch -glob $lines {echo "core q 2 *}]
+    set settings [lsearch -all -inline -glob [lrange $lines 0 $first] {alter v*}]
+    list [lrange $settings end-1 end] [expr {[lsearch -exact $lines {wrdata sections_q stage1 stage2 follower input}] > $first}] \
+        [lindex $lines end-1]
+} -result {{{alter vrange dc = 0.0} {alter vquiet dc = 1.8}} 1 {alter vquiet dc = 0}}
+
+test compared-modes {the agreement figures of both quiet levels} -body {
+    set found [model::compared [text::load [file join $cases agreement.log]]]
+    list [dict get $found 0 f0_channel] [dict get $found 0 f0_model] [dict get $found 1 f0_channel] [dict get $found 1 f0_model]
+} -result {1074.84 1074.26 1091.39 1090.57}
+
+test compared-no-quiet {an agreement run without its quiet-high line stops} -body {
+    model::compared [text::load [file join $cases agreement_no_quiet.log]]
+} -returnCodes error -result {no agreement figures with quiet high}
+
+test compared-quiet-garbled {a quiet-high model f0 of nan stops} -body {
+    model::compared [text::load [file join $cases agreement_quiet_garbled.log]]
+} -returnCodes error -match glob -result {no number for f0_model in 'agreement 1 *'}
+
+# the block runs of one corner, with each mode's sections written as the core run writes them
+proc sections_file {path sections gains target capacitance} {
+    set lines [list " frequency stage1 stage1 stage2 stage2 follower follower input input"]
+    foreach {frequency real imaginary} [sweep $sections $gains [expr {$target / 10.0}] [expr {$target * 10.0}] 401] {
+        set current [expr {2 * acos(-1) * $frequency * $capacitance}]
+        lappend lines [format " %.10e %.10e %.10e 1 0 0.97 0 0 %.10e" $frequency $real $imaginary $current]
+    }
+    text::save $path [join $lines \n]\n
+}
+
+proc card_runs {} {
+    set core {}
+    foreach {mode scale} {l 1 h 8 q 1.015} {
+        foreach code $model::codes {
+            dict set core [list $mode $code] [dict create f0 [expr {$code * 125.0 * $scale}] peak 37.0]
+        }
+    }
+    return [dict create core $core dac {8 {iref 1.03839 irefdc 5E-08}} pin {iref_resistance 1.031E+06} \
+        output {out_dc 1.2 out_resistance 38046.2 trickle_offset 0.181 trickle_resistance 671085 \
+            out_off 0.391 off_resistance 3.85E+08}]
+}
+
+proc scaled {sections factor} {
+    dict map {index section} $sections {
+        dict map {name value} $section {expr {$value * $factor}}
+    }
+}
+
+set quiet_sections [scaled [dict create 1 $lower 2 $upper] 1.1]
+
+test card-quiet {the card carries the quiet map, the quiet sections and the quiet input capacitance} -setup {
+    set folder [makeDirectory card]
+    set saved [array get ::env SIGNOFF_VDD]
+    set ::env(SIGNOFF_VDD) 1.8
+    sections_file [file join $folder sections_l] [dict create 1 $lower 2 $upper] {10 9} 1000 30e-12
+    sections_file [file join $folder sections_h] [scaled [dict create 1 $lower 2 $upper] 0.125] {10 9} 8000 30e-12
+    sections_file [file join $folder sections_q] $quiet_sections {10 9} 1000 33e-12
+} -body {
+    lassign [model::card $folder [card_runs]] text notes
+    set words {}
+    foreach word [regexp -all -inline {\S+} $text] {
+        if {[regexp {^(\w+)=(\S+)$} $word -> name value]} {
+            dict set words $name $value
+        }
+    }
+    list [near [dict get $words f0_q8] 1015] [dict get $words f0_l8] [near [dict get $words tau_l1_q] [dict get $quiet_sections 1 tau_l]] \
+        [near [dict get $words tau_h2_q] [dict get $quiet_sections 2 tau_h]] [near [dict get $words tau_f1_q] [dict get $quiet_sections 1 tau_f]] \
+        [near [dict get $words tau_l1_l] 2.4e-4] [near [dict get $words in_capacitance_q] 33e-12] \
+        [near [dict get $words in_capacitance] 30e-12] [lindex $notes 2]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    removeDirectory card
+} -result {1 1000.0 1 1 1 1 1 1 {range L in quiet mode sections against c4_core at code 8, worst 0.00%}}
+
+test card-no-quiet-sections {a core run that wrote no quiet sections stops} -setup {
+    set folder [makeDirectory card]
+    set saved [array get ::env SIGNOFF_VDD]
+    set ::env(SIGNOFF_VDD) 1.8
+    sections_file [file join $folder sections_l] [dict create 1 $lower 2 $upper] {10 9} 1000 30e-12
+    sections_file [file join $folder sections_h] [scaled [dict create 1 $lower 2 $upper] 0.125] {10 9} 8000 30e-12
+} -body {
+    model::card $folder [card_runs]
+} -cleanup {
+    unset ::env(SIGNOFF_VDD)
+    array set ::env $saved
+    removeDirectory card
+} -returnCodes error -match glob -result {no file *sections_q}
+
 test compile-model {the model compiles into the folder given} -setup {
     set folder [makeDirectory model]
 } -body {

@@ -44,6 +44,35 @@ test code-missing {an empty code stops} -body {
     setting::parse L {}
 } -returnCodes error -match glob -result {CODE must be*}
 
+test quiet-default {quiet is low unless asked for} -body {
+    dict get [setting::parse L 8] quiet_h
+} -result 0
+
+test quiet-high {quiet high at range L code 8 keeps the target of the default map} -body {
+    set channel [setting::parse L 8 1]
+    list [dict get $channel quiet_h] [dict get $channel range_h] [dict get $channel target_hz]
+} -result {1 0 1000.0}
+
+test quiet-low-range-high {quiet low is accepted in range H} -body {
+    dict get [setting::parse H 15 0] quiet_h
+} -result 0
+
+test quiet-wrong {a quiet level other than 0 or 1 stops} -body {
+    setting::parse L 8 2
+} -returnCodes error -result {QUIET must be 0 or 1, not '2'}
+
+test quiet-garbled {a quiet level given as a word stops} -body {
+    setting::parse L 8 yes
+} -returnCodes error -match glob -result {QUIET must be 0 or 1*}
+
+test quiet-empty {an empty quiet level stops} -body {
+    setting::parse L 8 {}
+} -returnCodes error -result {QUIET must be 0 or 1, not ''}
+
+test quiet-range-high {quiet high in range H is refused, because quiet is a range-L pin} -body {
+    setting::parse H 8 1
+} -returnCodes error -result {QUIET=1 needs RANGE=L, because quiet is a range-L pin}
+
 test models-typical {the typical header loads the tt parameters and typical passives} -body {
     set header [setting::models tt]
     list [regexp {parameters_fet_tt\.spice} $header] [regexp {res_typical__cap_typical\.spice} $header] \

@@ -43,6 +43,12 @@ the idac offset tap) has four parallel nfets gated by code0 to code3 in series,
 and four series pfets gated by the code pins pull vbuf and vgate to vdd only at
 code 0. Leaving code 0 is a power-up of the references. Code 1 is unchanged.
 
+A quiet mode lowers the input noise in range L. A high level on quiet switches a
+second cell into stage 1, with three times the first cell's capacitors and OTA
+segments and a load bank on vo1, so range L keeps its f0 map at a higher supply
+current. Tied low, the channel is the default one. The quiet pin must be low in
+range H.
+
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with
 its worst figure, the main curves, the behavioural model and the firmware
 procedure of the correction fit.
@@ -91,6 +97,7 @@ reasons in signoff/pending.
 | code0 to code3 | input | static CMOS levels, N = 2 to 15; N = 0 powers the channel down |
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
 | sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
+| quiet | input | CMOS level, used in range L only, where high switches stage 1's quiet cell in. Tied low, the channel is the default one |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
@@ -112,9 +119,9 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
-| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches and its load bank on vo1 |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
-| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, one pfet diode per OTA segment, H diode pull-ups |
+| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind quiet and range switches, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
 
@@ -122,7 +129,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 
 | Command | What it does |
 |---|---|
-| `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png |
+| `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png. `QUIET=1` runs the same in quiet mode, in range L only |
 | `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml and signoff/khaki_band.toml (this is what CI runs) |
 | `make layout` | draws c4_core with layout/c4_core.tcl into build/layout/c4_core.gds, runs `signoff run signoff/c4_core.toml` and writes doc/c4_core_layout.png |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
@@ -130,9 +137,9 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
 | `make crossings` | the shortest testbench of each block at the crossings of the specification's ranges, with a summary in build/crossings/summary.txt |
 | `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
-| `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and a correction-fit sweep of each code to build/model/CORNER |
+| `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and of the 14 codes of range L in quiet mode, and a correction-fit sweep of each to build/model/CORNER |
 | `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, and `make model` at the three corners |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, `make model` at the three corners, and build/quiet/misuse.txt, which gives misuse_f0_hz and misuse_peak_gain_db at range H code 8 and tt with quiet high |
 
 ## Sign-off
 
@@ -154,7 +161,7 @@ runs once at each corner with that corner's models and netlists. It compiles
 model/khaki_band.va into its own run folder, makes the block runs of
 bias_dac, c4_core and the whole channel at code 0 afresh, writes the model's
 parameters into its own run folder, and simulates the model and the
-transistor channel side by side at range L code 8. Nothing is shared with
+transistor channel side by side at range L code 8, with quiet low and high. Nothing is shared with
 other testbenches or kept between runs.
 
 Five faults are planted in copies of the project by the sign-off runs, and
