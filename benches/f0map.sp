@@ -55,5 +55,17 @@ foreach mode 0 1 2
     destroy all
   end
 end
+
+* quiet high in range H, a misuse named in the datasheet, printed only
+alterparam code = 8
+alterparam range_h = 1
+alterparam quiet_h = 1
+reset
+ac dec 200 100 100k
+let slope = deriv(vdb(out))
+meas ac misuse_f0_hz when slope=0 fall=1
+meas ac misuse_peak_gain_db max vdb(out)
+echo "misuse_f0_hz = $&misuse_f0_hz"
+echo "misuse_peak_gain_db = $&misuse_peak_gain_db"
 .endc
 .end

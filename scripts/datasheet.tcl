@@ -20,7 +20,7 @@ namespace eval datasheet {
         f0_mismatch_quiet_l2 f0_mismatch_quiet_l8 quiet_switch}
 
     # f0 and peak gain at range H code 8 with quiet high, as "name = value" lines
-    variable misuse build/quiet/misuse.txt
+    variable misuse build/signoff/khaki_band/spec/f0map/tt/run.log
 }
 
 # the run's report, which must be of the tree as it stands
@@ -742,8 +742,9 @@ proc datasheet::quiet {run} {
     append text "and noise_quiet rows integrate it from 500 Hz to 2 kHz (dashed).\n\n"
     append text "### Quiet high in range H\n\n"
     append text "The quiet pin is a range-L pin and must be held low in range H. There the cell's\n"
-    append text "plate switches still join its capacitors to stage 1, while bias_mirror keeps its\n"
-    append text "OTA segments unbiased. With quiet high at range H code 8 and tt, f0 is\n"
+    append text "plate switches still join its capacitors to stage 1, while the switch in the quiet\n"
+    append text "tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at\n"
+    append text "range H code 8 and tt, f0 is\n"
     append text "[format %.1f [dict get $wrong f0]] Hz against [format %.1f $default] Hz with quiet low, and the peak gain\n"
     append text "is [format %.2f [dict get $wrong peak]] dB. These figures come from $misuse of [stamp $path].\n\n"
     return $text

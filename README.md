@@ -139,7 +139,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
 | `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and of the 14 codes of range L in quiet mode, and a correction-fit sweep of each to build/model/CORNER |
 | `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, `make model` at the three corners, and build/quiet/misuse.txt, which gives misuse_f0_hz and misuse_peak_gain_db at range H code 8 and tt with quiet high |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, `make model` at the three corners |
 
 ## Sign-off
 
