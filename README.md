@@ -119,9 +119,9 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
-| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches and its load bank on vo1 |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
-| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind quiet and range switches, one pfet diode per OTA segment, H and quiet diode pull-ups |
+| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
 
@@ -139,7 +139,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
 | `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and of the 14 codes of range L in quiet mode, and a correction-fit sweep of each to build/model/CORNER |
 | `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, `make model` at the three corners |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, and `make model` at the three corners |
 
 ## Sign-off
 
