@@ -4,18 +4,26 @@ set stage(2) {tailfl 4 tailfh 31 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 sta
 set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
+# stage 1's quiet cell, its legs and diodes, and the 30 um decoupling units
+set quiet {tailf 54 in 72 mirf 24 tailb 24 stacks 3 c1 30 c2 3 load 28}
+lappend legs 1fq 27 1bq 1
+lappend diodes 1fq 3 1bq 6
+set decoupling {1pbfl 3 1pbfq 6 idac 6}
+
 # unit sizes in um, w and l or a capacitor's side
 set size(1) {inl {0.6 20} inh {4.62 4} cap 19.68}
 set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
-    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22}
+    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22
+    pass {2 1} hold {0.42 8} bypass 30}
 
-# row width and metal 2 track pitch in um
-# Tracks stand 1.4 um apart, because a tail track beside its own bias line couples the
-# tail's swing into the bias and distorts the feedback pair.
-set width 200
+# row width on each side and metal 2 track pitch in um
+# Stage 1's rows are as long as its capacitor array is wide, since its quiet cell more than
+# doubles its units. Tracks stand 1.4 um apart, because a tail track beside its own bias line
+# couples the tail's swing into the bias and distorts the feedback pair.
+set width {-1 306 1 200}
 set trackpitch 1.4
-set ports {in vo2 idac range vref vref1 vref2 vdd vss}
+set ports {in vo2 idac range quiet vref vref1 vref2 vdd vss}
 
 proc um {value} {format %.3fum [expr {round($value * 200) / 200.0}]}
 
@@ -98,12 +106,14 @@ proc stack {count label d g s bulk} {
     return $units
 }
 
-# label furthest behind its share, spread from its neighbours
-proc behind {pool odd near} {
+# label furthest behind its share, spread from its neighbours, the inner labels first
+proc behind {pool odd near inner} {
+    set open [lmap label $inner {expr {[llength [lindex [dict get $pool $label] 1]] ? $label : [continue]}}]
     foreach pass [expr {$odd ? {1 0} : {0}}] {
         set best {}
         set most -inf
         dict for {label left} $pool {
+            if {[llength $open] && $label ni $open} continue
             set count [llength [lindex $left 1]]
             set score [expr {$count / double([lindex $left 0]) - 0.3 * [llength [lsearch -all -exact $near $label]]}]
             if {$count && (!$pass || $count % 2) && $score > $most} {
@@ -118,7 +128,7 @@ proc behind {pool odd near} {
 # common centroid
 # Cells are filled from the centre out, each with its mirror image about the centre, so every
 # label with an even count is centred exactly.
-proc arrange {cols rows units} {
+proc arrange {cols rows units {inner {}}} {
     foreach unit $units {dict lappend members [lindex $unit 0] [lrange $unit 1 end]}
     dict for {label list} $members {dict set pool $label [list [llength $list] $list]}
     for {set r 0} {$r < $rows} {incr r} {
@@ -140,7 +150,7 @@ proc arrange {cols rows units} {
                     set key [expr {$r + $dr}],[expr {$c + $dc}]
                     if {[info exists held($key)]} {lappend near $held($key)}
                 }
-                set label [behind $pool [expr {$label ne ""}] $near]
+                set label [behind $pool [expr {$label ne ""}] $near $inner]
             }
             if {$label eq ""} break
             set held([join $place ,]) $label
@@ -155,56 +165,132 @@ proc arrange {cols rows units} {
 # transistor rows, a dummy at each end
 # A dummy's terminals all go to the row's bulk net. In a pair's well that is the tail, because
 # a drain at vdd would forward-bias the well.
-proc block {info bulk units} {
+# With whole set, every row holds one label and the rows themselves are in common centroid,
+# so each track runs along the rows that need it only.
+proc block {info bulk units {whole 0}} {
     set count [llength $units]
-    set rows [expr {int(ceil($count / max(1.0, floor($::width / [dict get $info pitch]) - 2)))}]
+    set rows [expr {int(ceil($count / max(1.0, floor([dict get $::width $::side] / [dict get $info pitch]) - 2)))}]
     set cols [expr {int(ceil($count / double($rows)))}]
-    foreach row [arrange $cols $rows $units] {
+    if {$whole} {
+        foreach unit $units {dict lappend members [lindex $unit 0] $unit}
+        set lines {}
+        dict for {label list} $members {
+            for {set i 0} {$i < [llength $list]} {incr i $cols} {
+                lappend lines [list $label [lrange $list $i [expr {$i + $cols - 1}]]]
+            }
+        }
+        set grid [lmap row [arrange 1 [llength $lines] $lines] {lmap unit [lindex $row 0 0] {lrange $unit 1 end}}]
+    } else {
+        set grid [arrange $cols $rows $units]
+    }
+    foreach row $grid {
         set dummy [lrepeat 5 $bulk]
         lappend ::rows [list $::side $info [lmap unit [list {} {*}$row {}] {expr {$unit eq "" ? $dummy : $unit}}]]
     }
 }
 
 # capacitor array in a ring of dummies
-proc array_of {w units} {
+# Both sides are odd, so a single unit can take the centre, and the shape with the fewest
+# cells in all is taken, the wider one when two tie.
+proc array_of {w units {inner {}}} {
     set info [mim $w]
     set count [llength $units]
-    set cols [expr {int(ceil(sqrt($count))) | 1}]
-    set rows [expr {int(ceil($count / double($cols))) | 1}]
-    set ring [lrepeat [expr {$cols + 2}] {}]
-    foreach row [list $ring {*}[arrange $cols $rows $units] $ring] {
+    set fewest inf
+    for {set across 1} {$across <= $count + 1} {incr across 2} {
+        set down [expr {int(ceil($count / double($across))) | 1}]
+        if {($across + 2) * ($down + 2) <= $fewest} {
+            set fewest [expr {($across + 2) * ($down + 2)}]
+            set cols $across
+            set rows $down
+        }
+    }
+    set ring [lrepeat $cols {}]
+    foreach row [list $ring {*}[arrange $cols $rows $units $inner] $ring] {
         lappend ::rows [list $::side $info [lmap unit [list {} {*}$row {}] {expr {$unit eq "" ? {vss vss} : $unit}}]]
     }
 }
 
 # stages, left and right of the buses
+# Stage 1's quiet cell sits beside its first cell's groups. Its capacitors ring the first
+# cell's in one array, and its pair takes the rows above it, next to the plates on v1q.
 foreach k {1 2} side {-1 1} {
     dict with stage($k) {}
     lassign [lindex {{} {in vo1 vref1} {vo1 vo2 vref2}} $k] in out ref
-    foreach net {v1 tailfl tailfh tailbl tailbh mirf mirb pbfl pbfh pbbl pbbh} {set n($net) $k$net}
-    block [mos pfet {*}$size(tailf)] vdd [concat \
+    foreach net {v1 tailfl tailfh tailfq tailbl tailbh tailbq mirf mirb pbfl pbfh pbfq pbbl pbbh pbbq v1q vo1q mirfq otaq} {
+        set n($net) $k$net
+    }
+    set quietcell [expr {$k == 1}]
+    # stage 2's pairs are too small to fill whole rows
+    set whole [expr {$k == 1}]
+
+    # forward ota
+    set tails [concat \
         [units $tailfl tailfl $n(tailfl) $n(pbfl) vdd vdd] [units [dict get $diodes ${k}fl] dfl $n(pbfl) $n(pbfl) vdd vdd] \
         [units $tailfh tailfh $n(tailfh) $n(pbfh) vdd vdd] [units [dict get $diodes ${k}fh] dfh $n(pbfh) $n(pbfh) vdd vdd]]
+    if {$quietcell} {
+        lappend tails {*}[units [dict get $quiet tailf] tailfq $n(tailfq) $n(pbfq) vdd vdd] \
+            {*}[units [dict get $diodes 1fq] dfq $n(pbfq) $n(pbfq) vdd vdd]
+    }
+    block [mos pfet {*}$size(tailf)] vdd $tails
     block [mos pfet {*}[dict get $size($k) inl]] $n(tailfl) [concat \
-        [units $inl inp $n(mirf) $ref $n(tailfl) $n(tailfl)] [units $inl inn $out $n(v1) $n(tailfl) $n(tailfl)]]
+        [units $inl inp $n(mirf) $ref $n(tailfl) $n(tailfl)] [units $inl inn $out $n(v1) $n(tailfl) $n(tailfl)]] $whole
     block [mos pfet {*}[dict get $size($k) inh]] $n(tailfh) [concat \
         [units $inh inp $n(mirf) $ref $n(tailfh) $n(tailfh)] [units $inh inn $out $n(v1) $n(tailfh) $n(tailfh)]]
     block [mos pfet {*}$size(clamp)] $n(tailfh) [units 1 clamp $n(tailfh) range vss $n(tailfh)]
-    block [mos nfet {*}$size(mirf)] vss [concat [units $mirf dio $n(mirf) $n(mirf) vss vss] [units $mirf out $out $n(mirf) vss vss]]
+    set loads [concat [units $mirf dio $n(mirf) $n(mirf) vss vss] [units $mirf out $out $n(mirf) vss vss]]
+    if {$quietcell} {
+        lappend loads {*}[units [dict get $quiet mirf] dioq $n(mirfq) $n(mirf) vss vss] \
+            {*}[units [dict get $quiet mirf] outq $n(otaq) $n(mirf) vss vss]
+    }
+    block [mos nfet {*}$size(mirf)] vss $loads
+    if {$quietcell} {
+        block [mos nfet {*}$size(pass)] vss [list "j $n(mirf) quiet $n(mirfq) vss" "j $out quiet $n(otaq) vss"]
+    }
+
+    # feedback ota
     # the feedback tails' L and H groups are drawn apart to keep the swinging L tail short
     block [mos pfet {*}$size(tailb)] vdd [concat \
         [units $tailbl tailbl $n(tailbl) $n(pbbl) vdd vdd] [units [dict get $diodes ${k}bl] dbl $n(pbbl) $n(pbbl) vdd vdd]]
     block [mos pfet {*}$size(tailb)] vdd [concat \
         [units $tailbh tailbh $n(tailbh) $n(pbbh) vdd vdd] [units [dict get $diodes ${k}bh] dbh $n(pbbh) $n(pbbh) vdd vdd]]
+    if {$quietcell} {
+        block [mos pfet {*}$size(tailb)] vdd [concat \
+            [units [dict get $quiet tailb] tailbq $n(tailbq) $n(pbbq) vdd vdd] \
+            [units [dict get $diodes 1bq] dbq $n(pbbq) $n(pbbq) vdd vdd]]
+    }
     # stage 2's feedback stacks sit in a well at vdd, because its tail follows the full swing of vo2
     set well [expr {$k == 2 ? "vdd" : $n(tailbl)}]
     block [mos pfet {*}$size(fb)] $well [concat \
         [stack $stack ${k}fbp $n(mirb) $out $n(tailbl) $well] [stack $stack ${k}fbn $n(v1) vref $n(tailbl) $well]]
+    if {$quietcell} {
+        set stacks {}
+        for {set i 1} {$i <= [dict get $quiet stacks]} {incr i} {
+            lappend stacks {*}[stack $stack 1fbpq$i $n(mirb) $n(vo1q) $n(tailbq) $n(tailbq)] \
+                {*}[stack $stack 1fbnq$i $n(v1) vref $n(tailbq) $n(tailbq)]
+        }
+        block [mos pfet {*}$size(fb)] $n(tailbq) $stacks
+        block [mos pfet {*}$size(clamp)] $n(tailbq) [units 1 clamp $n(tailbq) quiet vss $n(tailbq)]
+    }
     block [mos pfet {*}$size(fb)] $n(tailbh) [concat \
         [units $fbh fbp $n(mirb) $out $n(tailbh) $n(tailbh)] [units $fbh fbn $n(v1) vref $n(tailbh) $n(tailbh)]]
     block [mos pfet {*}$size(clamp)] $n(tailbh) [units 1 clamp $n(tailbh) range vss $n(tailbh)]
     block [mos nfet {*}$size(mirb)] vss [concat [units 1 dio $n(mirb) $n(mirb) vss vss] [units 1 out $n(v1) $n(mirb) vss vss]]
-    array_of [dict get $size($k) cap] [concat [units 1 c2 $n(v1) $out] [units $c1 c1 $n(v1) $in]]
+
+    # capacitors, the quiet cell's plates switched to v1 and vo1 or held at vdd
+    set caps [concat [units 1 c2 $n(v1) $out] [units $c1 c1 $n(v1) $in]]
+    if {$quietcell} {
+        block [mos nfet {*}$size(switch)] vss [list "j $n(v1) quiet $n(v1q) vss" "j $out quiet $n(vo1q) vss"]
+        block [mos pfet {*}$size(hold)] vdd [list "h $n(v1q) quiet vdd vdd" "h $n(vo1q) quiet vdd vdd"]
+        lappend caps {*}[units [dict get $quiet c2] c2q $n(v1q) $n(vo1q)] {*}[units [dict get $quiet c1] c1q $n(v1q) $in] \
+            {*}[units [dict get $quiet load] loadq $n(vo1q) vss]
+    }
+    array_of [dict get $size($k) cap] $caps {c2 c1}
+    if {$quietcell} {
+        block [mos pfet {*}[dict get $size($k) inl]] $n(tailfq) [concat \
+            [units [dict get $quiet in] inp $n(mirf) $ref $n(tailfq) $n(tailfq)] \
+            [units [dict get $quiet in] inn $out $n(v1q) $n(tailfq) $n(tailfq)]] $whole
+        block [mos pfet {*}$size(clamp)] $n(tailfq) [units 1 clamp $n(tailfq) quiet vss $n(tailfq)]
+    }
 }
 lappend rows [list $side [mim $size(load)] {{vo2 vss}}]
 lappend rows [list $side [mim $size(decouple)] {{2pbbl vdd}}]
@@ -214,13 +300,28 @@ set side 1
 set mirror {}
 dict for {leg count} $legs {
     regexp {(.)(.)(.)} $leg - k segment range
-    set drain [expr {$leg eq "din" ? "idac" : $range eq "h" ? "${k}sw$segment$range" : "${k}pb$segment$range"}]
+    set drain [expr {$leg eq "din" ? "idac" : $range eq "l" ? "${k}pb$segment$range" : "${k}sw$segment$range"}]
     for {set i 0} {$i < $count} {incr i} {lappend mirror [list $leg $drain idac vss vss $leg$i]}
 }
 block [series nfet $size(lower) $size(upper)] vss $mirror
 foreach k {1 2} side {-1 1} {
     block [mos nfet {*}$size(switch)] vss [list "s ${k}pbfh range ${k}swfh vss" "s ${k}pbbh range ${k}swbh vss"]
     block [mos pfet {*}$size(off)] vdd [list "o ${k}pbfh range vdd vdd" "o ${k}pbbh range vdd vdd"]
+}
+
+# quiet switches and pull-ups, beside the mirror
+# Each range switch is a pfet in its own well on its diode, so it adds no body effect.
+set side 1
+block [mos nfet {*}$size(pass)] vss {{q 1midfq quiet 1swfq vss}}
+block [mos nfet {*}$size(switch)] vss {{q 1midbq quiet 1swbq vss}}
+block [mos pfet {*}$size(pass)] 1pbfq {{r 1pbfq range 1midfq 1pbfq}}
+block [mos pfet {*}$size(switch)] 1pbbq {{r 1pbbq range 1midbq 1pbbq}}
+block [mos pfet {*}$size(off)] vdd {{o 1pbfq quiet vdd vdd} {o 1pbbq quiet vdd vdd}}
+
+# decoupling, a row for each net
+dict for {net count} $decoupling {
+    set plate [expr {$net eq "idac" ? "vss" : "vdd"}]
+    lappend rows [list $side [mim $size(bypass)] [lrepeat $count [list $net $plate]]]
 }
 
 # buses on metal 3, one each side
@@ -325,10 +426,16 @@ foreach entry $rows {
     dict set top $side [expr {$y + $half + $clear + $::trackpitch * [dict get $tracks 1] + 0.3}]
 }
 
-# nets on both buses, joined on metal 4
-set level [expr {max([dict get $top -1], [dict get $top 1]) + 1}]
+# nets on both buses, joined on metal 4 where the two lines overlap, or midway between them
+set levels {}
 foreach net $joined {
-    set level [expr {$level + 0.8}]
+    set low [expr {max([tcl::mathfunc::min {*}[dict get $reach "-1 $net"]], [tcl::mathfunc::min {*}[dict get $reach "1 $net"]])}]
+    set high [expr {min([tcl::mathfunc::max {*}[dict get $reach "-1 $net"]], [tcl::mathfunc::max {*}[dict get $reach "1 $net"]])}]
+    set level [expr {($low + $high) / 2}]
+    foreach taken [lsort -real $levels] {
+        if {abs($taken - $level) < 0.8} {set level [expr {$taken + 0.8}]}
+    }
+    lappend levels $level
     foreach side {-1 1} {
         dict lappend reach "$side $net" $level
         via 3 [dict get $bus "$side $net"] $level
