@@ -5,7 +5,7 @@ set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
 # stage 1's quiet cell, its legs and diodes, and the 30 um decoupling units
-set quiet {tailf 54 in 72 mirf 24 tailb 24 stacks 3 c1 30 c2 3 load 28}
+set quiet {tailf 54 in 72 mirf 24 tailb 24 stacks 3 c1 30 c2 3 load 31}
 lappend legs 1fq 27 1bq 1
 lappend diodes 1fq 3 1bq 6
 set decoupling {1pbfl 3 1pbfq 6 idac 6}
@@ -15,7 +15,7 @@ set size(1) {inl {0.6 20} inh {4.62 4} cap 19.68}
 set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
     lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22
-    pass {2 1} hold {0.42 8} bypass 30}
+    pass {2 1} hold {0.42 8} bypass 30 supply {10 0.5}}
 
 # row width on each side and metal 2 track pitch in um
 # Stage 1's rows are as long as its capacitor array is wide, since its quiet cell more than
@@ -216,7 +216,7 @@ proc array_of {w units {inner {}}} {
 foreach k {1 2} side {-1 1} {
     dict with stage($k) {}
     lassign [lindex {{} {in vo1 vref1} {vo1 vo2 vref2}} $k] in out ref
-    foreach net {v1 tailfl tailfh tailfq tailbl tailbh tailbq mirf mirb pbfl pbfh pbfq pbbl pbbh pbbq v1q vo1q mirfq otaq} {
+    foreach net {v1 tailfl tailfh tailfq tailbl tailbh tailbq mirf mirb pbfl pbfh pbfq pbbl pbbh pbbq v1q vo1q mirfq otaq supplyq} {
         set n($net) $k$net
     }
     set quietcell [expr {$k == 1}]
@@ -228,10 +228,13 @@ foreach k {1 2} side {-1 1} {
         [units $tailfl tailfl $n(tailfl) $n(pbfl) vdd vdd] [units [dict get $diodes ${k}fl] dfl $n(pbfl) $n(pbfl) vdd vdd] \
         [units $tailfh tailfh $n(tailfh) $n(pbfh) vdd vdd] [units [dict get $diodes ${k}fh] dfh $n(pbfh) $n(pbfh) vdd vdd]]
     if {$quietcell} {
-        lappend tails {*}[units [dict get $quiet tailf] tailfq $n(tailfq) $n(pbfq) vdd vdd] \
+        lappend tails {*}[units [dict get $quiet tailf] tailfq $n(tailfq) $n(pbfq) $n(supplyq) vdd] \
             {*}[units [dict get $diodes 1fq] dfq $n(pbfq) $n(pbfq) vdd vdd]
     }
     block [mos pfet {*}$size(tailf)] vdd $tails
+    if {$quietcell} {
+        block [mos pfet {*}$size(supply)] vdd [list "p $n(supplyq) range vdd vdd"]
+    }
     block [mos pfet {*}[dict get $size($k) inl]] $n(tailfl) [concat \
         [units $inl inp $n(mirf) $ref $n(tailfl) $n(tailfl)] [units $inl inn $out $n(v1) $n(tailfl) $n(tailfl)]] $whole
     block [mos pfet {*}[dict get $size($k) inh]] $n(tailfh) [concat \
@@ -255,7 +258,7 @@ foreach k {1 2} side {-1 1} {
         [units $tailbh tailbh $n(tailbh) $n(pbbh) vdd vdd] [units [dict get $diodes ${k}bh] dbh $n(pbbh) $n(pbbh) vdd vdd]]
     if {$quietcell} {
         block [mos pfet {*}$size(tailb)] vdd [concat \
-            [units [dict get $quiet tailb] tailbq $n(tailbq) $n(pbbq) vdd vdd] \
+            [units [dict get $quiet tailb] tailbq $n(tailbq) $n(pbbq) $n(supplyq) vdd] \
             [units [dict get $diodes 1bq] dbq $n(pbbq) $n(pbbq) vdd vdd]]
     }
     # stage 2's feedback stacks sit in a well at vdd, because its tail follows the full swing of vo2
@@ -310,12 +313,9 @@ foreach k {1 2} side {-1 1} {
 }
 
 # quiet switches and pull-ups, beside the mirror
-# Each range switch is a pfet in its own well on its diode, so it adds no body effect.
 set side 1
-block [mos nfet {*}$size(pass)] vss {{q 1midfq quiet 1swfq vss}}
-block [mos nfet {*}$size(switch)] vss {{q 1midbq quiet 1swbq vss}}
-block [mos pfet {*}$size(pass)] 1pbfq {{r 1pbfq range 1midfq 1pbfq}}
-block [mos pfet {*}$size(switch)] 1pbbq {{r 1pbbq range 1midbq 1pbbq}}
+block [mos nfet {*}$size(pass)] vss {{q 1pbfq quiet 1swfq vss}}
+block [mos nfet {*}$size(switch)] vss {{q 1pbbq quiet 1swbq vss}}
 block [mos pfet {*}$size(off)] vdd {{o 1pbfq quiet vdd vdd} {o 1pbbq quiet vdd vdd}}
 
 # decoupling, a row for each net
