@@ -156,26 +156,7 @@ xoff2bh pb2bh range vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122
 xoff1fq pb1fq quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xoff1bq pb1bq quiet vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* stage 1's forward tail biases decoupled to vdd
-* The tails' bias noise reaches v1 and vref1 through the pairs' gate to well capacitance, and in
-* quiet mode v1 carries four times the capacitance of vref1, so the two no longer cancel.
-xdecouple1fl_1 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 5.5 pF
-xdecouple1fl_2 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fl_3 pb1fl vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fq_1 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 11 pF
-xdecouple1fq_2 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fq_3 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fq_4 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fq_5 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecouple1fq_6 pb1fq vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* idac decoupled to vss, for the same bias noise
-xdecoupleidac_1 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 11 pF
-xdecoupleidac_2 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecoupleidac_3 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecoupleidac_4 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecoupleidac_5 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecoupleidac_6 idac vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * stage 2's feedback tail bias held to vdd
 * Wiring beside the tail couples the tail's swing into this high-impedance gate, which

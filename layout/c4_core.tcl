@@ -4,18 +4,17 @@ set stage(2) {tailfl 4 tailfh 31 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 sta
 set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
-# stage 1's quiet cell, its legs and diodes, and the 30 um decoupling units
+# stage 1's quiet cell, its legs and diodes
 set quiet {tailf 54 in 72 mirf 24 tailb 24 stacks 3 c1 30 c2 3 load 31}
 lappend legs 1fq 27 1bq 1
 lappend diodes 1fq 3 1bq 6
-set decoupling {1pbfl 3 1pbfq 6 idac 6}
 
 # unit sizes in um, w and l or a capacitor's side
 set size(1) {inl {0.6 20} inh {4.62 4} cap 19.68}
 set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
     lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22
-    pass {2 1} hold {0.42 8} bypass 30 supply {10 0.5}}
+    pass {2 1} hold {0.42 8} supply {10 0.5}}
 
 # row width on each side and metal 2 track pitch in um
 # Stage 1's rows are as long as its capacitor array is wide, since its quiet cell more than
@@ -317,12 +316,6 @@ set side 1
 block [mos nfet {*}$size(pass)] vss {{q 1pbfq quiet 1swfq vss}}
 block [mos nfet {*}$size(switch)] vss {{q 1pbbq quiet 1swbq vss}}
 block [mos pfet {*}$size(off)] vdd {{o 1pbfq quiet vdd vdd} {o 1pbbq quiet vdd vdd}}
-
-# decoupling, a row for each net
-dict for {net count} $decoupling {
-    set plate [expr {$net eq "idac" ? "vss" : "vdd"}]
-    lappend rows [list $side [mim $size(bypass)] [lrepeat $count [list $net $plate]]]
-}
 
 # buses on metal 3, one each side
 set row 0
