@@ -643,20 +643,21 @@ on range), which has the whole supply as gate drive. The quiet map then
 follows the default map within 2% at ss_cold and ff_hot (schematic core),
 and range H is unchanged.
 
-Quiet noise held up by the bias and the mirror
+Quiet noise held up by the tail noise on vref1
 ----------------------------------------------
 
 The first quiet cell (three times the first cell's capacitors and OTA
 segments, a 16-unit load bank) lowered the input noise at range L code 8 only
 from 25.4 uV to 21.9 uV (tt, schematic core, .noise with each device's share
-printed). Two terms did not scale. First, bias noise of the quiet tail
-(its 9 legs, its diode and bias_mirror's input diode) took a third of the
-total, against almost nothing with quiet low. The tail's noise voltage reaches
-both inputs of the pair through the gate to well capacitance, which cancels
-only while v1 and vref1 carry similar capacitance, and in quiet mode v1
-carries four times vref1's. Second, the shared forward mirror load carried
-four times its current, and its flicker noise, referred to the input, does not
-fall with current. Scratch runs of single changes (tt, schematic core) gave:
+printed). Bias noise of the quiet tail (its legs, its diode and bias_mirror's
+input diode) took a third of the total, against almost nothing with quiet low.
+A tail's noise voltage reaches both inputs of its pair through the gate to well
+capacitance, and the two cancel only while v1 and vref1 carry similar
+capacitance. In quiet mode v1 carries four times its default capacitance and
+vref1 kept its 7.2 pF.
+
+The first attempts treated the bias instead. Scratch runs of single changes
+(tt, schematic core) gave:
 
 .. list-table::
    :header-rows: 1
@@ -671,12 +672,22 @@ fall with current. Scratch runs of single changes (tt, schematic core) gave:
      - 18.0 uV
    * - 20 pF on idac
      - 20.8 uV
-   * - 24 more forward mirror units a side
+   * - 24 more forward mirror units a side, for their flicker noise
      - 20.9 uV
    * - all four
      - 17.0 uV
 
-The cell now has the 27 legs, 5.5 pF on pb1fl, 11 pF on pb1fq and 11 pF on
-idac of MIM, and 24 forward mirror units a side joined by nfets gated by
-quiet. The load bank was then raised to 28 units to centre the quiet map on
-the default one.
+With the 27 legs, the mirror units, 5.5 pF on pb1fl and 11 pF on pb1fq and
+idac, the extracted core still gave 18.2, 19.9 and 22.6 uV at ss_cold, tt and
+ff_hot (signoff sim of the noise testbench). At ff_hot the idac-gated nfets
+of bias_mirror still took 24% of the noise power. A scratch run of that
+extracted netlist with 15 pF more on vref1 gave 16.5 uV in quiet mode, and
+28.1 uV against 28.4 uV with quiet low, and without the bias decoupling the
+figures were the same within 0.2 uV. vref1 now has twelve 30 um MIM units
+(22 pF) in bias_dac, and the decoupling was removed from bias_mirror. The
+extracted core gives 14.5, 15.3 and 16.7 uV in quiet mode and 23.5, 25.5 and
+28.6 uV with quiet low at ss_cold, tt and ff_hot (signoff sim of the noise
+testbench on commit e23934c), and start-up at ss_cold
+takes 75.6 ms against 72.2 ms before. The load bank was raised to 31 units to
+centre the quiet map, which lies 0.818 to 1.180 of target over the three
+corners, against 0.815 to 1.164 with quiet low.
