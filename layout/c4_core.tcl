@@ -278,11 +278,11 @@ foreach k {1 2} side {-1 1} {
     block [mos pfet {*}$size(clamp)] $n(tailbh) [units 1 clamp $n(tailbh) range vss $n(tailbh)]
     block [mos nfet {*}$size(mirb)] vss [concat [units 1 dio $n(mirb) $n(mirb) vss vss] [units 1 out $n(v1) $n(mirb) vss vss]]
 
-    # capacitors, the quiet cell's plates switched to v1 and vo1 or held at vdd
+    # capacitors, the quiet cell's plates switched to v1 and vo1 or held off
     set caps [concat [units 1 c2 $n(v1) $out] [units $c1 c1 $n(v1) $in]]
     if {$quietcell} {
         block [mos nfet {*}$size(switch)] vss [list "j $n(v1) quiet $n(v1q) vss" "j $out quiet $n(vo1q) vss"]
-        block [mos pfet {*}$size(hold)] vdd [list "h $n(v1q) quiet vdd vdd" "h $n(vo1q) quiet vdd vdd"]
+        block [mos pfet {*}$size(hold)] vdd [list "h $n(v1q) quiet vss vdd" "h $n(vo1q) quiet vdd vdd"]
         lappend caps {*}[units [dict get $quiet c2] c2q $n(v1q) $n(vo1q)] {*}[units [dict get $quiet c1] c1q $n(v1q) $in] \
             {*}[units [dict get $quiet load] loadq $n(vo1q) vss]
     }
