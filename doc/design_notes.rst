@@ -691,3 +691,18 @@ testbench on commit e23934c), and start-up at ss_cold
 takes 75.6 ms against 72.2 ms before. The load bank was raised to 31 units to
 centre the quiet map, which lies 0.818 to 1.180 of target over the three
 corners, against 0.815 to 1.164 with quiet low.
+
+Quiet switch slowed by the plate held at vdd
+--------------------------------------------
+
+With the quiet cell's v1 plate held at vdd while quiet was low, vo2 took
+129.5 ms at ss_cold (range L code 2) to come within 1 mV after quiet rose,
+against 120 ms (signoff sim of the quietswitch testbench on the extracted
+core). Joining the 24 pF bank at 1.8 V to v1 moved about 35 pC onto v1, which
+only the feedback OTA can remove, and at code 2 and 0 C its whole tail is
+under 0.5 nA. The v1 plate is now pulled towards vss by its long pfet, which
+leaves it 0.63 to 0.70 V above vss at ff_hot and ss_cold (operating point),
+still above the clamped quiet tail, so the quiet pair stays off. The vo1 plate
+stays at vdd, because the forward OTA removes its charge in a few
+milliseconds. The worst figure fell to 71.9 ms at ss_cold (62.4 ms at tt,
+50.8 ms at ff_hot).
