@@ -623,3 +623,103 @@ directly rather than through khaki_band, and they still had the old pin lists.
 Both now connect vgate and sample, with sample tied high, and the whole run of
 commit 61f669b passed with them (core peak gain 37.03 dB at tt, phase margin
 82.8 degrees at tt in a `signoff sim`).
+
+THD margin from stage 2's feedback L pair
+-----------------------------------------
+
+THD at range L code 8 kept 0.45 dB at ss, 0 C, 1.62 V with low passives
+(-34.45 dB) and 1.13 dB at ff_hot (-35.13 dB). At that crossing, copies of
+the thd run of the extracted core gave a second harmonic at out of -36.24 dB
+and a third of -39.29 dB. Changing one thing at a time, and reading the second
+harmonic as a phasor against the fundamental, showed two terms of similar
+size, both in stage 2's feedback L OTA:
+
+- its tail: deleting the tail's 51 fF of wiring gave -38.78 dB (its 12 fF to
+  pb2bl alone, -37.28 dB);
+- its nfet mirror: an ideal current-controlled source in its place gave
+  -42.26 dB, while an ideal forward mirror gave -35.59 dB. At 200 mVpp on vo2
+  the mirror diode's current runs from 59 pA to 319 pA around a mean of
+  171 pA, and its pole (two 0.6/20 gates and 48 fF of wiring on mirb) moves
+  with it.
+
+Scratch runs at that crossing, with the devices added to the old extracted
+netlist but without wiring of their own (second and third harmonic, dB):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - HD2
+     - HD3
+   * - none
+     - -36.24
+     - -39.29
+   * - one stack a side dumped to vss, tail doubled by a second leg
+     - -38.77
+     - -41.14
+   * - two dumped stacks a side, tail tripled
+     - -36.31
+     - -42.74
+   * - 40 fF from vo2 to the tail, no dumped stack
+     - -38.54
+     - -39.73
+   * - mirror 0.6/10
+     - -37.63
+     - -39.80
+   * - mirror 0.42/8
+     - -38.13
+     - -40.02
+   * - one dumped stack a side and mirror 0.42/8
+     - -43.66
+     - -41.89
+
+A second dumped stack moved the second harmonic past its least value, so one
+is kept. Each side of the pair now has a second stack whose drain goes to vss,
+and the tail takes two legs of bias_mirror, so every stack keeps its current
+and density and v1 sees the same transconductance. The mirror is 0.42/5. The
+dumped stacks' gates and tracks added about 93 fF of wiring to vo2, which took
+f0 down by 2.6% at the crossing, so the MIM load on vo2 went from 13.84 um to
+11.7 um (0.35 to 0.28 pF), which restored it. With 0.42/8 the crossing gave
+-39.90 dB, and 0.42/5 gave -40.84 dB.
+
+THD in ``signoff sim`` runs of the extracted core, before (the crossings
+entry above, and runs of commit 044265d at the three corners) and after:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - before
+     - after
+   * - tt
+     - -35.48
+     - -41.73
+   * - ss_cold
+     - -35.66
+     - -41.16
+   * - ff_hot
+     - -35.13
+     - -41.56
+   * - ff, 70 C, 1.62 V
+     - -35.21
+     - -41.59
+   * - ss, 0 C, 1.98 V
+     - -35.59
+     - -41.21
+   * - ss, 0 C, 1.62 V, R and C low
+     - -34.45
+     - -40.84
+   * - ff, 70 C, 1.98 V, R and C high
+     - -36.39
+     - -42.25
+
+The other rows in ``signoff sim`` runs after the change: f0 over target 0.931
+to 0.965 at tt, 0.825 to 0.855 at ss_cold and 1.060 to 1.164 at ff_hot
+(before 0.819 to 1.173), f0 step at least 1.066, peak gain at least 35.13 dB
+(ff_hot), supply at range H code 15 and tt 2.946 uA (2.945 before; the second
+leg and the doubled tail add about 1.5 nA), input noise at ff_hot 29.33 uV
+(29.26 before), phase margin at least 82.6 degrees, ADC sample error at
+ss_cold 0.210 LSB, f0 sigma over mean from mismatch 0.024 (L2) and 0.017
+(L8) at tt, and the core's own peak gain 36.44 dB in
+``signoff run signoff/c4_core.toml`` (DRC, LVS and extraction passed). The
+drawn core grew from 474 by 552 um to 484 by 603 um.

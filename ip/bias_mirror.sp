@@ -36,6 +36,7 @@ xleg2fl_4 pb2fl idac vss bias_mirror_unit
 xleg2fl_5 pb2fl idac vss bias_mirror_unit
 xleg2fl_6 pb2fl idac vss bias_mirror_unit
 xleg2bl_1 pb2bl idac vss bias_mirror_unit
+xleg2bl_2 pb2bl idac vss bias_mirror_unit  $ stage 2's feedback L tail runs at 2/16 of idac, for its dumped stacks
 
 * fan-out legs of the h segments, behind the range switches
 xleg1fh_1 sw1fh idac vss bias_mirror_unit  $ 24/16 of idac, range H centred on its own

@@ -75,7 +75,10 @@ xoutf_4 ota mirf vss vss sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.5
 * the density window, where the pfet's gm/id rises steeply at the fast corner
 * Its well sits at vdd, not on its tail. The tail follows the whole swing of vo2, and a well of
 * this size on it would charge with that swing and add its second harmonic to the output.
-xtailbl_1 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units on a 9-unit diode
+* Each side has a second stack whose drain goes to vss, and the tail carries twice the current, so
+* every stack keeps its density and v1 sees the same transconductance, while the tail's fixed
+* capacitance is charged by a smaller share of the tail current.
+xtailbl_1 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 8 units on a 9-unit diode fed by 2 legs
 xtailbl_2 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_3 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_4 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -83,8 +86,10 @@ xtailbl_5 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 xtailbl_6 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_7 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtailbl_8 tailbl pbbl vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xfbpl_1 mirb out tailbl vdd c4_stage2_stack  $ one stack a side, 11 nA per square at L2
+xfbpl_1 mirb out tailbl vdd c4_stage2_stack  $ two stacks a side, 11 nA per square at L2
+xfbpl_2 vss out tailbl vdd c4_stage2_stack  $ drain dumped to vss
 xfbnl_1 v1 vref tailbl vdd c4_stage2_stack
+xfbnl_2 vss vref tailbl vdd c4_stage2_stack  $ drain dumped to vss
 
 * feedback ota, h segment
 xtailbh_1 tailbh pbbh vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 16 units on a 3-unit diode, 6x the l tail for 6x its w/l
@@ -108,11 +113,14 @@ xfbnh_1 v1 vref tailbh tailbh sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.1
 xclampbh tailbh range vss tailbh sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * feedback mirror load, small to keep its pole far above f0
-xdiob_1 mirb mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
-xoutb_1 v1 mirb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=20 ad=0.174 as=0.174 pd=1.78 ps=1.78
+* At 200 mVpp on vo2 the pair swings the diode's current from a third of its mean to nearly twice it,
+* and the pole moves with it, so the mirror's lag is uneven over the cycle and adds a second harmonic.
+* 0.42/5 has a sixth of the gate area of 0.6/20, which keeps the pole further above f0.
+xdiob_1 mirb mirb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xoutb_1 v1 mirb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * output load
-xcload out vss sky130_fd_pr__cap_mim_m3_1 w=13.84 l=13.84  $ 0.35 pF, against the adc kickback, and a larger load also lowers the second harmonic
+xcload out vss sky130_fd_pr__cap_mim_m3_1 w=11.7 l=11.7  $ 0.28 pF, against the adc kickback; with the wiring the dumped stacks add to vo2, the load is the same as before
 
 .ends c4_stage2
 

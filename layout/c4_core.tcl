@@ -1,14 +1,14 @@
 # unit counts, as in ip/c4_stage1.sp, ip/c4_stage2.sp and ip/bias_mirror.sp
 set stage(1) {tailfl 18 tailfh 48 inl 24 inh 4 mirf 8 tailbl 8 tailbh 34 fbh 2 stack 4 c1 10}
-set stage(2) {tailfl 4 tailfh 31 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 c1 9}
-set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 1 1fh 24 1bh 1 2fh 6 2bh 1}
+set stage(2) {tailfl 4 tailfh 31 inl 2 inh 2 mirf 4 tailbl 8 tailbh 16 fbh 1 stack 6 dump 1 c1 9}
+set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 2 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
 # unit sizes in um, w and l or a capacitor's side
 set size(1) {inl {0.6 20} inh {4.62 4} cap 19.68}
-set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98}
+set size(2) {inl {1.22 20} inh {3.1 8} cap 13.98 mirb {0.42 5}}
 array set size {tailf {8 4} tailb {2 8} mirf {5 5} fb {0.5 20} clamp {1 1} mirb {0.6 20}
-    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 13.84 decouple 22}
+    lower {2 12} upper {4 1.5} switch {0.42 2} off {0.42 4} load 11.7 decouple 22}
 
 # row width and metal 2 track pitch in um
 # Tracks stand 1.4 um apart, because a tail track beside its own bias line couples the
@@ -198,12 +198,17 @@ foreach k {1 2} side {-1 1} {
         [units $tailbh tailbh $n(tailbh) $n(pbbh) vdd vdd] [units [dict get $diodes ${k}bh] dbh $n(pbbh) $n(pbbh) vdd vdd]]
     # stage 2's feedback stacks sit in a well at vdd, because its tail follows the full swing of vo2
     set well [expr {$k == 2 ? "vdd" : $n(tailbl)}]
-    block [mos pfet {*}$size(fb)] $well [concat \
-        [stack $stack ${k}fbp $n(mirb) $out $n(tailbl) $well] [stack $stack ${k}fbn $n(v1) vref $n(tailbl) $well]]
+    # a stage's dump stacks (stage 2 only) share the feedback L tail and sink their drains to vss
+    set stacks [concat [stack $stack ${k}fbp $n(mirb) $out $n(tailbl) $well] [stack $stack ${k}fbn $n(v1) vref $n(tailbl) $well]]
+    for {set i 1} {$i <= [expr {[info exists dump] ? $dump : 0}]} {incr i} {
+        lappend stacks {*}[stack $stack ${k}dp$i vss $out $n(tailbl) $well] {*}[stack $stack ${k}dn$i vss vref $n(tailbl) $well]
+    }
+    block [mos pfet {*}$size(fb)] $well $stacks
     block [mos pfet {*}$size(fb)] $n(tailbh) [concat \
         [units $fbh fbp $n(mirb) $out $n(tailbh) $n(tailbh)] [units $fbh fbn $n(v1) vref $n(tailbh) $n(tailbh)]]
     block [mos pfet {*}$size(clamp)] $n(tailbh) [units 1 clamp $n(tailbh) range vss $n(tailbh)]
-    block [mos nfet {*}$size(mirb)] vss [concat [units 1 dio $n(mirb) $n(mirb) vss vss] [units 1 out $n(v1) $n(mirb) vss vss]]
+    set mirb [expr {[dict exists $size($k) mirb] ? [dict get $size($k) mirb] : $size(mirb)}]
+    block [mos nfet {*}$mirb] vss [concat [units 1 dio $n(mirb) $n(mirb) vss vss] [units 1 out $n(v1) $n(mirb) vss vss]]
     array_of [dict get $size($k) cap] [concat [units 1 c2 $n(v1) $out] [units $c1 c1 $n(v1) $in]]
 }
 lappend rows [list $side [mim $size(load)] {{vo2 vss}}]
