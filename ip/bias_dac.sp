@@ -95,7 +95,7 @@ xvres1 vraw vtop vref1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2
 xvres2 vraw vtop vref2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * filter capacitors
-* 7.2 pF puts the corner near 7 Hz and vref within 1 mV in about 80 ms. vref1 has three times
+* 7.2 pF puts the corner near 7 Hz and vref within 1 mV in about 80 ms. vref1 has four times
 * as much, because the tail noise of stage 1's forward pairs reaches both of their inputs through
 * the gate to well capacitance and cancels only while vref1 carries about as much capacitance as v1.
 xvcapa vref vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -114,6 +114,10 @@ xvcap1i vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1j vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1k vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap1l vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1m vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1n vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1o vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xvcap1p vref1 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap2a vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap2b vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xvcap2c vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
