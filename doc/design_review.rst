@@ -200,9 +200,12 @@ changes, with a nodal hand model of both stages and probes of the kit.
      - With quiet low, a switched-out bank of stage 1's second cell parked
        on vref1 makes vref1 follow v1's divider, and the peak gain falls
        from 36.2 dB to 29.5 dB (k = 2) or 24.5 dB (k = 3).
-     - The bank's plates are held at vdd by long pfets gated by quiet and
-       C2's bank is cut from vo1, never parked on a filtered reference.
-     - not built yet, the quiet mode is still to come
+     - The bank's plates are held by long pfets gated by quiet (vo1's side
+       at vdd, v1's side about a threshold above vss, because a v1 plate at
+       vdd overloaded the feedback OTA when quiet rose) and C2's bank is cut
+       from vo1, never parked on a filtered reference.
+     - every locked row with quiet low (f0map, noise, thd at every corner),
+       quietswitch (project row quiet_switch)
    * - 19
      - fatal
      - With sample pulsed, out steps by about 182 mV and kicks vo2, and the
@@ -220,8 +223,13 @@ changes, with a nodal hand model of both stages and probes of the kit.
      - serious
      - With quiet high stage 1's load does not scale with the cell, so f0
        moves by x1.18 to x1.21, and stage 2's noise does not scale either.
-     - Quiet is centred as its own network, and its noise row holds 18 uV.
-     - not built yet, the quiet mode is still to come
+     - Quiet is centred as its own network by a 38-unit load bank on vo1
+       switched with the cell, and its noise row holds 18 uV. vref1 carries
+       29 pF, because the tails' noise cancels on stage 1's forward pairs only
+       while vref1 and v1 carry similar capacitance.
+     - f0map (project rows f0_quiet, f0_quiet_monotonic, peak_gain_quiet),
+       noise (noise_quiet), mismatch (f0_mismatch_quiet_l2 and _l8), fault
+       quiet_supply_gate
    * - 21
      - serious
      - At code 0 the buffer's bias tap with its diode and sinks and the idac
@@ -238,5 +246,8 @@ changes, with a nodal hand model of both stages and probes of the kit.
        by range cannot switch the 0.35 V plates, and ss_cold H15 falls near
        0.77.
      - quiet is a range L pin that the host holds low in range H, and the
-       datasheet names the misuse.
-     - not built yet, the quiet mode is still to come
+       datasheet names the misuse. A pfet gated by range at the quiet
+       diode could not carry the bias legs at ss and 0 C either, so range
+       reaches the quiet cell through one pfet in its tails' supply.
+     - H rows with quiet low (f0map); the misuse figures printed by f0map
+       (misuse_f0_hz, misuse_peak_gain_db) and named in the datasheet

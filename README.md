@@ -46,8 +46,13 @@ code 0. Leaving code 0 is a power-up of the references. Code 1 is unchanged.
 A quiet mode lowers the input noise in range L. A high level on quiet switches a
 second cell into stage 1, with three times the first cell's capacitors and OTA
 segments and a load bank on vo1, so range L keeps its f0 map at a higher supply
-current. Tied low, the channel is the default one. The quiet pin must be low in
-range H.
+current (about 2.0 uA at range L code 8 and tt, against 1.8 uA). nfets gated by
+quiet join the cell's plates to v1 and vo1, its bias legs and mirror units, and
+a pfet gated by range feeds its tails, so the cell stays unbiased in range H.
+Tied low, the channel is the default one. The quiet pin must be low in range H,
+where it joins the cell's capacitors unbiased and lowers f0 to about a third of
+its target (the datasheet gives the figures). With quiet low the cell's
+capacitors still load in, so the input sees about 30 pF in both modes.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with
 its worst figure, the main curves, the behavioural model and the firmware
@@ -164,7 +169,7 @@ parameters into its own run folder, and simulates the model and the
 transistor channel side by side at range L code 8, with quiet low and high. Nothing is shared with
 other testbenches or kept between runs.
 
-Five faults are planted in copies of the project by the sign-off runs, and
+Six faults are planted in copies of the project by the sign-off runs, and
 each must make a check fail that passes without it.
 
 | Patch | Slip | Caught by |
@@ -173,6 +178,7 @@ each must make a check fail that passes without it.
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
 | tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
+| tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet, signoff/khaki_band.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
 With tests/faults/wide_offset_sink.patch applied to a clone of commit
@@ -186,7 +192,10 @@ The layout (doc/c4_core_layout.png, written by scripts/layout_png.py) places
 stage 1 left of a central column of metal 3 buses and stage 2 with the bias
 mirror to its right. Every transistor group is a common-centroid array with
 a dummy at each end of each row, and each stage's C1 and C2 units form one
-common-centroid array inside a ring of dummy units.
+common-centroid array inside a ring of dummy units. Stage 1's array also holds
+the quiet cell's C1, C2 and load bank units around the first cell's, so both
+cells' ratios match, and the quiet pair, mirror units and tails sit in common
+centroid beside their partners.
 
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
