@@ -806,3 +806,35 @@ ss_cold 0.210 LSB, f0 sigma over mean from mismatch 0.024 (L2) and 0.017
 (L8) at tt, and the core's own peak gain 36.44 dB in
 ``signoff run signoff/c4_core.toml`` (DRC, LVS and extraction passed). The
 drawn core grew from 474 by 552 um to 484 by 603 um.
+
+THD with the quiet cell in place
+--------------------------------
+
+With the quiet cell drawn and the stage 2 change above merged, the thd
+testbench gives these figures in dB (signoff sim of the extracted core at the
+four crossings of crossings/khaki_band.toml, on commit 15e8c80):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - quiet low
+     - quiet high
+   * - ff, 70 C, 1.62 V
+     - -41.61
+     - -38.16
+   * - ss, 0 C, 1.98 V
+     - -41.41
+     - -37.09
+   * - ss, 0 C, 1.62 V, R and C low
+     - -41.01
+     - -36.53
+   * - ff, 70 C, 1.98 V, R and C high
+     - -42.32
+     - -38.54
+
+The three sign-off corners are in the README's results table (rows thd,
+thd_margin, thd_quiet and thd_quiet_margin). Quiet mode keeps about 3 to 4 dB
+more distortion than the default mode, and its second harmonic was not traced
+further. Only the thd testbench was rerun at the crossings, not the rest of
+``make crossings``.
