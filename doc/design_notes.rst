@@ -688,7 +688,14 @@ figures were the same within 0.2 uV. vref1 now has twelve 30 um MIM units
 extracted core gives 14.5, 15.3 and 16.7 uV in quiet mode and 23.5, 25.5 and
 28.6 uV with quiet low at ss_cold, tt and ff_hot (signoff sim of the noise
 testbench on commit e23934c), and start-up at ss_cold
-takes 75.6 ms against 72.2 ms before. The load bank was raised to 31 units to
+takes 75.6 ms against 72.2 ms before. vref1 later went to 29 pF (sixteen units), for 0.4 uV
+more margin on the noise row with quiet low after the stage 2 change below.
+The cost is in the settling of anything that follows vref1: in the whole run
+that the README's results name, start-up takes 79.6 ms at ss_cold, and after a
+change from range L to H stage 1's forward H tail, which follows vref1 through
+its pair, takes 108.0 ms to come within 0.5 mV at ss_cold (vo2 itself 30.4 ms),
+against 43.7 ms for the whole range_switch row before. Both rows are met, the
+range switch with 12 ms to spare. The load bank was raised to 31 units to
 centre the quiet map, which lies 0.818 to 1.180 of target over the three
 corners, against 0.815 to 1.164 with quiet low.
 
