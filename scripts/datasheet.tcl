@@ -164,8 +164,9 @@ proc datasheet::f0map_quiet {log} {
 }
 
 # one "name = value" figure that a run printed exactly once
+# ngspice's own meas lines, padded or followed by at=, are not read
 proc datasheet::printed {log name} {
-    set values [regexp -all -inline -line "^$name = (.*)\$" [text::load $log]]
+    set values [regexp -all -inline -line "^$name = (\\S*)\\s*\$" [text::load $log]]
     if {[llength $values] == 0} {
         error "$log gives no $name"
     }
@@ -724,8 +725,10 @@ proc datasheet::quiet {run} {
     append text "forward and feedback OTA segments, so stage 1 keeps its C1/C2 and its time\n"
     append text "constants and range L keeps its f0 map, while the input-referred noise falls. A\n"
     append text "load bank on vo1, switched with the cell, stands in for stage 2's C1 and the wiring\n"
-    append text "of vo1, which do not grow with the cell. With quiet low the cell's plates are held\n"
-    append text "at vdd and its bias legs are switched off, and the channel is the default one.\n\n"
+    append text "of vo1, which do not grow with the cell. With quiet low the cell's vo1 plates are\n"
+    append text "held at vdd, its v1 plates about a threshold above vss, and its bias legs are\n"
+    append text "switched off, and the channel is the default one. Its C1 bank still loads in, so\n"
+    append text "the input sees about 30 pF in both modes.\n\n"
     append text "| quiet | Stage 1 | Supply current at range L code 8, tt |\n|---|---|---|\n"
     append text "| low | first cell | [format %.3f [dict get $supply low]] uA |\n"
     append text "| high | both cells | [format %.3f [dict get $supply high]] uA |\n\n"

@@ -10,13 +10,13 @@ static code N from 2 to 15. Every time constant follows a bias current mirrored 
 the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source
 follower drives the ADC's 4 pF sample capacitor. There is no logic.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 12:30 UTC
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 19:24 UTC
 (verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-23 12:18 UTC (verdict SIGNOFF PASS), both on commit 61f669b-dirty.
+2026-12-23 18:42 UTC (verdict SIGNOFF PASS), both on commit 124066b-dirty.
 The channel's figures simulate c4_core from its drawn layout, extracted with its
 wiring capacitance, and bias_dac and buffer from their schematics with estimated
 wire loads. The model's records come from `make model` at each corner
-(tt 2026-12-23 12:11 UTC, ss_cold 2026-12-23 12:14 UTC, ff_hot 2026-12-23 12:15 UTC).
+(tt 2026-12-23 19:33 UTC, ss_cold 2026-12-23 19:46 UTC, ff_hot 2026-12-23 19:55 UTC).
 
 ## Blocks
 
@@ -24,9 +24,9 @@ wire loads. The model's records come from `make model` at each corner
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
-| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
-| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, one pfet diode per OTA segment, H diode pull-ups |
+| bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
 
@@ -39,6 +39,7 @@ wire loads. The model's records come from `make model` at each corner
 | code0 to code3 | input | static CMOS levels, N = 2 to 15; N = 0 powers the channel down |
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
 | sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
+| quiet | input | CMOS level, used in range L only, where high switches stage 1's quiet cell in. Tied low, the channel is the default one |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
@@ -65,36 +66,48 @@ samples at tt. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.81922 |  | ss_cold | 0.81922 | 1.1733 | transistors | met |
-| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0661 |  | ff_hot | 1.0661 | 1.518 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.677 | dB | ff_hot | 35.677 | 36.994 | transistors | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.261 | uV | ff_hot | 24.029 | 29.261 | transistors | met |
-| input-referred noise, stretch goal | at most 18 | 29.261 | uV | ff_hot | 24.029 | 29.261 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -35.127 | dB | ff_hot | -35.664 | -35.127 | transistors | met |
-| THD, stretch goal | at most -40 | -35.127 | dB | ff_hot | -35.664 | -35.127 | transistors | missed (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.027361 |  | tt, sigma/mean of 30 samples | 0.027361 | 0.027361 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.016602 |  | tt, sigma/mean of 30 samples | 0.016602 | 0.016602 | transistors | met |
-| supply current at range H code 15, reference current excluded | at most 3 | 2.9448 | uA | tt | 2.9448 | 2.9448 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.778 | dB | tt | 36.778 | 36.778 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.778 | dB | tt | 36.778 | 36.837 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.20986 | LSB | ss_cold | 0.011378 | 0.20986 | transistors | met |
-| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 81.696 | deg | ff_hot | 81.696 | 123.46 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.031607 | % | ss_cold | 0.027353 | 0.031607 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 72.241 | ms | ss_cold | 33.164 | 72.241 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 43.702 | ms | ss_cold | 1.0967 | 43.702 | transistors | met |
-| held sample with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.19397 | LSB | ss_cold | 0.0016889 | 0.19397 | transistors | met |
-| supply current at range L code 8 with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.41295 | uA | tt | 0.41295 | 0.41295 | transistors | met |
-| supply current at code 0, reference current excluded | at most 30 | 1.2559 | nA | ff_hot | 0.50058 | 1.2559 | transistors | met |
-| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 44.961 | ms | ss_cold | 33.741 | 44.961 | transistors | met |
-| peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.984 | dB | ss_cold | 36.984 | 37.106 | c4_core alone, extracted | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 1.1704 |  | ff_hot | 0.83017 | 1.1704 | transistors | met |
+| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0665 |  | ff_hot | 1.0665 | 1.5201 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.019 | dB | ff_hot | 35.019 | 36.29 | transistors | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.597 | uV | ff_hot | 24.138 | 29.597 | transistors | met |
+| input-referred noise, stretch goal | at most 18 | 29.597 | uV | ff_hot | 24.138 | 29.597 | transistors | missed (stretch) |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met |
+| THD, stretch goal | at most -40 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.028733 |  | tt, sigma/mean of 30 samples | 0.028733 | 0.028733 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.02183 |  | tt, sigma/mean of 30 samples | 0.02183 | 0.02183 | transistors | met |
+| supply current at range H code 15, reference current excluded | at most 3 | 2.9465 | uA | tt | 2.9465 | 2.9465 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.083 | dB | tt | 36.083 | 36.083 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.082 | dB | ff_hot | 36.082 | 36.195 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.20986 | LSB | ss_cold | 0.0091022 | 0.20986 | transistors | met |
+| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.739 | deg | ff_hot | 79.739 | 122.05 | transistors | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.075097 | % | ff_hot | 0.0043592 | 0.075097 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.601 | ms | ss_cold | 31.773 | 79.601 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 107.98 | ms | ss_cold | 1.4198 | 107.98 | transistors | met |
+| held sample with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.18192 | LSB | ss_cold | 0.0012161 | 0.18192 | transistors | met |
+| supply current at range L code 8 with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.41386 | uA | tt | 0.41386 | 0.41386 | transistors | met |
+| supply current at code 0, reference current excluded | at most 30 | 1.4805 | nA | ff_hot | 0.6143 | 1.4805 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 65.568 | ms | ss_cold | 30.974 | 65.568 | transistors | met |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.703 | uV | ff_hot | 14.882 | 16.703 | transistors | met |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.18 |  | ff_hot | 0.82533 | 1.18 | transistors | met |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.5141 | transistors | met |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.422 | dB | ff_hot | 36.422 | 38.216 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.983 | dB | ss_cold | -38.16 | -36.983 | transistors | met |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 74.462 | ms | ss_cold | 32.761 | 74.462 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035651 |  | tt, sigma/mean of 30 samples | 0.035651 | 0.035651 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.02726 |  | tt, sigma/mean of 30 samples | 0.02726 | 0.02726 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.983 | dB | ss_cold | -38.16 | -36.983 | transistors | met |
+| peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.473 | dB | tt | 36.473 | 36.483 | c4_core alone, extracted | met |
 
 These items are open, and signoff/pending gives each reason.
 
 | Item | Reason |
 |---|---|
-| noise_stretch | stretch row, printed and gating nothing: 24.0 to 29.3 uV (extracted core) against 18 uV; it needs about twice stage 1's capacitance and current, which the 3 uA supply limit cannot pay |
-| thd_stretch | stretch row, printed and gating nothing: -35.7 to -35.1 dB (extracted core) against -40 dB; the extracted core's feedback tail in stage 2 sets the floor |
+| noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.6 uV with quiet low (extracted core) against 18 uV; with quiet high the channel meets it (noise_quiet, 14.9 to 16.7 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
+| bias_dac:spec:dac_steps | not built yet: bias_dac is not drawn, so signoff/bias_dac.toml, its layout and its dac testbench do not exist |
+| buffer:spec:buffer_settling | not built yet: the buffer is not drawn, so signoff/buffer.toml, its layout and its follower testbench do not exist |
+| ci_time | the whole CI run takes about 47 minutes on 8 cores (make test on commit 85d0094: 44.5 minutes), against the 25 minutes aimed at for this step; the quiet cell more than doubles stage 1's devices, so every transient of the channel is slower (sync alone takes about 14 minutes a corner), and the f0map, noise, thd, mismatch and current testbenches now also run quiet mode. Shortening the testbenches was not attempted |
 
 ## Typical curves
 
@@ -105,9 +118,9 @@ of the khaki_band run above.
 
 ![f0 over target](datasheet_f0_ratio.png)
 
-f0 over its target at every code, at the three corners. The transistor figures are
-the f0map testbench's of the khaki_band run above, and the crosses are the model's
-own f0 map from `make model`.
+f0 over its target at every code, at the three corners, with range L in quiet mode
+as well. The transistor figures are the f0map testbench's of the khaki_band run
+above, and the crosses are the model's own f0 map from `make model`.
 
 ![input-referred noise](datasheet_noise.png)
 
@@ -168,15 +181,15 @@ allow for it.
 
 | Range and code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| L 2 | -2.26 | -8.61 | 0.45 |
-| L 8 | -2.68 | -8.90 | -0.07 |
-| H 15 | -4.07 | -10.26 | -1.36 |
+| L 2 | -2.38 | -8.72 | 0.32 |
+| L 8 | -2.74 | -8.95 | -0.12 |
+| H 15 | -4.04 | -10.23 | -1.34 |
 
 ![supply current against sample rate](datasheet_rates.png)
 
 Supply current at range L code 8 with the input idle, against the sample rate, with
 sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
-2026-12-23 12:11 UTC), which simulates the whole channel at tt with the schematic core
+2026-12-23 20:01 UTC), which simulates the whole channel at tt with the schematic core
 and averages the current over four whole periods after two, with the reference
 current excluded. The current rises with the rate because the gated units run for
 52 us of every period. The solid line is the current with sample tied high, and the
@@ -190,11 +203,64 @@ code 0 is a power-up of the references, so out must be ignored for the time of t
 wake row after the code pins change. That row was simulated from code 0 to code 2
 in range L with the reference current flowing throughout.
 
+## Quiet mode
+
+In range L a high level on quiet switches a second cell into stage 1, beside the
+first. The cell has three times the first cell's C1 and C2 and three times its
+forward and feedback OTA segments, so stage 1 keeps its C1/C2 and its time
+constants and range L keeps its f0 map, while the input-referred noise falls. A
+load bank on vo1, switched with the cell, stands in for stage 2's C1 and the wiring
+of vo1, which do not grow with the cell. With quiet low the cell's vo1 plates are
+held at vdd, its v1 plates about a threshold above vss, and its bias legs are
+switched off, and the channel is the default one. Its C1 bank still loads in, so
+the input sees about 30 pF in both modes.
+
+| quiet | Stage 1 | Supply current at range L code 8, tt |
+|---|---|---|
+| low | first cell | 1.778 uA |
+| high | both cells | 1.993 uA |
+
+The supply currents come from the current testbench of the khaki_band run above,
+with the input idle and the reference current excluded.
+
+The host may raise quiet in range L when the lower noise is worth the extra current,
+and must ignore out for the time of the quiet_switch row after each change of
+quiet. Every row of the characteristics table is held with quiet tied low except
+the quiet rows, which hold the channel with quiet high and are repeated here.
+
+| Row | Limit | Worst | Unit | Corner |
+|---|---|---|---|---|
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.18 |  | ff_hot |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.422 | dB | ff_hot |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.703 | uV | ff_hot |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.983 | dB | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.983 | dB | ss_cold |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035651 |  | tt, sigma/mean of 30 samples |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.02726 |  | tt, sigma/mean of 30 samples |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 74.462 | ms | ss_cold |
+
+![input-referred noise, quiet low and high](datasheet_noise_quiet.png)
+
+Input-referred noise density at range L code 8 and tt, with quiet low and high, from
+the .noise analyses of the noise testbench of the khaki_band run above. The noise
+and noise_quiet rows integrate it from 500 Hz to 2 kHz (dashed).
+
+### Quiet high in range H
+
+The quiet pin is a range-L pin and must be held low in range H. There the cell's
+plate switches still join its capacitors to stage 1, while the switch in the quiet
+tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at
+range H code 8 and tt, f0 is
+2680.1 Hz against 7768.4 Hz with quiet low, and the peak gain
+is 26.28 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-23 18:47 UTC.
+
 ## Behavioural model
 
 model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and
-loaded into ngspice. It has the pins of the khaki_band subcircuit, sample included,
-and reads code0 to code3, range and sample as CMOS levels. Each of its two sections
+loaded into ngspice. It has the pins of the khaki_band subcircuit, sample and quiet
+included, and reads code0 to code3, range, sample and quiet as CMOS levels. Each of
+its two sections
 is the C4 transfer function
 
     H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)
@@ -207,14 +273,16 @@ resistance, and in carries stage 1's input capacitance. With sample low only the
 buffer's trickle units run, so out falls by trickle_offset and sits behind
 trickle_resistance. With every code pin low the channel is powered down, and out
 sits at out_off behind off_resistance and carries no signal. Code 1 takes the f0 of
-code 2.
+code 2. In range L with quiet high the model takes its quiet map, sections and input
+capacitance. The model ignores quiet in range H.
 
 `make model CORNER=tt` (or ss_cold, ff_hot) writes the parameters as a .model card,
 build/model/CORNER/khaki_band_model.spice, from block runs at that corner. bias_dac
 feeds the input of c4_core and gives idac at every code, the references and their
 source impedances. c4_core, extracted and loaded by the buffer, is swept at each
-idac in both ranges, and its f0 at each code is the model's f0 map. Both sections
-are fitted together to c4_core's complex response at code 8 of each range, because
+idac in both ranges and in range L with quiet high, and its f0 at each code is the
+model's f0 map. Both sections are fitted together to c4_core's complex response at
+code 8 of each range and of quiet mode, because
 stage 2's input loads stage 1 near f0, and every time constant is scaled by the map
 at the other codes. The buffer's levels and resistances with sample high and low
 are taken in the same run at range L code 8, and out_off and off_resistance from a
@@ -225,17 +293,20 @@ build/model/khaki_band.osdi, with which an instance reads
     pre_osdi build/model/khaki_band.osdi
     .endc
     .include build/model/tt/khaki_band_model.spice
-    nkhaki in out code0 code1 code2 code3 range sample iref vdd vss khaki_band_model
+    nkhaki in out code0 code1 code2 code3 range sample quiet iref vdd vss khaki_band_model
 
 The model testbench of the khaki_band run above compiles the model into its own run
 folder, makes the block runs afresh at each corner and compares the model with the
-transistor channel at range L code 8.
+transistor channel at range L code 8, with quiet low and high.
 
-| Corner | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
-|---|---|---|---|
-| tt | 951.1 | 950.8 | 0.031 |
-| ss_cold | 838.4 | 838.2 | 0.032 |
-| ff_hot | 1096.8 | 1096.5 | 0.027 |
+| Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
+|---|---|---|---|---|
+| tt | low | 960.1 | 960.2 | 0.010 |
+| tt | high | 959.8 | 960.4 | 0.057 |
+| ss_cold | low | 848.8 | 848.7 | 0.004 |
+| ss_cold | high | 846.2 | 846.5 | 0.038 |
+| ff_hot | low | 1103.4 | 1103.8 | 0.031 |
+| ff_hot | high | 1105.2 | 1106.1 | 0.075 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -265,11 +336,11 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.92539e-05
-    tau_h_s = 3.37906e-05
-    f0_hz = 4369.99
+    tau_l_s = 3.74529e-05
+    tau_h_s = 3.25434e-05
+    f0_hz = 4558.75
     target_hz = 4000
-    f0_over_target = 1.0925
+    f0_over_target = 1.13969
     corrected_code = 4
     clipped = no
 
@@ -278,9 +349,12 @@ The codes that the fit gives for every code at each corner, from the model's swe
 
 | Range | Corner | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| L | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 |
-| L | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 10 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
+| L | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 |
+| L | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
 | L | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
-| H | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 |
-| H | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
-| H | ff_hot | 2 | 3 | 4 | 5 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+| H | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 14 | 15 | 15 |
+| H | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 | 15 |
+| H | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
+| L, quiet high | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 |
+| L, quiet high | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
+| L, quiet high | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
