@@ -300,15 +300,17 @@ plot [join $lines {, }]
         }
         lappend lines "'$data' using 1:(\$2*1e9) with lines lc rgb '$colour' title '$corner'"
     }
-    gnuplot $folder noise "$style
-set output '[file join $doc datasheet_noise.png]'
-set logscale xy
+    # axes and the noise rows' band, shared by both noise plots
+    set noise_axes "set logscale xy
 set xlabel 'frequency (Hz)'
 set ylabel 'input-referred noise (nV/sqrt(Hz))'
-set title 'range L code 8, the 10 kOhm source included'
 set arrow from 500, graph 0 to 500, graph 1 nohead dt 2
 set arrow from 2000, graph 0 to 2000, graph 1 nohead dt 2
-plot [join $lines {, }]
+"
+    gnuplot $folder noise "$style
+set output '[file join $doc datasheet_noise.png]'
+set title 'range L code 8, the 10 kOhm source included'
+${noise_axes}plot [join $lines {, }]
 "
 
     # input-referred noise at range L code 8 and tt, quiet low and high
@@ -320,13 +322,8 @@ plot [join $lines {, }]
     }
     gnuplot $folder noise_quiet "$style
 set output '[file join $doc datasheet_noise_quiet.png]'
-set logscale xy
-set xlabel 'frequency (Hz)'
-set ylabel 'input-referred noise (nV/sqrt(Hz))'
 set title 'range L code 8, tt, the 10 kOhm source included'
-set arrow from 500, graph 0 to 500, graph 1 nohead dt 2
-set arrow from 2000, graph 0 to 2000, graph 1 nohead dt 2
-plot [join $lines {, }]
+${noise_axes}plot [join $lines {, }]
 "
 
     # harmonics of a tone at f0, 200 mVpp at out
