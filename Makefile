@@ -35,16 +35,19 @@ test: unit build/layout/c4_core.gds
 results:
 	tclsh scripts/results.tcl
 
-# c4_core drawn by Magic, signed off, and its picture for the docs
+# each block drawn by Magic
 # Magic exits 0 after a script error, so the old GDS is removed first and a failed drawing leaves none.
-build/layout/c4_core.gds: layout/c4_core.tcl
+BLOCKS = c4_core bias_dac buffer
+
+build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/c4_core.tcl < /dev/null
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
-layout: build/layout/c4_core.gds
-	signoff run signoff/c4_core.toml
-	$(PYTHON_EXE) scripts/layout_png.py build/layout/c4_core.gds doc/c4_core_layout.png
+# every block drawn, signed off on its own, and its picture for the docs
+layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
+	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
 # the behavioural model for loading by hand, compiled for any host
 # The model testbench compiles its own copy in its run folder and never reads this one.
