@@ -5,13 +5,15 @@ CORNER ?= tt
 SWEEP ?=
 CONFIG = signoff/khaki_band.toml
 MODEL = build/model/khaki_band.osdi
+BLOCKS = c4_core bias_dac buffer
+GDS = $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
 .PHONY: typ corners test unit results layout fit model datasheet density crossings rates
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE) '$(QUIET)'
 
-corners: build/layout/c4_core.gds
+corners: $(GDS)
 	signoff run $(CONFIG)
 
 # input pair densities at ss 0 C and ff 70 C, range L and H codes 2 and 15
@@ -19,16 +21,18 @@ density:
 	tclsh scripts/density.tcl
 
 # crossings/khaki_band.toml stays outside signoff/, so CI never runs it
-crossings: build/layout/c4_core.gds
+crossings: $(GDS)
 	tclsh scripts/crossings.tcl
 
 unit:
 	tclsh tests/all.tcl
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
-# The core is signed off first, because every run of the channel simulates its extraction.
-test: unit build/layout/c4_core.gds
+# The blocks are signed off first, because every run of the channel simulates their extractions.
+test: unit $(GDS)
 	signoff run signoff/c4_core.toml
+	signoff run signoff/bias_dac.toml
+	signoff run signoff/buffer.toml
 	signoff run $(CONFIG)
 
 # the README's results table, from the last signoff run
@@ -37,15 +41,13 @@ results:
 
 # each block drawn by Magic
 # Magic exits 0 after a script error, so the old GDS is removed first and a failed drawing leaves none.
-BLOCKS = c4_core bias_dac buffer
-
 build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
 # every block drawn, signed off on its own, and its picture for the docs
-layout: $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+layout: $(GDS)
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
 
@@ -57,7 +59,7 @@ $(MODEL): model/khaki_band.va
 
 # the model's parameters from block runs at CORNER, its f0 map and the fit of each code
 # signoff supplies the corner's models and the extracted core, and the records stay in build/model/CORNER.
-model: $(MODEL) build/layout/c4_core.gds
+model: $(MODEL) $(GDS)
 	test -n "$(CORNER)"
 	rm -rf build/model/$(CORNER)
 	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER)
@@ -70,7 +72,7 @@ fit:
 # from the last whole signoff runs, which must be of this tree, and the model at three corners
 RECORDS = $(foreach corner,tt ss_cold ff_hot,build/model/$(corner)/f0_map.txt)
 
-build/model/%/f0_map.txt: build/layout/c4_core.gds $(wildcard model/*.va model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
+build/model/%/f0_map.txt: $(GDS) $(wildcard model/*.va model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
 	$(MAKE) model CORNER=$*
 
 # supply current against sample rate at tt, with the schematic core

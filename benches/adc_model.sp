@@ -1,5 +1,8 @@
 .subckt adc_model in hold acq pre vpre vdda vssa
 
+* wiring from the macro's pin to the ADC input
+cw_in in vssa 50f
+
 * sample switch
 * l=0.18 keeps the off leakage near 1 nA at ff and 70 C, widths for about 3 kOhm at 1 V and ss
 xsamplen in acq hold vssa sky130_fd_pr__nfet_01v8 w=30 l=0.18 ad=8.7 as=8.7 pd=60.58 ps=60.58

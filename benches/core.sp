@@ -12,9 +12,10 @@ rsample vdd sample 1k
 * code 8 of the dac, less its tenth-unit offset, PTAT like the host's reference
 bidac vdd idac i={7.9*50n/60*(temper+273.15)/300.15}
 
-* the buffer's bias diode at its 25 nA
-xbias vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-bbuf vbuf 0 i={25n*(temper+273.15)/300.15}
+* the buffer's bias diode at its 50 nA
+xbiasa vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbiasb vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+bbuf vbuf 0 i={50n*(temper+273.15)/300.15}
 
 vref vref 0 0.352
 vref1 vref1 0 0.352

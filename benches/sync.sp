@@ -29,7 +29,7 @@ vprecharge vpre 0 {vdd}
 set num_threads=1
 
 * two periods to settle the kicks on vo2, then four compared samples
-let lead = 50u
+let lead = 20u
 let warm = 2
 let count = 4
 let delay = 200u - lead

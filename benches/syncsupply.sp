@@ -14,7 +14,7 @@ vprecharge vpre 0 {vdd}
 
 .control
 set num_threads=1
-let lead = 50u
+let lead = 20u
 let delay = 200u - lead
 let width = lead + 2u
 alterparam sample_idle = 0

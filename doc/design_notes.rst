@@ -845,3 +845,143 @@ thd_margin, thd_quiet and thd_quiet_margin). Quiet mode keeps about 3 to 4 dB
 more distortion than the default mode, and its second harmonic was not traced
 further. Only the thd testbench was rerun at the crossings, not the rest of
 ``make crossings``.
+
+Buffer gate charge cut from width
+---------------------------------
+
+The 59 gated units of w = 4 l = 1 lifted vbuf from 0.72 V to 0.81 V at each
+rising edge of sample at ss_cold, 2.5 nUT, so the 25 nA diode's current
+collapsed and the lead had to be 50 us. The units are now w = 1 l = 1 at the
+same 25 nA each, a quarter of the gate and overlap. Length stays at 1 um,
+because a copy at out's drain voltage loses current to DIBL at shorter
+lengths. The bias diode is two units at 50 nA. One unit at 25 nA would keep
+the tap current, but 1 um2 of diode gives about 18% sigma on the whole buffer
+current. The buffer keeps 61 units (2 trickle, 59 gated), so its current with
+sample high and the supply at range L code 15 are unchanged.
+
+Copy-to-diode ratio per unit at out's level (operating point, schematic
+buffer with two diode units at 50 nA, vo2 at 0.35 V):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Source-drain voltage of the copies
+     - Copy over diode
+   * - tt
+     - 0.614 V
+     - 0.993
+   * - ss_cold
+     - 0.351 V
+     - 0.981
+   * - ff_hot
+     - 0.913 V
+     - 1.005
+
+The lift and its return were read from a testbench of bias_dac and the buffer
+alone at ss_cold, with vo2 held at 0.35 V and a second copy with sample tied
+high, at 4 kS/s (schematic blocks). The return is vbuf's distance from the
+tied copy's at the end of the acquisition.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Lift
+     - vbuf error, lead 12 us
+     - lead 16 us
+     - lead 20 us
+     - lead 30 us
+   * - 4 pF
+     - 27 mV
+     -
+     -
+     - 0.70 mV
+     - 0.13 mV
+   * - 2 pF
+     - 50 mV
+     -
+     - 0.25 mV
+     - 0.09 mV
+     -
+   * - 1 pF
+     - 97 mV
+     - 0.16 mV
+     - 0.06 mV
+     - 0.02 mV
+     -
+
+A smaller capacitor returns faster even though its lift is larger. While the
+lift exceeds nUT the diode is nearly off and the sinks remove the charge at
+their whole current, so the return takes about Q / I plus a few small-signal
+time constants C nUT / I, and both fall with C. The sync testbench
+(scratch runs at ss_cold, extracted core, schematic bias_dac and buffer)
+gave the worst held-sample error with the mean difference removed, and the
+syncsupply testbench the supply at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling and lead
+     - Worst error (range H code 15)
+     - Offsets at L2, L8, H15
+     - Supply at tt, 4 kS/s
+   * - 4 pF, 20 us
+     - 0.134 LSB
+     - -0.08, -0.39, -1.99 LSB
+     - 0.331 uA
+   * - 4 pF, 25 us
+     - 0.083 LSB
+     - 1.03, 0.60, -1.05 LSB
+     - 0.362 uA
+   * - 4 pF, 30 us
+     - 0.043 LSB
+     - 1.46, 0.97, -0.69 LSB
+     - 0.394 uA
+   * - 1 pF, 12 us
+     - 0.069 LSB
+     - 1.55, 1.29, -0.19 LSB
+     - 0.281 uA
+   * - 1 pF, 15 us
+     - 0.081 LSB
+     - 1.77, 1.44, -0.10 LSB
+     - 0.299 uA
+
+The capacitor also holds vbuf against the acquisition step, which couples
+from out through the units' drain overlap and, once drawn, through about 9 fF
+of wiring between out and the gated gates. The follower testbench (the buffer
+alone, precharge 0.2 V below out, ss_cold) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decoupling
+     - Schematic
+     - Extracted
+   * - 1 pF
+     - 0.387 LSB
+     - 0.695 LSB
+   * - 2 pF
+     - 0.281 LSB
+     - 0.427 LSB
+   * - 3 pF
+     - 0.243 LSB
+     - 0.334 LSB
+   * - 4 pF
+     - 0.228 LSB
+     - 0.291 LSB
+
+1 pF met the 0.3 uA goal at a 12 us lead but fails buffer_settling, and 2 pF
+keeps 15% of that row's margin. The buffer keeps 4 pF, near Q / nUT, with
+t_lead = 20 us. The goal is missed by about 10% (sync_current_goal in
+signoff/pending). A layout that kept the gated gates' wiring away from out
+would let a smaller capacitor through.
+
+Minimum-length switches in the drawn buffer
+-------------------------------------------
+
+The first drawing of the buffer failed DRC at its two sample switches
+(l = 0.15): the metal 1 pads of their drain and source vias stood 0.08 um
+apart. layout/buffer.tcl moves those two pins 0.06 um outwards on the
+contacts' metal 1 for these devices only, and the shared device helper is
+unchanged.

@@ -251,3 +251,37 @@ changes, with a nodal hand model of both stages and probes of the kit.
        reaches the quiet cell through one pfet in its tails' supply.
      - H rows with quiet low (f0map); the misuse figures printed by f0map
        (misuse_f0_hz, misuse_peak_gain_db) and named in the datasheet
+
+Fourth revision
+---------------
+
+The plan cut the buffer's gate charge for a shorter lead of sample and added a
+band-energy detector. One reviewer hunted across the design with one-device
+probes of the kit and 40 fixed mismatch seeds. Finding 24 concerns the buffer
+and is answered below. Findings 23 and 25 to 27 concern the detector, which is
+not built yet, so they have no covering run in this repository.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 24
+     - fatal
+     - Buffer units at l = 0.25 carry only 0.70 to 0.74 of their diode's
+       current at out's drain voltage at ss, 0 C and 1.62 V (DIBL), which
+       takes ADC settling from 0.21 LSB to about 1.5 LSB, and one small
+       diode gives about 18% sigma on the whole buffer current.
+     - The units keep l = 1 and shrink to w = 1, a quarter of the old gate.
+       The diode is two such units at 50 nA, and the copies at out's level
+       carry 0.981 to 1.005 of the diode's current per unit over the three
+       corners. vbuf has 4 pF to vdd, near the new gate charge over nUT, and
+       t_lead is 20 us from runs at ss_cold with leads of 20, 25 and 30 us
+       (doc/design_notes.rst).
+     - settle (adc_settling), follower (buffer_settling), sync
+       (sync_settling), syncsupply (sync_current, sync_current_corners),
+       fault gated_on_vbuf

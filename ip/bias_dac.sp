@@ -50,7 +50,7 @@ xoffon offsw offtap code0 code1 code2 code3 vss bias_dac_awake
 xoffdiode offtap offtap vss vss bias_dac_nfive
 xoffsink idac offtap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* buffer bias, 2.52 nA tap times ten
+* buffer bias, 2.52 nA tap times twenty
 * Each fixed tap passes four parallel code switches, so it stops at code 0 and the sinks and
 * the buffer follow it down.
 xbtapa btapsw iref vdd bias_dac_ppair
@@ -61,8 +61,12 @@ xbtapon btapsw btap code0 code1 code2 code3 vss bias_dac_awake
 xbdiode btap btap vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbsinka vbuf btap vss vss bias_dac_nfive
 xbsinkb vbuf btap vss vss bias_dac_nfive
-* one buffer unit at 25 nA, copied by the buffer's own units
-xbuf vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbsinkc vbuf btap vss vss bias_dac_nfive
+xbsinkd vbuf btap vss vss bias_dac_nfive
+* two buffer units at 25 nA each, copied by the buffer's own units
+* One unit alone would be 1 um2, and its mismatch would move the whole buffer by about 18%.
+xbufa vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbufb vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * vref taps, 1.68 nA through the gate bias and 1.68 nA straight into the diode
 xvtopa vtopsw iref vdd bias_dac_ppair
@@ -128,14 +132,6 @@ xvcap2d vref2 vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * gates pass through the buffer's sample switch only up to a threshold below vdd.
 xbufoff vbuf code0 code1 code2 code3 vdd bias_dac_asleep
 xgateoff vgate code0 code1 code2 code3 vdd bias_dac_asleep
-
-* wiring estimates
-cw_idac idac vss 30f
-cw_vbuf vbuf vss 20f
-cw_vgate vgate vss 20f
-cw_vref vref vss 30f
-cw_vref1 vref1 vss 30f
-cw_vref2 vref2 vss 30f
 
 .ends bias_dac
 

@@ -560,6 +560,14 @@ proc datasheet::offset_table {run} {
     return [join $lines \n]
 }
 
+# supply current with sample pulsed at 4 kS/s at each corner, from the syncsupply testbench
+proc datasheet::sync_supply {run} {
+    variable corners
+    set row [lmap corner $corners {format %.3f [printed [file join $run spec syncsupply $corner run.log] idd_ua]}]
+    return [join [list "| Corner | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]" \
+        "| Supply at 4 kS/s (uA) | [join $row { | }] |"] \n]
+}
+
 # the about of each named row of signoff/khaki_band.toml
 proc datasheet::abouts {} {
     variable root
@@ -579,7 +587,7 @@ proc datasheet::mode_rows {table} {
     foreach row [lrange [split [results::table $table] \n] 2 end] {
         lappend present [string trim [lindex [split $row |] 1]]
     }
-    foreach name {sync_settling sync_current powerdown_current wake} {
+    foreach name {sync_settling sync_current sync_current_corners powerdown_current wake} {
         if {![dict exists $abouts $name]} {
             error "signoff/khaki_band.toml has no row $name"
         }
@@ -632,17 +640,18 @@ proc datasheet::modes {run} {
     set low [format %g [expr {$period - $high}]]
 
     append text "## Sample-synchronous buffer and power-down\n\n"
-    append text "The buffer's current source is split into 3 trickle units, biased from vbuf at all\n"
+    append text "The buffer's current source is split into 2 trickle units, biased from vbuf at all\n"
     append text "times, and 59 gated units on vgate. A high level on sample connects vgate to vbuf and\n"
     append text "a low level holds vgate at vdd, so the gated units conduct only while sample is high.\n\n"
     append text "| sample | Units biased | out |\n|---|---|---|\n"
-    append text "| high | all 62 | at its normal DC level |\n"
-    append text "| low | the 3 trickle units | about 0.18 V lower |\n\n"
+    append text "| high | all 61 | at its normal DC level |\n"
+    append text "| low | the 2 trickle units | about 0.2 V lower |\n\n"
     append text "The stages and the references are biased in both states, so only the buffer's\n"
     append text "current follows sample. Every row of the characteristics table other than those of\n"
     append text "these modes is held with sample tied high. At each rising edge of sample the gate\n"
-    append text "charge of the gated units lifts vbuf by about 0.1 V, and the 25 nA bias diode takes\n"
-    append text "this step off again, which is why sample must rise well ahead of the acquisition.\n"
+    append text "charge of the gated units lifts vbuf by about 27 mV at ss_cold, and the 50 nA bias\n"
+    append text "diode takes this step off again, which is why sample must rise ahead of the\n"
+    append text "acquisition.\n"
     append text "The host drives sample as follows:\n\n"
     append text "1. Drive sample from an output of the timer that triggers the ADC, set to rise\n"
     append text "   t_lead = $lead us before each trigger.\n"
@@ -655,8 +664,9 @@ proc datasheet::modes {run} {
     append text "   or less sample would never fall, so it is then tied high instead.\n\n"
     append text "The rows of both modes are in the characteristics table above. They are the error\n"
     append text "of each held sample with sample pulsed (sync_settling), the supply current with\n"
-    append text "sample pulsed at 4 kS/s (sync_current, held at tt only), the supply current at code\n"
-    append text "0 (powerdown_current) and the time to wake from code 0 (wake).\n\n"
+    append text "sample pulsed at 4 kS/s (sync_current at tt, sync_current_corners at every corner),\n"
+    append text "the supply current at code 0 (powerdown_current) and the time to wake from code 0\n"
+    append text "(wake).\n\n"
     append text "Samples held with sample pulsed differ from those of a channel with sample tied\n"
     append text "high by an offset, and sync_settling bounds each sample's spread around it. The\n"
     append text "table gives the offset in LSB of vdd/4096 at each corner, as the mean of pulsed less\n"
@@ -664,6 +674,10 @@ proc datasheet::modes {run} {
     append text "above (4 kS/s, a tone at f0). Firmware that mixes samples taken both ways must\n"
     append text "allow for it.\n\n"
     append text "[offset_table $run]\n\n"
+    append text "Supply current at range L code 8 with sample pulsed at 4 kS/s at each corner, from\n"
+    append text "the syncsupply testbench of the khaki_band run above (the rows sync_current and\n"
+    append text "sync_current_corners, reference current excluded):\n\n"
+    append text "[sync_supply $run]\n\n"
     append text "!\[supply current against sample rate\](datasheet_rates.png)\n\n"
     append text "Supply current at range L code 8 with the input idle, against the sample rate, with\n"
     append text "sample driven as above. The figures come from `make rates` (build/rates/rates.txt of\n"
@@ -774,10 +788,9 @@ proc datasheet::document {run core model example} {
     append text "The figures come from the `signoff run signoff/khaki_band.toml` of [stamp $channel_report]\n"
     append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]) and the `signoff run signoff/c4_core.toml` of\n"
     append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]), both on commit $commit.\n"
-    append text "The channel's figures simulate c4_core from its drawn layout, extracted with its\n"
-    append text "wiring capacitance, and bias_dac and buffer from their schematics with estimated\n"
-    append text "wire loads. The model's records come from `make model` at each corner\n"
-    append text "([join $stamps {, }]).\n\n"
+    append text "The channel's figures simulate c4_core, bias_dac and the buffer from their drawn\n"
+    append text "layouts, extracted with their wiring capacitance. The model's records come from\n"
+    append text "`make model` at each corner ([join $stamps {, }]).\n\n"
 
     append text "## Blocks\n\n[section $readme Blocks]\n\n"
     append text "## Pins\n\n[section $readme Pins]\n\n"

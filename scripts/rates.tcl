@@ -7,7 +7,7 @@ source [file join [file dirname [file normalize [info script]]] text.tcl]
 namespace eval rates {
     variable root [file normalize [file join [file dirname [info script]] ..]]
     variable rates {0.5 1 2 4 8 16}
-    variable lead_us 50
+    variable lead_us 20
 
     # the rate of the sync testbenches, for the run with sample tied high
     variable tied 4

@@ -38,11 +38,9 @@ proc results::block {report table commit} {
     set verdict [verdict $report]
     set rows [results::table $table]
     append text "Figures from the `signoff run signoff/khaki_band.toml` of $stamp on commit\n"
-    append text "$commit, verdict SIGNOFF $verdict. Every figure simulates c4_core from its\n"
-    append text "drawn layout, extracted with its wiring capacitance, and bias_dac and buffer\n"
-    append text "from their schematics with estimated wire loads, which is why signoff's\n"
-    append text "status reads \"on the schematic\". Rows not met are listed with their\n"
-    append text "reasons in signoff/pending.\n\n"
+    append text "$commit, verdict SIGNOFF $verdict. Every figure simulates c4_core, bias_dac\n"
+    append text "and the buffer from their drawn layouts, extracted with their wiring\n"
+    append text "capacitance. Rows not met are listed with their reasons in signoff/pending.\n\n"
     append text $rows \n
     return $text
 }

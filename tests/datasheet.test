@@ -255,6 +255,31 @@ test offset-table-corner {a corner without its sync run stops} -setup {
     file delete -force $run
 } -returnCodes error -match glob -result {no file *ss_cold*}
 
+test sync-supply {one column per corner, in uA to three places} -setup {
+    set run [file join $scratch run]
+    foreach corner {tt ss_cold ff_hot} value {0.29942 0.2811 0.3647} {
+        file mkdir [file join $run spec syncsupply $corner]
+        text::save [file join $run spec syncsupply $corner run.log] "supply = -3.1e-07\nidd_ua = $value\n"
+    }
+} -body {
+    split [datasheet::sync_supply $run] \n
+} -cleanup {
+    file delete -force $run
+} -result {{| Corner | tt | ss_cold | ff_hot |} |---|---|---|---| {| Supply at 4 kS/s (uA) | 0.299 | 0.281 | 0.365 |}}
+
+test sync-supply-missing {a corner whose syncsupply run printed no current stops} -setup {
+    set run [file join $scratch run]
+    foreach corner {tt ss_cold ff_hot} {
+        file mkdir [file join $run spec syncsupply $corner]
+        text::save [file join $run spec syncsupply $corner run.log] "idd_ua = 0.3\n"
+    }
+    text::save [file join $run spec syncsupply ff_hot run.log] "Error: no such vector supply\n"
+} -body {
+    datasheet::sync_supply $run
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {*ff_hot*gives no idd_ua}
+
 test sample-rates {every rate of make rates and the tied line} -body {
     set found [datasheet::sample_rates [file join $cases rates.txt]]
     list [dict get $found 0.5] [dict get $found 16] [dict get $found tied]

@@ -31,12 +31,12 @@ tail is clamped to vss, so the H segments are off.
 
 Two modes are added to the specification's channel, and neither changes it in
 its default state (sample high, code 2 to 15). The buffer's current source is
-split into 3 trickle units on vbuf and 59 gated units on vgate. While sample is
+split into 2 trickle units on vbuf and 59 gated units on vgate. While sample is
 high the buffer's switches join vgate to vbuf, and while it is low they hold
-vgate at vdd, so only the trickle runs and out sits about 180 mV lower. A host
-raises sample 50 us before each 2 us acquisition, from a timer output that leads
+vgate at vdd, so only the trickle runs and out sits about 200 mV lower. A host
+raises sample 20 us before each 2 us acquisition, from a timer output that leads
 the ADC trigger, and lowers it when the acquisition ends. The supply current at
-4 kS/s is the row sync_current below. Code 0 (every code pin
+4 kS/s is the row sync_current below (sync_current_corners at every corner). Code 0 (every code pin
 low) powers the channel down without a logic gate. Each bias branch that does
 not pass through the DAC's code switches (the buffer tap, the two vref taps and
 the idac offset tap) has four parallel nfets gated by code0 to code3 in series,
@@ -137,16 +137,16 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
-| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0; drawn by layout/bias_dac.tcl |
+| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png. `QUIET=1` runs the same in quiet mode, in range L only |
-| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml and signoff/khaki_band.toml (this is what CI runs) |
-| `make layout` | draws c4_core with layout/c4_core.tcl into build/layout/c4_core.gds, runs `signoff run signoff/c4_core.toml` and writes doc/c4_core_layout.png |
+| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml and signoff/khaki_band.toml (this is what CI runs) |
+| `make layout` | draws each block with layout/BLOCK.tcl (which sources the device and via helpers of layout/devices.tcl) into build/layout/BLOCK.gds, runs `signoff run signoff/BLOCK.toml` for each and writes doc/BLOCK_layout.png |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
 | `make results` | rewrites the results table above from the last sign-off run |
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
@@ -154,7 +154,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
 | `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and of the 14 codes of range L in quiet mode, and a correction-fit sweep of each to build/model/CORNER |
 | `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of both configurations, which must be of the tree as it stands, and `make model` at the three corners |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of the configurations, which must be of the tree as it stands, and `make model` at the three corners |
 
 ## Sign-off
 
@@ -162,11 +162,13 @@ The project is judged by `signoff`, a tool the project needs on the
 machine (at /usr/local/bin/signoff). `signoff run signoff/khaki_band.toml`
 simulates every testbench under benches/ at the corners of
 signoff/khaki_band.limits.toml, which is a copy of the specification's
-locked rows, and holds each figure to its limit. c4_core is simulated there
-from its drawn layout, extracted with its wiring capacitance by Magic, while
-bias_dac and buffer are simulated from their schematics with estimated wire
-loads. `signoff run signoff/c4_core.toml` checks the drawn core itself (DRC,
-LVS, extraction, and its peak gain alone on the extracted netlist). Only a
+locked rows, and holds each figure to its limit. c4_core, bias_dac and the
+buffer are simulated there from their drawn layouts, extracted with their
+wiring capacitance by Magic. Each block has its own configuration, which
+checks the drawn block itself (DRC, LVS, extraction) and one row on the
+extracted block alone: the core's peak gain (signoff/c4_core.toml), each
+step of idac over the mean step (dac_steps, signoff/bias_dac.toml) and the
+ADC sample error of the buffer alone (buffer_settling, signoff/buffer.toml). Only a
 last line of `SIGNOFF PASS` means a configuration is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed, with its reason,
 in signoff/pending.
@@ -179,12 +181,15 @@ parameters into its own run folder, and simulates the model and the
 transistor channel side by side at range L code 8, with quiet low and high. Nothing is shared with
 other testbenches or kept between runs.
 
-Six faults are planted in copies of the project by the sign-off runs, and
-each must make a check fail that passes without it.
+Seven faults are planted in copies of the project by the sign-off runs, and
+each must make a check fail that passes without it. Those on bias_dac and the
+buffer patch the schematic and the layout script alike and redraw the block,
+because the channel's rows simulate the extracted blocks.
 
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/short_dac_leg.patch | bias_dac's code-3 leg has seven of its eight unit pairs | f0_accuracy, signoff/khaki_band.toml |
+| tests/faults/short_drawn_leg.patch | bias_dac's code-3 leg is drawn with fifteen of its sixteen units, the schematic untouched | dac_steps, signoff/bias_dac.toml |
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
 | tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
@@ -198,6 +203,10 @@ it, and the model's f0 at range L code 2 fell from 241.5 Hz to 98.9 Hz.
 
 ![c4_core layout](doc/c4_core_layout.png)
 
+![bias_dac layout](doc/bias_dac_layout.png)
+
+![buffer layout](doc/buffer_layout.png)
+
 The layout (doc/c4_core_layout.png, written by scripts/layout_png.py) places
 stage 1 left of a central column of metal 3 buses and stage 2 with the bias
 mirror to its right. Every transistor group is a common-centroid array with
@@ -206,6 +215,16 @@ common-centroid array inside a ring of dummy units. Stage 1's array also holds
 the quiet cell's C1, C2 and load bank units around the first cell's, so both
 cells' ratios match, and the quiet pair, mirror units and tails sit in common
 centroid beside their partners.
+
+bias_dac (doc/bias_dac_layout.png) holds its 24 filter capacitors in one
+common-centroid array inside a ring of dummies on the left. On the right the
+reference diode and the four binary legs share one common-centroid array with
+dummies, the fixed taps sit in a row under their code switches, and the nfet
+sinks, the vref diode, the pseudo-resistors, the buffer's bias diode and the
+code-0 pull-ups follow. The buffer (doc/buffer_layout.png) holds its 61 source
+units in one common-centroid array around the follower's row, with the two
+trickle units at the centre, and its sample switches and decoupling beside
+the buses.
 
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
