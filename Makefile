@@ -58,11 +58,12 @@ $(MODEL): model/khaki_band.va
 	openvaf --target_cpu generic model/khaki_band.va -o $@
 
 # the model's parameters from block runs at CORNER, its f0 map and the fit of each code
-# signoff supplies the corner's models and the extracted core, and the records stay in build/model/CORNER.
+# signoff supplies the corner's models and the extracted blocks. The records stay in build/model/CORNER and
+# signoff's own run folder beside them, so the three corners can run at once.
 model: $(MODEL) $(GDS)
 	test -n "$(CORNER)"
 	rm -rf build/model/$(CORNER)
-	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER)
+	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
 	test -f build/model/$(CORNER)/f0_map.txt
 	cat build/model/$(CORNER)/f0_map.txt
 
