@@ -10,13 +10,12 @@ static code N from 2 to 15. Every time constant follows a bias current mirrored 
 the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source
 follower drives the ADC's 4 pF sample capacitor. There is no logic.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 19:24 UTC
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 23:39 UTC
 (verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-23 18:42 UTC (verdict SIGNOFF PASS), both on commit 124066b-dirty.
-The channel's figures simulate c4_core from its drawn layout, extracted with its
-wiring capacitance, and bias_dac and buffer from their schematics with estimated
-wire loads. The model's records come from `make model` at each corner
-(tt 2026-12-23 19:33 UTC, ss_cold 2026-12-23 19:46 UTC, ff_hot 2026-12-23 19:55 UTC).
+2026-12-23 22:45 UTC (verdict SIGNOFF PASS), both on commit b18d7a2.
+The channel's figures simulate c4_core, bias_dac and the buffer from their drawn
+layouts, extracted with their wiring capacitance. The model's records come from
+`make model` at each corner (tt 2026-12-23 23:22 UTC, ss_cold 2026-12-23 23:25 UTC, ff_hot 2026-12-23 23:22 UTC).
 
 ## Blocks
 
@@ -27,8 +26,8 @@ wire loads. The model's records come from `make model` at each corner
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0 |
-| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 3 trickle and 59 gated units, and the sample switches of the gated units' gates |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0; drawn by layout/bias_dac.tcl |
+| buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Pins
 
@@ -66,37 +65,39 @@ samples at tt. Stretch rows are printed and gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 1.1704 |  | ff_hot | 0.83017 | 1.1704 | transistors | met |
-| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0665 |  | ff_hot | 1.0665 | 1.5201 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.019 | dB | ff_hot | 35.019 | 36.29 | transistors | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.597 | uV | ff_hot | 24.138 | 29.597 | transistors | met |
-| input-referred noise, stretch goal | at most 18 | 29.597 | uV | ff_hot | 24.138 | 29.597 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met |
-| THD, stretch goal | at most -40 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.028733 |  | tt, sigma/mean of 30 samples | 0.028733 | 0.028733 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.02183 |  | tt, sigma/mean of 30 samples | 0.02183 | 0.02183 | transistors | met |
-| supply current at range H code 15, reference current excluded | at most 3 | 2.9465 | uA | tt | 2.9465 | 2.9465 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.083 | dB | tt | 36.083 | 36.083 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.082 | dB | ff_hot | 36.082 | 36.195 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.20986 | LSB | ss_cold | 0.0091022 | 0.20986 | transistors | met |
-| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.739 | deg | ff_hot | 79.739 | 122.05 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.075097 | % | ff_hot | 0.0043592 | 0.075097 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.601 | ms | ss_cold | 31.773 | 79.601 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 107.98 | ms | ss_cold | 1.4198 | 107.98 | transistors | met |
-| held sample with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.18192 | LSB | ss_cold | 0.0012161 | 0.18192 | transistors | met |
-| supply current at range L code 8 with sample raised 50 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.41386 | uA | tt | 0.41386 | 0.41386 | transistors | met |
-| supply current at code 0, reference current excluded | at most 30 | 1.4805 | nA | ff_hot | 0.6143 | 1.4805 | transistors | met |
-| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 65.568 | ms | ss_cold | 30.974 | 65.568 | transistors | met |
-| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.703 | uV | ff_hot | 14.882 | 16.703 | transistors | met |
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.18 |  | ff_hot | 0.82533 | 1.18 | transistors | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.8278 |  | ss_cold | 0.8278 | 1.1679 | transistors | met |
+| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0663 |  | ff_hot | 1.0663 | 1.5199 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.037 | dB | ff_hot | 35.037 | 36.302 | transistors | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | met |
+| input-referred noise, stretch goal | at most 18 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | missed (stretch) |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met |
+| THD, stretch goal | at most -40 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.027264 |  | tt, sigma/mean of 30 samples | 0.027264 | 0.027264 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.024584 |  | tt, sigma/mean of 30 samples | 0.024584 | 0.024584 | transistors | met |
+| supply current at range H code 15, reference current excluded | at most 3 | 2.9487 | uA | tt | 2.9487 | 2.9487 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.096 | dB | tt | 36.096 | 36.096 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.096 | dB | tt | 36.096 | 36.224 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.2402 | LSB | ss_cold | 0.013653 | 0.2402 | transistors | met |
+| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.933 | deg | ff_hot | 79.933 | 121.97 | transistors | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.050004 | % | ff_hot | 0.0080446 | 0.050004 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.557 | ms | ss_cold | 31.955 | 79.557 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.08 | ms | ss_cold | 1.4194 | 110.08 | transistors | met |
+| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.21156 | LSB | ss_cold | 0.00082125 | 0.21156 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32282 | uA | tt | 0.32282 | 0.32282 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38213 | uA | ff_hot | 0.27925 | 0.38213 | transistors | met |
+| supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32282 | uA | tt | 0.32282 | 0.32282 | transistors | missed (stretch) |
+| supply current at code 0, reference current excluded | at most 30 | 1.5113 | nA | ff_hot | 0.62977 | 1.5113 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 64.242 | ms | ss_cold | 35.197 | 64.242 | transistors | met |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot | 14.835 | 16.633 | transistors | met |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1789 |  | ff_hot | 0.82442 | 1.1789 | transistors | met |
 | f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.5141 | transistors | met |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.422 | dB | ff_hot | 36.422 | 38.216 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.983 | dB | ss_cold | -38.16 | -36.983 | transistors | met |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 74.462 | ms | ss_cold | 32.761 | 74.462 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035651 |  | tt, sigma/mean of 30 samples | 0.035651 | 0.035651 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.02726 |  | tt, sigma/mean of 30 samples | 0.02726 | 0.02726 | transistors | met |
-| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.349 | dB | ss_cold | -41.857 | -41.349 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.983 | dB | ss_cold | -38.16 | -36.983 | transistors | met |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.434 | dB | ff_hot | 36.434 | 38.211 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.921 | dB | ss_cold | -38.132 | -36.921 | transistors | met |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.805 | ms | ss_cold | 34.26 | 75.805 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035253 |  | tt, sigma/mean of 30 samples | 0.035253 | 0.035253 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.032806 |  | tt, sigma/mean of 30 samples | 0.032806 | 0.032806 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.921 | dB | ss_cold | -38.132 | -36.921 | transistors | met |
 | peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.473 | dB | tt | 36.473 | 36.483 | c4_core alone, extracted | met |
 
 These items are open, and signoff/pending gives each reason.
@@ -105,9 +106,8 @@ These items are open, and signoff/pending gives each reason.
 |---|---|
 | noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.6 uV with quiet low (extracted core) against 18 uV; with quiet high the channel meets it (noise_quiet, 14.9 to 16.7 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
-| bias_dac:spec:dac_steps | not built yet: bias_dac is not drawn, so signoff/bias_dac.toml, its layout and its dac testbench do not exist |
-| buffer:spec:buffer_settling | not built yet: the buffer is not drawn, so signoff/buffer.toml, its layout and its follower testbench do not exist |
 | ci_time | the whole CI run takes about 47 minutes on 8 cores (make test on commit 85d0094: 44.5 minutes), against the 25 minutes aimed at for this step; the quiet cell more than doubles stage 1's devices, so every transient of the channel is slower (sync alone takes about 14 minutes a corner), and the f0map, noise, thd, mismatch and current testbenches now also run quiet mode. Shortening the testbenches was not attempted |
+| sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws about 0.33 uA at 4 kS/s with a 20 us lead (scratch syncsupply at tt). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
 
 ## Typical curves
 
@@ -141,36 +141,38 @@ checks for DRC and LVS and extracts.
 
 ## Sample-synchronous buffer and power-down
 
-The buffer's current source is split into 3 trickle units, biased from vbuf at all
+The buffer's current source is split into 2 trickle units, biased from vbuf at all
 times, and 59 gated units on vgate. A high level on sample connects vgate to vbuf and
 a low level holds vgate at vdd, so the gated units conduct only while sample is high.
 
 | sample | Units biased | out |
 |---|---|---|
-| high | all 62 | at its normal DC level |
-| low | the 3 trickle units | about 0.18 V lower |
+| high | all 61 | at its normal DC level |
+| low | the 2 trickle units | about 0.2 V lower |
 
 The stages and the references are biased in both states, so only the buffer's
 current follows sample. Every row of the characteristics table other than those of
 these modes is held with sample tied high. At each rising edge of sample the gate
-charge of the gated units lifts vbuf by about 0.1 V, and the 25 nA bias diode takes
-this step off again, which is why sample must rise well ahead of the acquisition.
+charge of the gated units lifts vbuf by about 27 mV at ss_cold, and the 50 nA bias
+diode takes this step off again, which is why sample must rise ahead of the
+acquisition.
 The host drives sample as follows:
 
 1. Drive sample from an output of the timer that triggers the ADC, set to rise
-   t_lead = 50 us before each trigger.
+   t_lead = 20 us before each trigger.
 2. Precharge the ADC's sample capacitor to vdd and acquire for 2 us from the
    trigger, as with sample tied high.
-3. Lower sample when the acquisition ends, so that it is high for 52 us of each
+3. Lower sample when the acquisition ends, so that it is high for 22 us of each
    period.
 4. Run the ADC at 0.5 kS/s to 16 kS/s, the span of the plot below. At 16 kS/s
-   the 62.5 us period still leaves sample low for 10.5 us. With a period of 52 us
+   the 62.5 us period still leaves sample low for 40.5 us. With a period of 22 us
    or less sample would never fall, so it is then tied high instead.
 
 The rows of both modes are in the characteristics table above. They are the error
 of each held sample with sample pulsed (sync_settling), the supply current with
-sample pulsed at 4 kS/s (sync_current, held at tt only), the supply current at code
-0 (powerdown_current) and the time to wake from code 0 (wake).
+sample pulsed at 4 kS/s (sync_current at tt, sync_current_corners at every corner),
+the supply current at code 0 (powerdown_current) and the time to wake from code 0
+(wake).
 
 Samples held with sample pulsed differ from those of a channel with sample tied
 high by an offset, and sync_settling bounds each sample's spread around it. The
@@ -181,18 +183,26 @@ allow for it.
 
 | Range and code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| L 2 | -2.38 | -8.72 | 0.32 |
-| L 8 | -2.74 | -8.95 | -0.12 |
-| H 15 | -4.04 | -10.23 | -1.34 |
+| L 2 | 0.04 | -2.14 | 1.36 |
+| L 8 | -0.31 | -2.41 | 0.93 |
+| H 15 | -2.26 | -4.20 | -1.19 |
+
+Supply current at range L code 8 with sample pulsed at 4 kS/s at each corner, from
+the syncsupply testbench of the khaki_band run above (the rows sync_current and
+sync_current_corners, reference current excluded):
+
+| Corner | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Supply at 4 kS/s (uA) | 0.323 | 0.279 | 0.382 |
 
 ![supply current against sample rate](datasheet_rates.png)
 
 Supply current at range L code 8 with the input idle, against the sample rate, with
 sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
-2026-12-23 20:01 UTC), which simulates the whole channel at tt with the schematic core
+2026-12-23 23:12 UTC), which simulates the whole channel at tt with the schematic core
 and averages the current over four whole periods after two, with the reference
 current excluded. The current rises with the rate because the gated units run for
-52 us of every period. The solid line is the current with sample tied high, and the
+22 us of every period. The solid line is the current with sample tied high, and the
 dashed line is the limit of sync_current, which is held at 4 kS/s.
 
 With every code pin low (code 0) every bias branch stops. The DAC's legs carry no
@@ -217,8 +227,8 @@ the input sees about 30 pF in both modes.
 
 | quiet | Stage 1 | Supply current at range L code 8, tt |
 |---|---|---|
-| low | first cell | 1.778 uA |
-| high | both cells | 1.993 uA |
+| low | first cell | 1.780 uA |
+| high | both cells | 1.996 uA |
 
 The supply currents come from the current testbench of the khaki_band run above,
 with the input idle and the reference current excluded.
@@ -230,15 +240,15 @@ the quiet rows, which hold the channel with quiet high and are repeated here.
 
 | Row | Limit | Worst | Unit | Corner |
 |---|---|---|---|---|
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.18 |  | ff_hot |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1789 |  | ff_hot |
 | f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.422 | dB | ff_hot |
-| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.703 | uV | ff_hot |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.983 | dB | ss_cold |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.983 | dB | ss_cold |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035651 |  | tt, sigma/mean of 30 samples |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.02726 |  | tt, sigma/mean of 30 samples |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 74.462 | ms | ss_cold |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.434 | dB | ff_hot |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.921 | dB | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.921 | dB | ss_cold |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035253 |  | tt, sigma/mean of 30 samples |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.032806 |  | tt, sigma/mean of 30 samples |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.805 | ms | ss_cold |
 
 ![input-referred noise, quiet low and high](datasheet_noise_quiet.png)
 
@@ -252,8 +262,8 @@ The quiet pin is a range-L pin and must be held low in range H. There the cell's
 plate switches still join its capacitors to stage 1, while the switch in the quiet
 tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at
 range H code 8 and tt, f0 is
-2680.1 Hz against 7768.4 Hz with quiet low, and the peak gain
-is 26.28 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-23 18:47 UTC.
+2680.1 Hz against 7753.0 Hz with quiet low, and the peak gain
+is 26.30 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-23 22:53 UTC.
 
 ## Behavioural model
 
@@ -301,12 +311,12 @@ transistor channel at range L code 8, with quiet low and high.
 
 | Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
 |---|---|---|---|---|
-| tt | low | 960.1 | 960.2 | 0.010 |
-| tt | high | 959.8 | 960.4 | 0.057 |
-| ss_cold | low | 848.8 | 848.7 | 0.004 |
-| ss_cold | high | 846.2 | 846.5 | 0.038 |
-| ff_hot | low | 1103.4 | 1103.8 | 0.031 |
-| ff_hot | high | 1105.2 | 1106.1 | 0.075 |
+| tt | low | 957.3 | 957.6 | 0.030 |
+| tt | high | 958.8 | 959.0 | 0.021 |
+| ss_cold | low | 846.6 | 846.7 | 0.014 |
+| ss_cold | high | 845.3 | 845.4 | 0.008 |
+| ff_hot | low | 1099.9 | 1100.5 | 0.050 |
+| ff_hot | high | 1104.1 | 1104.4 | 0.033 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -336,11 +346,11 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.74529e-05
-    tau_h_s = 3.25434e-05
-    f0_hz = 4558.75
+    tau_l_s = 3.74681e-05
+    tau_h_s = 3.25115e-05
+    f0_hz = 4560.06
     target_hz = 4000
-    f0_over_target = 1.13969
+    f0_over_target = 1.14002
     corrected_code = 4
     clipped = no
 
@@ -355,6 +365,6 @@ The codes that the fit gives for every code at each corner, from the model's swe
 | H | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 14 | 15 | 15 |
 | H | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 | 15 |
 | H | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
-| L, quiet high | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 |
+| L, quiet high | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 |
 | L, quiet high | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
 | L, quiet high | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
