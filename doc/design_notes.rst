@@ -975,7 +975,7 @@ alone, precharge 0.2 V below out, ss_cold) gave:
 keeps 15% of that row's margin. The buffer keeps 4 pF, near Q / nUT, with
 t_lead = 20 us. The goal is missed by about 10% (sync_current_goal in
 signoff/pending). A layout that kept the gated gates' wiring away from out
-would let a smaller capacitor through.
+might let a smaller capacitor through. That was not tried.
 
 Minimum-length switches in the drawn buffer
 -------------------------------------------
@@ -983,5 +983,29 @@ Minimum-length switches in the drawn buffer
 The first drawing of the buffer failed DRC at its two sample switches
 (l = 0.15): the metal 1 pads of their drain and source vias stood 0.08 um
 apart. layout/buffer.tcl moves those two pins 0.06 um outwards on the
-contacts' metal 1 for these devices only, and the shared device helper is
-unchanged.
+contacts' metal 1 for these devices only, and the mos procedure of
+layout/devices.tcl is unchanged.
+
+Faults on blocks that the channel simulates extracted
+-----------------------------------------------------
+
+Once signoff/khaki_band.toml gave bias_dac and the buffer their layouts,
+every channel testbench simulated their extractions, and the four faults that
+patched only ip/bias_dac.sp or ip/buffer.sp (short_dac_leg, wide_offset_sink,
+open_buffer_tap, gated_on_vbuf) would no longer have reached the simulated
+netlist. Each patch now changes the block's layout script the same way, and
+its fault entry redraws the block (build = "make -B build/layout/BLOCK.gds").
+All five faults of the channel were caught in the whole run of b18d7a2.
+
+Model runs beside a whole run
+-----------------------------
+
+`make model` called `signoff sim` without a run folder, so it wrote into
+build/signoff/khaki_band, the folder that a whole `signoff run` of the same
+configuration empties and fills. Each corner's model run now has its own
+folder (--out build/model/CORNER/run). Three model runs started at low
+priority beside the whole run of b18d7a2 then still stopped at the model
+testbench's 20-minute limit, because the whole run held every core. They
+passed when run again after it, and the whole run's own model testbench was
+not affected (f0_error_pct 0.02 at tt).
+
