@@ -3,7 +3,7 @@ khaki-band supply current with the input idle, at range H code 15 and at range L
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 0

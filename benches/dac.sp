@@ -1,7 +1,7 @@
 bias_dac alone, each step of idac from code 2 to 15 over the mean step
 .include ../ip/bias_dac.sp
 
-xdac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd 0 bias_dac
+xdac iref code0 code1 code2 code3 0 idac vref vref1 vref2 vraw vbuf vgate 0 vdd 0 bias_dac
 
 vdd vdd 0 {vdd}
 

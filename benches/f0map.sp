@@ -3,12 +3,15 @@ khaki-band f0 and peak gain at every code of both ranges, and of range L in quie
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 vin in_drive 0 dc {vdd/2} ac 1
 vacq acq_drive 0 {vdd}
 vpre pre_drive 0 0
 vprecharge vpre 0 {vdd}
+
+.options klu
+.save v(out)
 
 .control
 set num_threads=1

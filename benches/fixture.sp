@@ -31,6 +31,17 @@ rquiet quiet_drive quiet 1k
 vsample sample_drive 0 pulse({vdd*sample_idle} {vdd} {sample_delay} 5n 5n {sample_width} {sample_period})
 rsample sample_drive sample 1k
 
+* watch is tied low unless a testbench sets watch_h, or holds watch_before until watch_change,
+* then watch_h for watch_width in each watch_period; the level pins hold detect_level
+.param watch_h=0 watch_before=-1 watch_change=1 watch_width=1e3 watch_period=2e3 detect_level=0
+.func watch_first(value) {watch_before < 0 ? value : watch_before}
+vwatch watch_drive 0 pulse({vdd*watch_first(watch_h)} {vdd*watch_h} {watch_change} 10n 10n {watch_width} {watch_period})
+rwatch watch_drive watch 1k
+vlevel0 level0_drive 0 {level(detect_level, 1)}
+vlevel1 level1_drive 0 {level(detect_level, 2)}
+rlevel0 level0_drive level0 1k
+rlevel1 level1_drive level1 1k
+
 rin in_drive in 10k
 
 * the ADC has its own supply, so its current is never counted

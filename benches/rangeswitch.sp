@@ -3,7 +3,7 @@ khaki-band settling after a change of range at code 2, input idle
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 * gear, because trapezoidal steps ring on the range pin once the steps grow long
 .options reltol=1e-4 method=gear

@@ -3,9 +3,10 @@ khaki-band ADC sample error after a 2 us acquisition, input idle
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 .options reltol=1e-5
+.save v(out) v(hold) v(vdd)
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 pulse(0 {vdd} 10u 5n 5n 2u 62.5u)

@@ -4,11 +4,12 @@ khaki-band phase margin of each stage's forward loop, by voltage and current inj
 .include fixture.sp
 
 * c4_core rebuilt from its parts, so each forward OTA output can be opened
-xdac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd 0 bias_dac
+xdac iref code0 code1 code2 code3 watch idac vref vref1 vref2 vraw vbuf vgate vdet vdd 0 bias_dac
 xmirror idac range quiet pb1fl pb1fh pb1fq pb1bl pb1bh pb1bq pb2fl pb2fh pb2bl pb2bh vdd 0 bias_mirror
 xstage1 in vo1 ota1 vref vref1 range quiet pb1fl pb1fh pb1fq pb1bl pb1bh pb1bq vdd 0 c4_stage1
 xstage2 vo1 vo2 ota2 vref vref2 range pb2fl pb2fh pb2bl pb2bh vdd 0 c4_stage2
 xbuffer vo2 out vbuf vgate sample vdd 0 buffer
+xdetector vo2 vraw vdet watch level0 level1 code0 code1 code2 code3 detect vdd 0 detector
 
 vinj1 vo1 ota1 dc 0 ac 0
 iinj1 0 vo1 dc 0 ac 0

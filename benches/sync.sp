@@ -4,10 +4,10 @@ khaki-band held samples with the buffer gated by sample, against a channel with 
 .include fixture.sp
 
 * sample pulsed on the fixture's pins
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 * the same channel with sample tied high, its own supply, reference, source and ADC
-xtied in_tied out_tied code0 code1 code2 code3 range sample_tied quiet iref_tied vdd_tied 0 khaki_band
+xtied in_tied out_tied code0 code1 code2 code3 range sample_tied quiet watch level0 level1 detect_tied iref_tied vdd_tied 0 khaki_band
 vdd_tied vdd_tied 0 {vdd}
 rsample_tied vdd_tied sample_tied 1k
 bref_tied iref_tied_sink 0 i={50n*(temper+273.15)/300.15}
@@ -24,6 +24,7 @@ vpre pre_drive 0 pulse({vdd} 0 {first-0.5u} 20n 20n 3.5u {period})
 vprecharge vpre 0 {vdd}
 
 .options reltol=1e-4
+.save v(hold) v(hold_tied) v(vdd)
 
 .control
 set num_threads=1
@@ -50,8 +51,10 @@ foreach n 2 8 15
   alterparam range_h = $band
   alterparam tone = $&target
   reset
-  let stop = 200u + (warm + count) * 250u
-  tran 200n $&stop
+
+  * the run ends 8 us after the last read, and the step may grow to 400 ns away from the edges
+  let stop = 200u + (warm + count - 1) * 250u + 10u
+  tran 200n $&stop 0 400n
   let lsb = v(vdd)[0] / 4096
   set lsb = "$&lsb"
 

@@ -3,7 +3,7 @@ khaki-band supply current at range L code 8 with sample pulsed at 4 kS/s, input 
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 * the acquisitions and sample timing of the sync testbench
 .param period=250u first=200u

@@ -3,7 +3,7 @@ khaki-band THD at 200 mVpp output at f0, range L code 8, quiet low and high
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 .param tone=1k amplitude=1m
 vin in_drive 0 dc {vdd/2} ac 1 sin({vdd/2} {amplitude} {tone})

@@ -3,7 +3,7 @@ khaki-band wake-up from code 0 to code 2, range L, input idle
 .include adc_model.sp
 .include fixture.sp
 
-xkhaki in out code0 code1 code2 code3 range sample quiet iref vdd 0 khaki_band
+xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 {vdd}

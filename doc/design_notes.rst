@@ -1009,3 +1009,152 @@ testbench's 20-minute limit, because the whole run held every core. They
 passed when run again after it, and the whole run's own model testbench was
 not affected (f0_error_pct 0.02 at tt).
 
+
+Detector rectifier idling ten times too high
+--------------------------------------------
+
+The class-AB rectifier's halves take their gate biases from a reference pair
+carrying 0.84 nA. With a reference of w = 8 l = 1 devices against halves of
+w = 0.42 l = 1, each half was meant to idle at 44 pA. It idled near 0.5 nA,
+because narrow devices carry several times more current per width than wide
+ones. The rectified output in silence was then 1.2 nA, above the lowest
+threshold, and the integrator ran up with no tone. The reference is now built
+of units of the halves' own geometry (w = 1 l = 2, 32 of them on each side),
+and the output in silence is 97 pA at tt (operating point of the detector
+alone).
+
+Servo copies at the leakage floor
+---------------------------------
+
+The servo first took long copies (w = 0.42, five times l = 20) straight off
+the rectifying diodes. Their ratio to the diodes was 1/18 for the nfet and
+1/47 for the pfet instead of 1/100, because the diodes' short channels have a
+higher threshold, and their gates put several hundred fF on nodes meant to
+carry about 10 fF. A first cure through a wide intermediate diode put that
+diode at a few pA, where the simulator's junction conductance (1e-12 S on
+every junction) set the ratio, so the up half was copied at 1/6. Each half
+is now copied once at full size and divided by ten parallel units into ten
+series units of w = 0.42 l = 4, which is 1/100 whatever the threshold and
+keeps the intermediate node at the half's own current.
+
+Detect rising twice
+-------------------
+
+In the channel, detect rose twice within 0.1 ms at range L code 2. The first
+stage of the comparator is current-starved, so its output crosses the output
+inverter's threshold slowly, and the inverter's own edge kicked it back
+through the gate-drain capacitance. A weak latch now holds that node, 0.21 nA
+each way against the stage's 0.42 nA, and reverses as detect switches. Its
+hysteresis replaces the feedback pair of the first Schmitt trigger, which
+had put its rising trip at 1.47 V at tt and 1.73 V at ff_hot (against 1.98 V
+of supply). The stage trips at 1.23, 0.96 and 1.54 V at tt, ss_cold and
+ff_hot, and falls back at 0.35, 0.39 and 0.30 V (integrator forced by a slow
+ramp, detector alone).
+
+Integrator too small at range L code 2
+--------------------------------------
+
+With 1 pF the integrator took the rectified tone at range L code 2 in steps
+of several hundred mV each half period, so level 3 detected within 0.6 ms of
+watch rising at 1.4 times its threshold. The integrator is 5.9 pF. The latency
+at twice the lowest threshold stays under 10 ms at every corner and the
+release under 25 ms (detlatency, L8).
+
+Threshold testbench
+-------------------
+
+The plan's testbench ramps the tone slowly through each threshold. The
+integrator needs C V_trip / (I - I_th) to trip, so a ramp reads high by the
+square root of twice C V_trip / I_th times the ramp rate. C V_trip / I_th is
+about 12 ms at the lowest level at tt, so a ramp from 0.6 to 1.4 times the
+threshold over 200 ms reads about 30% high. A ramp slow enough for 5% runs
+for seconds, and the channel with three extracted blocks takes about 30 ms of
+computer time per time step. Extrapolating the delay of detect at two
+amplitudes to an infinite delay was tried next. At range L code 2 the ripple
+of the integrator at f0 makes the delay jump by a half period, and the
+thresholds came out between 0.24 and 2.2 times the nominal. The testbench
+now fits a line to the integrator read once a period at the same phase, for
+two tones from an empty integrator, and takes the amplitude at which the
+slope is zero. The readings stop when detect rises. The tones sit at 1.05
+and 1.15 times the nominal in range L, so that at range L code 2 level 3 the
+integrator is read at least twice before detect rises, and at 1.1 and 1.25 in
+range H, where 1.3 and 1.6 read range H code 15 level 3 at 0.66 of the nominal
+at tt, because the pair's tanh bends the slope at those amplitudes. In scratch
+runs of the final netlist the thresholds came to 0.75 to 0.95 of the nominal
+at range L and 0.76 to 0.80 at range H code 15, over the three corners.
+
+The level legs were sized from a ramp of the detector alone, which reads high
+at the ramp rate used, so every threshold sits under its nominal.
+The row's limits of 0.7 to 1.4 hold, and the nominal values stay as written.
+
+Testbench string comparisons
+----------------------------
+
+The first blanking testbench chose its pin change with `if $change = range`.
+ngspice compares such words as vectors, so no branch was taken and all four
+runs were of a steady channel. The changes are numbered now.
+
+Detector rectifier branch response
+----------------------------------
+
+One branch of the rectifier was driven with a signed current of 1 nA peak,
+about the lowest level's, from an ideal source, and its copy's mean current
+was read against the ideal 1 nA / pi (rectifier testbench, schematic, each
+corner run on its own). Beside it, the same halves with 4/12 diodes and
+copies were run the same way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Tone
+     - Down branch
+     - Up branch
+     - 4/12 diodes, down
+   * - tt
+     - 250 Hz, 1 kHz, 15 kHz
+     - 1.0364, 1.0364, 1.0346
+     - 1.1794, 1.1794, 1.1777
+     - 1.0230, 1.0234, 1.0219
+   * - ss_cold
+     - 250 Hz, 1 kHz, 15 kHz
+     - 1.0175, 1.0175, 1.0151
+     - 1.1754, 1.1754, 1.1729
+     - 1.0098, 1.0007, 0.8140
+   * - ff_hot
+     - 250 Hz, 1 kHz, 15 kHz
+     - 1.0615, 1.0614, 1.0600
+     - 1.1950, 1.1949, 1.1936
+     - 1.0345, 1.0348, 1.0335
+
+The signed current meets a node that the two halves hold within a few nUT, so
+a diode's capacitance mostly filters its half's copy without losing the mean.
+At ss_cold the 4/12 diodes still lose 19% at 15 kHz, where the near-minimum
+diodes lose 0.2%, so the diodes stay near minimum. The up branch reads about
+14% higher than the down branch, whose copies' drains sit at 0.9 V against
+0.25 V and 1.25 V at their diodes.
+
+Testbench memory and run time
+-----------------------------
+
+Each ngspice run of the channel with its three extracted blocks holds about
+1.3 GB. With more than about sixteen runs at once on this machine's 23 GB the
+kernel killed runs (exit code -9), and the testbenches reported nothing, so
+scratch runs beside a whole run must stay few. sync and f0map now save only
+the nets they read, sync ends 8 us after its last read with a largest step of
+400 ns, and f0map solves with KLU. Each took about 30% less of one core's time
+at tt, and every figure moved by at most 0.003 LSB, 1e-4 dB or 4e-6 of f0 over
+target. A larger step moved the sync offsets by 0.013 LSB and the settle
+errors by up to 0.014 LSB, so channel and settle were left as they were.
+
+Servo hold on vref lowered f0
+-----------------------------
+
+The servo capacitor was first held on vref while watch was low, as the plan
+gives it. Its 9.1 pF then joined vref's 7.2 pF, which carries the feedback
+pairs' signal, and f0 at range L code 8 and tt fell from 956.8 Hz to 927.5 Hz
+with watch low, the channel's default state. The servo is now held on vraw,
+bias_dac's vref diode node ahead of the pseudo-resistor, which is at vref's DC
+level and sees no signal. f0 is 956.8 Hz with watch low and 956.3 Hz with
+watch high (AC of the whole channel, all blocks but the detector extracted).
+bias_dac has vraw as a port for it.

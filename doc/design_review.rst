@@ -257,9 +257,9 @@ Fourth revision
 
 The plan cut the buffer's gate charge for a shorter lead of sample and added a
 band-energy detector. One reviewer hunted across the design with one-device
-probes of the kit and 40 fixed mismatch seeds. Finding 24 concerns the buffer
-and is answered below. Findings 23 and 25 to 27 concern the detector, which is
-not built yet, so they have no covering run in this repository.
+probes of the kit and 40 fixed mismatch seeds. Finding 24 concerns the buffer,
+and findings 23 and 25 to 27 the detector (ip/detector.sp), which is simulated
+from its schematic until it is drawn with the macro.
 
 .. list-table::
    :header-rows: 1
@@ -285,3 +285,43 @@ not built yet, so they have no covering run in this repository.
      - settle (adc_settling), follower (buffer_settling), sync
        (sync_settling), syncsupply (sync_current, sync_current_corners),
        fault gated_on_vbuf
+   * - 23
+     - fatal
+     - With watch high, no tone and the lowest level, the rectified offset is
+       a first-order term. A 0.42/5 pair has sigma(Vos) near 5.8 mV and a
+       5 nA nfet copy is 7.7% off, against the lowest level's rectified mean
+       of about 8 mV, so most parts would detect in silence.
+     - The signed current is formed once, at one node, and a servo copies
+       each rectified half at 1/100 onto 9.1 pF on the pair's second gate, so
+       it nulls the pair's, the mirror's and stage 2's offsets together. It
+       is held at vraw, vref's level ahead of its filter, while watch is low
+       or at code 0, because 9.1 pF on vref itself lowered f0 by 3%.
+     - detsilence (detect_false_mismatch, 30 fixed mismatch samples at tt),
+       detnoise (detect_false), fault open_servo
+   * - 25
+     - serious
+     - A 4/12 rectifier mirror passes 0.63 of the signal at 250 Hz and 0.01
+       at 15 kHz, and a quiescent sink at low drain voltage stands 91 to
+       193 pA in silence against 146 pA of the lowest level's signal.
+     - A class-AB rectifier holds the signed node within a few nUT with two
+       halves that idle near 26 pA, each into a near-minimum diode, with no
+       quiescent sinks. One branch reads within 0.2% from 250 Hz to 15 kHz at
+       every corner (rectifier testbench, doc/design_notes.rst).
+     - rectifier, detthreshold (detect_threshold at L2, L8 and H15)
+   * - 26
+     - minor
+     - A change of range, quiet or from code 0 with watch high moves vo2 off
+       its DC for up to 50 ms, above the lowest level.
+     - The servo follows vo2's slow moves with its corner under 25 Hz, and
+       the datasheet gives each change's blanking time.
+     - detblanking (detect_blanking)
+   * - 27
+     - minor
+     - Binary legs alone give thresholds of 0 to 3 units, so level 00 would
+       detect at once, and the thresholds must be derived through the tanh.
+     - An always-on base leg of two units plus legs of two and four units
+       behind the level switches, each with a hysteresis leg of half its size
+       that is switched with it and off while detect is high. The nominal
+       thresholds are 25, 50, 75 and 100 mVpp at out.
+     - detthreshold (detect_threshold at all four levels), detlatency
+       (detect_latency, detect_release)

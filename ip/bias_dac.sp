@@ -1,4 +1,4 @@
-.subckt bias_dac iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd vss
+.subckt bias_dac iref code0 code1 code2 code3 watch idac vref vref1 vref2 vraw vbuf vgate vdet vdd vss
 
 * reference diode, 120 units
 xrefa iref iref vdd bias_dac_pgroup
@@ -67,6 +67,14 @@ xbsinkd vbuf btap vss vss bias_dac_nfive
 * One unit alone would be 1 um2, and its mismatch would move the whole buffer by about 18%.
 xbufa vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbufb vbuf vbuf vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* detector tap, 1.68 nA into the detector's own diode
+* It passes the code switches and then a switch gated by watch, so the detector stops with watch
+* low or at code 0.
+xdtapa dtapsw iref vdd bias_dac_ppair
+xdtapb dtapsw iref vdd bias_dac_ppair
+xdtapon dtapsw dtapon code0 code1 code2 code3 vss bias_dac_awake
+xdwatch dtapon watch vdet vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * vref taps, 1.68 nA through the gate bias and 1.68 nA straight into the diode
 xvtopa vtopsw iref vdd bias_dac_ppair

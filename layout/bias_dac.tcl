@@ -4,7 +4,7 @@ source [file join [file dirname [info script]] devices.tcl]
 # unit counts, as in ip/bias_dac.sp
 # pfet units of w=2 l=8: the reference diode, the binary legs and the fixed taps
 set mirror {ref 120 bin0 2 bin1 4 bin2 8 bin3 16}
-set taps {btap 6 vtop 4 vraw 4 off 1}
+set taps {btap 6 dtap 4 vtop 4 vraw 4 off 1}
 # nfet units of w=1 l=4: the offset's diode and sink, the buffer tap's diode and sinks, the gate bias stack
 set sinks {offdiode 5 offsink 1 bdiode 1 bsink 20 vgate 28}
 # MIM units of 30 um, one per filter capacitor unit
@@ -16,7 +16,7 @@ array set size {unit {2 8} switch {0.42 2} sink {1 4} diode {13 17} res {1 20} b
 # row width on each side and metal 2 track pitch in um
 set width {-1 200 1 160}
 set trackpitch 1.0
-set ports {iref code0 code1 code2 code3 idac vref vref1 vref2 vbuf vgate vdd vss}
+set ports {iref code0 code1 code2 code3 watch idac vref vref1 vref2 vraw vbuf vgate vdet vdd vss}
 
 # filter capacitors on the left, one array in common centroid in a ring of dummies
 set side -1
@@ -32,9 +32,9 @@ dict for {leg count} $mirror {
 }
 block [mos pfet {*}$size(unit)] vdd $units
 
-# fixed taps, each under its four code switches, and the binary legs' switches
+# fixed taps, each under its four code switches, the binary legs' switches and the detector's watch switch
 # The switch row is padded with dummies so that each tap's switches start over the tap.
-set tapped {btap btap vtop vtop vraw vraw off offtap}
+set tapped {btap btap dtap dtapon vtop vtop vraw vraw off offtap}
 set tapinfo [mos pfet {*}$size(unit)]
 set swinfo [mos nfet {*}$size(switch)]
 set units [list [lrepeat 4 vdd]]
@@ -46,6 +46,7 @@ dict for {tap count} $taps {
     }
     lappend units {*}[lrepeat $count [list ${tap}sw iref vdd vdd]]
     for {set k 0} {$k < 4} {incr k} {lappend switches [list ${tap}sw code$k [dict get $tapped $tap] vss]}
+    if {$tap eq "dtap"} {lappend switches {dtapon watch vdet vss}}
 }
 lappend rows [list $side $tapinfo [lappend units [lrepeat 4 vdd]]] [list $side $swinfo [lappend switches [lrepeat 4 vss]]]
 

@@ -19,6 +19,17 @@ namespace eval datasheet {
     variable quiet_rows {f0_quiet f0_quiet_monotonic peak_gain_quiet noise_quiet thd_quiet thd_quiet_margin
         f0_mismatch_quiet_l2 f0_mismatch_quiet_l8 quiet_switch}
 
+    # rows of signoff/khaki_band.toml that hold the detector, with watch high
+    variable detect_rows {detect_threshold detect_latency detect_release detect_false detect_false_mismatch
+        detect_blanking detect_current}
+
+    # range, code and level of each case of the detthreshold testbench
+    variable detect_cases {0 8 0 0 8 1 0 8 2 0 8 3 0 2 0 0 2 3 1 15 0 1 15 3}
+
+    # the detblanking testbench's changes, each with the words of its windows in order
+    variable changes {1 {{range L to H} {range H to L}} 2 {{quiet low to high} {quiet high to low}}
+        3 {{code 0 to 2}} 4 {{watch rising}}}
+
     # f0 and peak gain at range H code 8 with quiet high, as "name = value" lines
     variable misuse build/signoff/khaki_band/spec/f0map/tt/run.log
 }
@@ -352,6 +363,32 @@ plot [join $lines {, }]
 "
 
     rate_plot $folder $doc $style
+    detect_plot $folder $run $doc $style
+}
+
+# threshold of each level at range L code 8 and every corner, with the nominal values
+proc datasheet::detect_plot {folder run doc style} {
+    variable corners
+    set lines {}
+    foreach corner $corners colour {#1e8449 #1f618d #c0392b} {
+        set found [thresholds [file join $run spec detthreshold $corner run.log]]
+        set rows [lmap level {0 1 2 3} {list $level [dict get $found 0 8 $level]}]
+        text::save [file join $folder detect_$corner.txt] [join $rows \n]\n
+        lappend lines "'[file join $folder detect_$corner.txt]' using 1:2 with linespoints pt 7 lc rgb '$colour' title '$corner'"
+    }
+    set rows [lmap level {0 1 2 3} {list $level [nominal $level]}]
+    text::save [file join $folder detect_nominal.txt] [join $rows \n]\n
+    lappend lines "'[file join $folder detect_nominal.txt]' using 1:2 with points pt 2 ps 2 lc rgb '#000000' title 'nominal'"
+    gnuplot $folder detect "$style
+set output '[file join $doc datasheet_detect.png]'
+set xrange \[-0.5:3.5\]
+set xtics ('0 (00)' 0, '1 (01)' 1, '2 (10)' 2, '3 (11)' 3)
+set yrange \[0:*\]
+set xlabel 'level (level1 level0)'
+set ylabel 'threshold at out (mVpp)'
+set title 'range L code 8, a tone at f0; nominal values as crosses'
+plot [join $lines {, }]
+"
 }
 
 # supply current against sample rate, from make rates
@@ -580,14 +617,14 @@ proc datasheet::abouts {} {
     return $abouts
 }
 
-# the rows of both modes must be in the run's table, which the section points to
-proc datasheet::mode_rows {table} {
+# the rows that a section points to must be in the run's table, those of both modes unless named
+proc datasheet::mode_rows {table {names {sync_settling sync_current sync_current_corners powerdown_current wake}}} {
     set abouts [abouts]
     set present {}
     foreach row [lrange [split [results::table $table] \n] 2 end] {
         lappend present [string trim [lindex [split $row |] 1]]
     }
-    foreach name {sync_settling sync_current sync_current_corners powerdown_current wake} {
+    foreach name $names {
         if {![dict exists $abouts $name]} {
             error "signoff/khaki_band.toml has no row $name"
         }
@@ -648,7 +685,8 @@ proc datasheet::modes {run} {
     append text "| low | the 2 trickle units | about 0.2 V lower |\n\n"
     append text "The stages and the references are biased in both states, so only the buffer's\n"
     append text "current follows sample. Every row of the characteristics table other than those of\n"
-    append text "these modes is held with sample tied high. At each rising edge of sample the gate\n"
+    append text "these modes and of the detector is held with sample tied high, and the detector's\n"
+    append text "rows are held with sample low. At each rising edge of sample the gate\n"
     append text "charge of the gated units lifts vbuf by about 27 mV at ss_cold, and the 50 nA bias\n"
     append text "diode takes this step off again, which is why sample must rise ahead of the\n"
     append text "acquisition.\n"
@@ -687,8 +725,8 @@ proc datasheet::modes {run} {
     append text "$high us of every period. The solid line is the current with sample tied high, and the\n"
     append text "dashed line is the limit of sync_current, which is held at 4 kS/s.\n\n"
     append text "With every code pin low (code 0) every bias branch stops. The DAC's legs carry no\n"
-    append text "code current, the idac offset, buffer and vref taps are switched off, and vbuf and\n"
-    append text "vgate are pulled to vdd, so the buffer is off whatever sample does. The supply\n"
+    append text "code current, the idac offset, buffer, vref and detector taps are switched off, and\n"
+    append text "vbuf and vgate are pulled to vdd, so the buffer is off whatever sample does. The supply\n"
     append text "current is then the powerdown_current row, reference current excluded. Leaving\n"
     append text "code 0 is a power-up of the references, so out must be ignored for the time of the\n"
     append text "wake row after the code pins change. That row was simulated from code 0 to code 2\n"
@@ -748,7 +786,8 @@ proc datasheet::quiet {run} {
     append text "The host may raise quiet in range L when the lower noise is worth the extra current,\n"
     append text "and must ignore out for the time of the quiet_switch row after each change of\n"
     append text "quiet. Every row of the characteristics table is held with quiet tied low except\n"
-    append text "the quiet rows, which hold the channel with quiet high and are repeated here.\n\n"
+    append text "the quiet rows, which hold the channel with quiet high and are repeated here, and\n"
+    append text "detect_blanking, which changes quiet.\n\n"
     append text "[quiet_table [file join $run spec table.md]]\n\n"
     append text "!\[input-referred noise, quiet low and high\](datasheet_noise_quiet.png)\n\n"
     append text "Input-referred noise density at range L code 8 and tt, with quiet low and high, from\n"
@@ -761,6 +800,274 @@ proc datasheet::quiet {run} {
     append text "range H code 8 and tt, f0 is\n"
     append text "[format %.1f [dict get $wrong f0]] Hz against [format %.1f $default] Hz with quiet low, and the peak gain\n"
     append text "is [format %.2f [dict get $wrong peak]] dB. These figures come from $misuse of [stamp $path].\n\n"
+    return $text
+}
+
+# the figures under each case line of a log, keyed by the case's words and values
+# A case line matches pattern, and its groups follow words, so a case reads "level 3" in messages.
+proc datasheet::cases {log pattern words names} {
+    set found {}
+    set label {}
+    foreach line [split [text::load $log] \n] {
+        set match [regexp -inline $pattern $line]
+        if {[llength $match]} {
+            set label [join [lmap word $words value [lrange $match 1 end] {list $word $value}]]
+            if {[dict exists $found $label]} {
+                error "$log gives $label more than once"
+            }
+            dict set found $label {}
+            continue
+        }
+        foreach name $names {
+            if {![regexp "^$name = (\\S*)\\s*\$" $line -> value]} {
+                continue
+            }
+            if {$label eq ""} {
+                error "$log gives $name = $value under no case"
+            }
+            if {[dict exists $found $label $name]} {
+                error "$log gives $name more than once at $label"
+            }
+            if {![regexp $rates::number $value]} {
+                error "$log gives '$value' as $name at $label"
+            }
+            dict set found $label $name $value
+        }
+    }
+    dict for {label figures} $found {
+        foreach name $names {
+            if {![dict exists $figures $name]} {
+                error "$log gives no $name at $label"
+            }
+        }
+    }
+    return $found
+}
+
+proc datasheet::nominal {level} {
+    expr {25 * ($level + 1)}
+}
+
+# threshold_mvpp of each case of the detthreshold testbench, keyed by range (0 or 1), code and level
+proc datasheet::thresholds {log} {
+    variable detect_cases
+    set found [cases $log {^range ([01]) code (\d+) level ([0-3]): } {range code level} threshold_mvpp]
+    set thresholds {}
+    foreach {band code level} $detect_cases {
+        set label "range $band code $code level $level"
+        if {![dict exists $found $label]} {
+            error "$log gives no threshold_mvpp at $label"
+        }
+        dict set thresholds $band $code $level [dict get $found $label threshold_mvpp]
+    }
+    if {[dict size $found] != [llength $detect_cases] / 3} {
+        error "$log gives a case other than those of the datasheet"
+    }
+    return $thresholds
+}
+
+# latency_ms and release_ms of levels 0 and 3 from the detlatency testbench
+proc datasheet::latencies {log} {
+    set found [cases $log {^level ([0-3]), burst } level {latency_ms release_ms}]
+    set latencies {}
+    foreach level {0 3} {
+        if {![dict exists $found "level $level"]} {
+            error "$log gives no latency_ms at level $level"
+        }
+        dict set latencies $level [dict get $found "level $level"]
+    }
+    if {[dict size $found] != 2} {
+        error "$log gives a level other than 0 and 3"
+    }
+    return $latencies
+}
+
+# blanking_ms of each window of each change of the detblanking testbench, in the order of the windows
+proc datasheet::blanking {log} {
+    variable changes
+    set found [cases $log {^change ([1-4]) at (\S+) s, detect high during the window: \S+$} {change at} blanking_ms]
+    set windows {}
+    dict for {label figures} $found {
+        dict lappend windows [lindex $label 1] [dict get $figures blanking_ms]
+    }
+    dict for {change names} $changes {
+        set given [expr {[dict exists $windows $change] ? [llength [dict get $windows $change]] : 0}]
+        if {$given < [llength $names]} {
+            error "$log gives no blanking_ms for [lindex $names $given] (change $change)"
+        }
+        if {$given > [llength $names]} {
+            error "$log gives more windows of change $change than the datasheet expects"
+        }
+    }
+    return $windows
+}
+
+# idd_na and watching_ua without a tone and with the tone of the lowest threshold, from the detsupply testbench
+proc datasheet::watching {log} {
+    set found [cases $log {^tone (\S+) V at the input, detect \S+ V on average$} tone {idd_na watching_ua}]
+    if {[dict size $found] != 2} {
+        error "$log does not give exactly two tones, none and then the lowest threshold's"
+    }
+    lassign [dict keys $found] silent tone
+    if {[lindex $silent 1] ne "0"} {
+        error "$log does not begin with the case without a tone"
+    }
+    return [dict create silent [dict get $found $silent] tone [dict get $found $tone]]
+}
+
+proc datasheet::threshold_table {run} {
+    variable corners
+    variable detect_cases
+    set found {}
+    foreach corner $corners {
+        dict set found $corner [thresholds [file join $run spec detthreshold $corner run.log]]
+    }
+    set lines [list "| Range and code | Level | Nominal | [join $corners { | }] |" "|---|---|---|[string repeat ---| [llength $corners]]"]
+    foreach {band code level} $detect_cases {
+        set row [lmap corner $corners {format %.1f [dict get $found $corner $band $code $level]}]
+        lappend lines "| [expr {$band ? "H" : "L"}] $code | $level | [nominal $level] | [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::latency_table {run} {
+    variable corners
+    set found {}
+    foreach corner $corners {
+        dict set found $corner [latencies [file join $run spec detlatency $corner run.log]]
+    }
+    set lines [list "| Level | Time | [join $corners { | }] |" "|---|---|[string repeat ---| [llength $corners]]"]
+    foreach level {0 3} {
+        foreach name {latency_ms release_ms} word {{latency (ms)} {release (ms)}} {
+            set row [lmap corner $corners {format %.2f [dict get $found $corner $level $name]}]
+            lappend lines "| $level | $word | [join $row { | }] |"
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::blanking_table {run} {
+    variable corners
+    variable changes
+    set found {}
+    foreach corner $corners {
+        dict set found $corner [blanking [file join $run spec detblanking $corner run.log]]
+    }
+    set lines [list "| Change | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
+    dict for {change names} $changes {
+        set index 0
+        foreach name $names {
+            set row [lmap corner $corners {format %.1f [lindex [dict get $found $corner $change] $index]}]
+            lappend lines "| $name | [join $row { | }] |"
+            incr index
+        }
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::watching_table {run} {
+    set found [watching [file join $run spec detsupply tt run.log]]
+    set lines {"| Input | Added by watch (nA) | Supply with watch high (uA) |" "|---|---|---|"}
+    foreach key {silent tone} input {idle {25 mVpp at out, at f0}} {
+        set figures [dict get $found $key]
+        lappend lines "| $input | [format %.1f [dict get $figures idd_na]] | [format %.3f [dict get $figures watching_ua]] |"
+    }
+    return [join $lines \n]
+}
+
+proc datasheet::detector {run} {
+    variable detect_rows
+    mode_rows [file join $run spec table.md] $detect_rows
+
+    append text "## Band-energy detector\n\n"
+    append text "The detector watches vo2, stage 2's output, and holds detect high while the band at\n"
+    append text "out carries a tone above a threshold that level0 and level1 select. It lets the host\n"
+    append text "stop its ADC and sleep until there is something to convert.\n\n"
+    append text "A pfet pair (w = 0.42 um, l = 5 um, 10 nA tail, wells tied to the tail) compares vo2\n"
+    append text "with a gate that a slow servo holds near vo2's DC level, and an nfet mirror forms\n"
+    append text "their signed difference current once. A class-AB rectifier passes each half of that\n"
+    append text "current into a near-minimum diode. Its pfet and nfet halves each idle near 26 pA,\n"
+    append text "set by a replica, so the rectifier has little dead zone at the zero crossings. Copies of\n"
+    append text "both halves charge a 5.9 pF MIM integrator, which a threshold current of nfet legs\n"
+    append text "discharges. A current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA\n"
+    append text "on its output, turns the integrator's crossing into a node at a rail, and that node\n"
+    append text "drives the output inverter. The threshold legs are 0.21 nA units, two of them always on, two behind\n"
+    append text "level0 and four behind level1. Hysteresis legs of half as much join them while\n"
+    append text "detect is low and are switched off while it is high, so detect falls at a lower\n"
+    append text "amplitude than it rises.\n\n"
+    append text "| level1 | level0 | Level | Threshold legs | Hysteresis legs | Nominal threshold at out (mVpp) |\n"
+    append text "|---|---|---|---|---|---|\n"
+    foreach level {0 1 2 3} {
+        append text "| [expr {$level >> 1}] | [expr {$level & 1}] | $level | [expr {2 * ($level + 1)}] |\
+            [expr {$level + 1}] | [nominal $level] |\n"
+    }
+    append text "\nThe servo copies each half of the rectified current at full size and divides it by\n"
+    append text "a hundred, through ten parallel units into ten in series, onto a 9.1 pF MIM\n"
+    append text "capacitor on the pair's second gate. Its corner lies under 25 Hz, a tenth of f0 at\n"
+    append text "range L code 2, so it nulls the offsets of the pair, the mirror and stage 2 and\n"
+    append text "leaves the band alone.\n\n"
+    append text "bias_dac feeds the detector from a tap of four of its pfet units, 1.68 nA at 27 C and\n"
+    append text "PTAT like iref. The tap passes the four parallel code switches and then an nfet gated\n"
+    append text "by watch into the detector's eight-unit nfet diode, whose gate is vdet. A static hold\n"
+    append text "gate is pulled high by a pfet gated by watch in parallel with four series pfets gated\n"
+    append text "by the code pins, and pulled low by an nfet gated by watch in series with four\n"
+    append text "parallel nfets gated by the code pins. While watch is low or at code 0 it holds the\n"
+    append text "integrator at vss, the servo's gate at vraw (vref's level ahead of its filter) and\n"
+    append text "the comparator's output at vdd,\n"
+    append text "so detect is low, and with its tap off the detector draws nothing. With watch tied\n"
+    append text "low the channel is the specification's. Every row of the characteristics table other than the\n"
+    append text "detector's own is held with watch tied low.\n\n"
+    append text "The host uses the detector as follows:\n\n"
+    append text "1. Set range, code, quiet, level0 and level1.\n"
+    append text "2. Raise watch.\n"
+    append text "3. Drive sample low, stop the ADC and sleep.\n"
+    append text "4. Take a rising edge of detect as the wake-up interrupt, ignoring edges within the\n"
+    append text "   blanking time of the last change (table below).\n"
+    append text "5. Pulse sample and convert as in the sample-synchronous mode.\n\n"
+    append text "A change of range or quiet either way, a change from code 0 and the rising edge of\n"
+    append text "watch each disturb vo2 or the detector's own state, so detect must be ignored for the\n"
+    append text "blanking time of that change. The detect_blanking row bounds every one of them.\n\n"
+    append text "The detector's rows are in the characteristics table above. They are the threshold\n"
+    append text "over its nominal value (detect_threshold), the latency and release after a tone at\n"
+    append text "twice the threshold (detect_latency, detect_release), detects in input noise and in\n"
+    append text "silence over mismatch samples (detect_false, detect_false_mismatch), the blanking\n"
+    append text "time (detect_blanking) and the added supply current (detect_current). The detector\n"
+    append text "is simulated from its schematic. Its layout and the model's detector come with the\n"
+    append text "macro later.\n\n"
+
+    append text "### Thresholds\n\n"
+    append text "Amplitude at out, in mVpp, of a tone at f0 above which detect rises, from the\n"
+    append text "detthreshold testbench of the khaki_band run above. Two tones of 1.05 and 1.15 times\n"
+    append text "the nominal threshold (1.1 and 1.25 in range H) are each watched from an empty\n"
+    append text "integrator, a line is fitted to the integrator's readings once a period, and the\n"
+    append text "threshold is the amplitude at which its slope would be zero. A steady tone above it\n"
+    append text "raises detect after a delay that grows without bound as the amplitude falls to it.\n\n"
+    append text "[threshold_table $run]\n\n"
+    append text "!\[detect threshold of each level\](datasheet_detect.png)\n\n"
+    append text "Threshold of each level at range L code 8 at the three corners, from the same runs,\n"
+    append text "with the nominal values as crosses.\n\n"
+
+    append text "### Latency and release\n\n"
+    append text "Time from the start of a burst at f0 of range L code 8, at twice the level's nominal\n"
+    append text "threshold, to the rise of detect (latency), and from the end of the burst to its fall\n"
+    append text "(release), from the detlatency testbench of the khaki_band run above.\n\n"
+    append text "[latency_table $run]\n\n"
+
+    append text "### Blanking\n\n"
+    append text "Time after each change, in ms, after which detect stays low with no tone at the\n"
+    append text "input, at code 2 and level 0, from the detblanking testbench of the khaki_band run\n"
+    append text "above. It is the last moment within 160 ms of the change at which detect is high, and\n"
+    append text "0 where detect stays low. The range and quiet changes are made from range L and quiet\n"
+    append text "low and back 160 ms later.\n\n"
+    append text "[blanking_table $run]\n\n"
+
+    append text "### Supply current\n\n"
+    append text "Supply current added by raising watch, and the whole channel's supply current with\n"
+    append text "watch high (the watching current), at range L code 8, level 0 and tt with sample low,\n"
+    append text "reference current excluded, from the detsupply testbench of the khaki_band run\n"
+    append text "above. Both are averaged from 10 ms to 30 ms after the start, once the servo has\n"
+    append text "followed the tone.\n\n"
+    append text "[watching_table $run]\n\n"
     return $text
 }
 
@@ -784,12 +1091,17 @@ proc datasheet::document {run core model example} {
     append text "whose centre frequency is N x 125 Hz in range L and N x 1 kHz in range H for a\n"
     append text "static code N from 2 to 15. Every time constant follows a bias current mirrored from\n"
     append text "the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source\n"
-    append text "follower drives the ADC's 4 pF sample capacitor. There is no logic.\n\n"
+    append text "follower drives the ADC's 4 pF sample capacitor. A band-energy detector on stage 2's\n"
+    append text "output raises detect while the band carries a tone above a selected threshold. The\n"
+    append text "filter and its bias have no logic. The detector has one static gate, driven by watch\n"
+    append text "and the code pins, and two inverters, and nothing is clocked.\n\n"
     append text "The figures come from the `signoff run signoff/khaki_band.toml` of [stamp $channel_report]\n"
     append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]) and the `signoff run signoff/c4_core.toml` of\n"
     append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]), both on commit $commit.\n"
     append text "The channel's figures simulate c4_core, bias_dac and the buffer from their drawn\n"
-    append text "layouts, extracted with their wiring capacitance. The model's records come from\n"
+    append text "layouts, extracted with their wiring capacitance, and the detector from its\n"
+    append text "schematic. The detector's layout and its part of the model come later, with the\n"
+    append text "macro. The model's records come from\n"
     append text "`make model` at each corner ([join $stamps {, }]).\n\n"
 
     append text "## Blocks\n\n[section $readme Blocks]\n\n"
@@ -806,8 +1118,10 @@ proc datasheet::document {run core model example} {
     append text "## Characteristics\n\n"
     append text "Each row is the specification's, with its worst figure over the corners, where it\n"
     append text "was found and the lowest and highest figures. Transistors means the whole channel\n"
-    append text "with c4_core extracted. The mismatch rows are the sigma over mean of 30 fixed-seed\n"
-    append text "samples at tt. Stretch rows are printed and gate nothing.\n\n"
+    append text "with c4_core, bias_dac and the buffer extracted and the detector from its schematic.\n"
+    append text "The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and\n"
+    append text "detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and\n"
+    append text "gate nothing.\n\n"
     append text "[characteristics [file join $run spec table.md] [file join $core spec table.md]]\n\n"
     append text "These items are open, and signoff/pending gives each reason.\n\n[pending]\n\n"
 
@@ -833,12 +1147,14 @@ proc datasheet::document {run core model example} {
 
     append text [modes $run]
     append text [quiet $run]
+    append text [detector $run]
 
     append text "## Behavioural model\n\n"
     append text "model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and\n"
-    append text "loaded into ngspice. It has the pins of the khaki_band subcircuit, sample and quiet\n"
-    append text "included, and reads code0 to code3, range, sample and quiet as CMOS levels. Each of\n"
-    append text "its two sections\n"
+    append text "loaded into ngspice. The model has no detector, so it lacks the pins watch, level0,\n"
+    append text "level1 and detect, and otherwise has the pins of the khaki_band subcircuit, sample\n"
+    append text "and quiet included. It reads code0 to code3, range, sample and quiet as CMOS levels.\n"
+    append text "Each of its two sections\n"
     append text "is the C4 transfer function\n\n"
     append text "    H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)\n\n"
     append text "from \"A Programmable Bandpass Array Using Floating-Gate Elements\", section 2,\n"
@@ -868,7 +1184,8 @@ proc datasheet::document {run core model example} {
     append text "    nkhaki in out code0 code1 code2 code3 range sample quiet iref vdd vss khaki_band_model\n\n"
     append text "The model testbench of the khaki_band run above compiles the model into its own run\n"
     append text "folder, makes the block runs afresh at each corner and compares the model with the\n"
-    append text "transistor channel at range L code 8, with quiet low and high.\n\n"
+    append text "transistor channel at range L code 8, with quiet low and high, and with watch tied\n"
+    append text "low.\n\n"
     append text "[agreement $run]\n\n"
     append text "The model is noiseless and draws no supply current. It keeps code 8's section\n"
     append text "shape at every code, so its peak gain does not follow the code, and its f0 does not\n"

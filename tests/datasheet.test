@@ -297,5 +297,244 @@ test mode-rows-missing {a run whose table lacks the wake row stops} -body {
     datasheet::mode_rows [file join $cases table_no_wake.md]
 } -returnCodes error -match glob -result {*has no row wake}
 
+test detect-thresholds {the threshold of every case, keyed by range, code and level} -body {
+    set found [datasheet::thresholds [file join $cases detthreshold.log]]
+    list [dict get $found 0 8 0] [dict get $found 0 8 3] [dict get $found 0 2 3] [dict get $found 1 15 0] \
+        [dict size [dict get $found 0 8]]
+} -result {24.1 98.6 103.4 23.7 4}
+
+test detect-thresholds-short {a log without one level at range L code 8 stops} -body {
+    datasheet::thresholds [file join $cases detthreshold_short.log]
+} -returnCodes error -match glob -result {*gives no threshold_mvpp at range 0 code 8 level 2}
+
+test detect-thresholds-garbled {a threshold of nan stops} -body {
+    datasheet::thresholds [file join $cases detthreshold_garbled.log]
+} -returnCodes error -match glob -result {*gives 'nan' as threshold_mvpp at range 1 code 15 level 0}
+
+test detect-thresholds-twice {a threshold printed twice for one case stops} -setup {
+    set text [text::load [file join $cases detthreshold.log]]
+    set path [makeFile [string map {"threshold_mvpp = 49.3\n" "threshold_mvpp = 49.3\nthreshold_mvpp = 51.2\n"} $text] twice.log]
+} -body {
+    datasheet::thresholds $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives threshold_mvpp more than once at range 0 code 8 level 1}
+
+test detect-thresholds-case-twice {a case run twice stops, since it cannot say which run it is} -setup {
+    set text [text::load [file join $cases detthreshold.log]]
+    set case "range 1 code 15 level 3: 0.15 Vpp at 0.05 V/ms, 0.22 Vpp at 0.05 V/ms\nthreshold_mvpp = 95.1\n"
+    set path [makeFile "$text$case" twice.log]
+} -body {
+    datasheet::thresholds $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives range 1 code 15 level 3 more than once}
+
+test detect-thresholds-meas {an ngspice meas line of the same name is not read} -setup {
+    set path [makeFile "range 0 code 8 level 0: 0.0375 Vpp at 0.05 V/ms, 0.055 Vpp at 0.05 V/ms\nthreshold_mvpp      =  2.410000e+01\n" meas.log]
+} -body {
+    datasheet::thresholds $path
+} -cleanup {
+    removeFile meas.log
+} -returnCodes error -match glob -result {*gives no threshold_mvpp at range 0 code 8 level 0}
+
+test detect-latencies {latency and release of levels 0 and 3} -body {
+    set found [datasheet::latencies [file join $cases detlatency.log]]
+    list [dict get $found 0 latency_ms] [dict get $found 0 release_ms] [dict get $found 3 latency_ms] \
+        [dict get $found 3 release_ms]
+} -result {2.4202 7.7442 1.29962 2.97496}
+
+test detect-latencies-short {a level without its release stops} -body {
+    datasheet::latencies [file join $cases detlatency_short.log]
+} -returnCodes error -match glob -result {*gives no release_ms at level 3}
+
+test detect-latencies-garbled {a latency printed without its figure stops} -body {
+    datasheet::latencies [file join $cases detlatency_garbled.log]
+} -returnCodes error -match glob -result {*gives '' as latency_ms at level 0}
+
+test detect-latencies-twice {a release printed twice for one level stops} -setup {
+    set text [text::load [file join $cases detlatency.log]]
+    set path [makeFile [string map {"release_ms = 7.7442\n" "release_ms = 7.7442\nrelease_ms = 7.9\n"} $text] twice.log]
+} -body {
+    datasheet::latencies $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives release_ms more than once at level 0}
+
+test detect-latencies-no-case {a figure before any level line stops} -setup {
+    set path [makeFile "latency_ms = 2.4\nlevel 0, burst  V at the input\nlatency_ms = 2.4\nrelease_ms = 7.7\n" early.log]
+} -body {
+    datasheet::latencies $path
+} -cleanup {
+    removeFile early.log
+} -returnCodes error -match glob -result {*gives latency_ms = 2.4 under no case}
+
+test detect-blanking {each change's windows in order} -body {
+    set found [datasheet::blanking [file join $cases detblanking.log]]
+    list [dict get $found 1] [dict get $found 2] [dict get $found 3] [dict get $found 4]
+} -result {{23.3785 40.4805} {81.5055 35.3893} 83.4472 0}
+
+test detect-blanking-short {a quiet change without its way back stops} -body {
+    datasheet::blanking [file join $cases detblanking_short.log]
+} -returnCodes error -match glob -result {*gives no blanking_ms for quiet high to low (change 2)}
+
+test detect-blanking-garbled {a blanking time of inf stops} -body {
+    datasheet::blanking [file join $cases detblanking_garbled.log]
+} -returnCodes error -match glob -result {*gives 'inf' as blanking_ms at change 3 at 0.001}
+
+test detect-blanking-twice {a window printed twice stops} -setup {
+    set text [text::load [file join $cases detblanking.log]]
+    set path [makeFile "$text\nchange 4 at 0.001 s, detect high during the window: 0\nblanking_ms = 0\n" twice.log]
+} -body {
+    datasheet::blanking $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives change 4 at 0.001 more than once}
+
+test detect-blanking-extra {a third window of a range change stops} -setup {
+    set text [text::load [file join $cases detblanking.log]]
+    set path [makeFile "$text\nchange 1 at 0.321 s, detect high during the window: 0\nblanking_ms = 0\n" extra.log]
+} -body {
+    datasheet::blanking $path
+} -cleanup {
+    removeFile extra.log
+} -returnCodes error -match glob -result {*gives more windows of change 1 than the datasheet expects}
+
+test detect-watching {the added and the watching current without and with a tone} -body {
+    datasheet::watching [file join $cases detsupply.log]
+} -result {silent {idd_na 15.833 watching_ua 0.223395} tone {idd_na 18.15 watching_ua 0.225725}}
+
+test detect-watching-short {a supply log without the tone stops} -body {
+    datasheet::watching [file join $cases detsupply_short.log]
+} -returnCodes error -match glob -result {*does not give exactly two tones*}
+
+test detect-watching-garbled {an added current of -nan stops} -body {
+    datasheet::watching [file join $cases detsupply_garbled.log]
+} -returnCodes error -match glob -result {*gives '-nan' as idd_na at tone 0.000197035}
+
+test detect-watching-twice {a watching current printed twice stops} -setup {
+    set text [text::load [file join $cases detsupply.log]]
+    set path [makeFile [string map {"watching_ua = 0.223395\n" "watching_ua = 0.223395\nwatching_ua = 0.2234\n"} $text] twice.log]
+} -body {
+    datasheet::watching $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*gives watching_ua more than once at tone 0}
+
+test detect-watching-order {a log that begins with the tone stops} -setup {
+    set path [makeFile "tone 0.0002 V at the input, detect 0 V on average\nidd_na = 18\nwatching_ua = 0.22\ntone 0 V at the input, detect 0 V on average\nidd_na = 15\nwatching_ua = 0.22\n" order.log]
+} -body {
+    datasheet::watching $path
+} -cleanup {
+    removeFile order.log
+} -returnCodes error -match glob -result {*does not begin with the case without a tone}
+
+# a run folder with the detector's logs at every corner, each corner's figures changed a little
+proc detector_run {run cases {skip {}}} {
+    foreach {bench file} {detthreshold detthreshold.log detlatency detlatency.log detblanking detblanking.log} {
+        foreach corner {tt ss_cold ff_hot} change {{} {24.1 21.6 2.4202 3.105 83.4472 97.25} {98.6 112.3 7.7442 6.12 23.3785 18.5}} {
+            if {"$bench $corner" eq $skip} {
+                continue
+            }
+            file mkdir [file join $run spec $bench $corner]
+            text::save [file join $run spec $bench $corner run.log] [string map $change [text::load [file join $cases $file]]]
+        }
+    }
+    file mkdir [file join $run spec detsupply tt]
+    file copy -force [file join $cases detsupply.log] [file join $run spec detsupply tt run.log]
+}
+
+test detect-threshold-table {one row per case and one column per corner, in mVpp to one place} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+} -body {
+    set lines [split [datasheet::threshold_table $run] \n]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 5] [lindex $lines 9]
+} -cleanup {
+    file delete -force $run
+} -result {10 {| Range and code | Level | Nominal | tt | ss_cold | ff_hot |} {| L 8 | 0 | 25 | 24.1 | 21.6 | 24.1 |} {| L 8 | 3 | 100 | 98.6 | 98.6 | 112.3 |} {| H 15 | 3 | 100 | 95.1 | 95.1 | 95.1 |}}
+
+test detect-latency-table {latency and release of each level at each corner} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+} -body {
+    lrange [split [datasheet::latency_table $run] \n] 2 end
+} -cleanup {
+    file delete -force $run
+} -result {{| 0 | latency (ms) | 2.42 | 3.10 | 2.42 |} {| 0 | release (ms) | 7.74 | 7.74 | 6.12 |} {| 3 | latency (ms) | 1.30 | 1.30 | 1.30 |} {| 3 | release (ms) | 2.97 | 2.97 | 2.97 |}}
+
+test detect-blanking-table {one row per change in the testbench's order} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+} -body {
+    lrange [split [datasheet::blanking_table $run] \n] 2 end
+} -cleanup {
+    file delete -force $run
+} -result {{| range L to H | 23.4 | 23.4 | 18.5 |} {| range H to L | 40.5 | 40.5 | 40.5 |} {| quiet low to high | 81.5 | 81.5 | 81.5 |} {| quiet high to low | 35.4 | 35.4 | 35.4 |} {| code 0 to 2 | 83.4 | 97.2 | 83.4 |} {| watch rising | 0.0 | 0.0 | 0.0 |}}
+
+test detect-blanking-table-corner {a corner without its detblanking run stops} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases {detblanking ss_cold}
+} -body {
+    datasheet::blanking_table $run
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {no file *detblanking*ss_cold*}
+
+test detect-watching-table {the added and the watching current at tt} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+} -body {
+    split [datasheet::watching_table $run] \n
+} -cleanup {
+    file delete -force $run
+} -result {{| Input | Added by watch (nA) | Supply with watch high (uA) |} |---|---|---| {| idle | 15.8 | 0.223 |} {| 25 mVpp at out, at f0 | 18.1 | 0.226 |}}
+
+test detect-section {the section gives the levels, the procedure and every table} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+    set rows {}
+    foreach name $datasheet::detect_rows {
+        lappend rows "| [dict get [datasheet::abouts] $name] | at most 1 | 0.5 |  | tt | 0.5 | 0.5 | met on the schematic |"
+    }
+    text::save [file join $run spec table.md] "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n[join $rows \n]\n"
+} -body {
+    set text [datasheet::detector $run]
+    list [string match "## Band-energy detector*" $text] [string match {*| 1 | 0 | 2 | 6 | 3 | 75 |*} $text] \
+        [string match "*\n5. Pulse sample*" $text] [string match {*| H 15 | 0 | 25 | 23.7 | 23.7 | 23.7 |*} $text] \
+        [string match {*| 3 | release (ms) | 2.97 |*} $text] [string match {*| watch rising | 0.0 |*} $text] \
+        [string match {*| idle | 15.8 | 0.223 |*} $text] [string match {*(datasheet_detect.png)*} $text]
+} -cleanup {
+    file delete -force $run
+} -result {1 1 1 1 1 1 1 1}
+
+test detect-section-rows {a run whose table lacks the detector's rows stops the section} -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+    file copy -force [file join $cases table_quiet.md] [file join $run spec table.md]
+} -body {
+    datasheet::detector $run
+} -cleanup {
+    file delete -force $run
+} -returnCodes error -match glob -result {*has no row detect_threshold}
+
+testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
+
+test detect-plot {the threshold plot is drawn from every corner's run} -constraints gnuplot -setup {
+    set run [file join $scratch run]
+    detector_run $run $cases
+    set folder [file join $scratch plot]
+    file mkdir $folder
+} -body {
+    datasheet::detect_plot $folder $run $folder "set terminal pngcairo size 640,400\nset termoption noenhanced\n"
+    list [file size [file join $folder datasheet_detect.png]] [text::load [file join $folder detect_ss_cold.txt]]
+} -cleanup {
+    file delete -force $run $folder
+} -match glob -result {[1-9]* {0 21.6
+1 49.3
+2 73.8
+3 98.6
+}}
+
 cleanupTests
 file delete -force $scratch

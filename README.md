@@ -7,10 +7,16 @@ are cascaded into a fourth-order band-pass. Every time constant has the form
 tau = C*UT/(kappa*I), and all bias currents are mirrored from the host's
 PTAT reference, so UT cancels and the centre frequency f0 is set by
 capacitor ratios, mirror ratios and a static 4-bit code. A pfet source
-follower drives the ADC's 4 pF sample capacitor.
+follower drives the ADC's 4 pF sample capacitor, and a band-energy detector on
+stage 2's output raises detect when the band carries a tone, so the host can
+sleep until then.
 
 ```
- in ──► c4_stage1 ──vo1──► c4_stage2 ──vo2──► buffer ──► out (to the ADC, 4 pF)
+                                           ┌──► detector ──► detect
+                                           │       ▲    ▲
+                                           │       │    └── watch, level0, level1
+                                           │       └── vdet, from bias_dac
+ in ──► c4_stage1 ──vo1──► c4_stage2 ──vo2─┴► buffer ──► out (to the ADC, 4 pF)
           ▲   ▲              ▲   ▲                ▲  ▲
           └───┴─ bias_mirror ┴───┘ ◄── range      │  └── sample
                    ▲ idac, vref, vref1, vref2     │
@@ -18,13 +24,13 @@ follower drives the ADC's 4 pF sample capacitor.
  code0..3 ─┘                                        c4_core = both stages + bias_mirror
 ```
 
-Range L gives f0 = N x 125 Hz and range H gives f0 = N x 1 kHz, for N = 2
-to 15. There is no logic. The code pins gate nfet switches in the DAC, so
-idac is N code units in both ranges. Each OTA is split into an L segment,
-always biased, and an H segment with seven times its pair's W/L, which the
-range pin biases through nfet switches in bias_mirror. Every input pair so
-runs near the 10 to 100 nA per W/L window where pfet_01v8's gm/Id is
-flattest, and within it except at the end codes at the ends of the
+Range L gives f0 = N x 125 Hz and range H gives f0 = N x 1 kHz, for N = 2 to
+15. The filter and its bias have no logic. The code pins gate nfet switches
+in the DAC, so idac is N code units in both ranges. Each OTA is split into
+an L segment, always biased, and an H segment with seven times its pair's
+W/L, which the range pin biases through nfet switches in bias_mirror. Every
+input pair so runs near the 10 to 100 nA per W/L window where pfet_01v8's
+gm/Id is flattest, and within it except at the end codes at the ends of the
 temperature range (up to 11% below and 14% above, listed as density_window
 in signoff/pending). In range L each H diode is pulled to vdd and each H
 tail is clamped to vss, so the H segments are off.
@@ -53,6 +59,29 @@ Tied low, the channel is the default one. The quiet pin must be low in range H,
 where it joins the cell's capacitors unbiased and lowers f0 to about a third of
 its target (the datasheet gives the figures). With quiet low the cell's
 capacitors still load in, so the input sees about 30 pF in both modes.
+
+The band-energy detector (ip/detector.sp) watches vo2 while watch is high. A
+small pfet pair compares vo2 with a gate that a slow servo holds near vo2's DC
+level, and an nfet mirror forms the signed current. A class-AB rectifier, whose
+halves idle near 26 pA from a replica, passes each half of it into a 5.9 pF
+integrator, where it meets a threshold current of nfet legs that level0 and
+level1 switch in. A current-starved inverter with a weak latch on its output
+turns the integrator's crossing into the rail-to-rail node that drives detect.
+Hysteresis legs of half as much are switched off while detect is high. The servo takes a hundredth of
+each half onto 9.1 pF, so it nulls the offsets of the pair, its mirror and
+stage 2 with a corner under 25 Hz, below the band of every code. The detector
+runs on vdet, a 1.68 nA tap of bias_dac behind the code switches and an nfet
+gated by watch. A static hold gate of watch and the code pins holds the
+integrator at vss, the servo at vraw (vref's level ahead of its filter) and
+detect low while watch is low or at code 0. Tied low, watch leaves the channel the specification's and the detector
+draws nothing. The detector is simulated from its schematic, and its layout and
+its part of the model will come with the macro.
+
+A host that waits for a tone sets range, code, quiet and the level, raises
+watch, lowers sample, stops the ADC and sleeps. A rising edge of detect wakes
+it, and it then pulses sample and converts as in the sample-synchronous mode.
+After a change of range or quiet, a change from code 0 or a rising edge of
+watch, detect must be ignored for the time of the detect_blanking row.
 
 The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every row with
 its worst figure, the main curves, the behavioural model and the firmware
@@ -113,6 +142,9 @@ capacitance. Rows not met are listed with their reasons in signoff/pending.
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
 | sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
 | quiet | input | CMOS level, used in range L only, where high switches stage 1's quiet cell in. Tied low, the channel is the default one |
+| watch | input | CMOS level, high runs the detector. Tied low, the channel is the specification's and the detector draws nothing |
+| level0, level1 | input | static CMOS levels that select the detector's threshold, 25, 50, 75 or 100 mVpp at out for level1 level0 = 00, 01, 10 or 11 |
+| detect | output | CMOS level, high while the band at out carries a tone above the threshold, and low whenever watch is low or at code 0 |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
@@ -120,8 +152,10 @@ The inner nets are idac (the DAC current into the bias mirror), vref (about
 0.35 V, for the feedback pairs), vref1 and vref2 (separately filtered
 copies for the forward pairs of stage 1 and stage 2, which amplify their
 reference like the signal), vbuf (gate of the buffer's trickle units and of its
-bias diode), vgate (gate of the buffer's gated units) and vo2 (stage 2's
-output).
+bias diode), vgate (gate of the buffer's gated units), vdet (gate of the
+detector's bias diode, fed by bias_dac's detector tap), vraw (vref's diode
+node ahead of its filter, at which the detector's servo is held) and vo2 (stage 2's
+output, which the buffer and the detector share).
 
 The ADC must precharge its sample capacitor to vdd before each
 acquisition. The follower then discharges it within the 2 us acquisition,
@@ -137,7 +171,8 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0; drawn by layout/bias_dac.tcl |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
+| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Use
@@ -164,9 +199,9 @@ simulates every testbench under benches/ at the corners of
 signoff/khaki_band.limits.toml, which is a copy of the specification's
 locked rows, and holds each figure to its limit. c4_core, bias_dac and the
 buffer are simulated there from their drawn layouts, extracted with their
-wiring capacitance by Magic. Each block has its own configuration, which
-checks the drawn block itself (DRC, LVS, extraction) and one row on the
-extracted block alone: the core's peak gain (signoff/c4_core.toml), each
+wiring capacitance by Magic, and the detector from its schematic. Each block
+has its own configuration, which checks the drawn block itself (DRC, LVS,
+extraction) and one row on the extracted block alone: the core's peak gain (signoff/c4_core.toml), each
 step of idac over the mean step (dac_steps, signoff/bias_dac.toml) and the
 ADC sample error of the buffer alone (buffer_settling, signoff/buffer.toml). Only a
 last line of `SIGNOFF PASS` means a configuration is signed off.
@@ -179,12 +214,14 @@ model/khaki_band.va into its own run folder, makes the block runs of
 bias_dac, c4_core and the whole channel at code 0 afresh, writes the model's
 parameters into its own run folder, and simulates the model and the
 transistor channel side by side at range L code 8, with quiet low and high. Nothing is shared with
-other testbenches or kept between runs.
+other testbenches or kept between runs. The model has no detector and lacks the pins watch,
+level0, level1 and detect, so the channel beside it runs with watch tied low.
 
-Seven faults are planted in copies of the project by the sign-off runs, and
+Eight faults are planted in copies of the project by the sign-off runs, and
 each must make a check fail that passes without it. Those on bias_dac and the
 buffer patch the schematic and the layout script alike and redraw the block,
-because the channel's rows simulate the extracted blocks.
+because the channel's rows simulate the extracted blocks. The detector's fault
+patches its schematic alone, from which it is simulated.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -193,6 +230,7 @@ because the channel's rows simulate the extracted blocks.
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
 | tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
+| tests/faults/open_servo.patch | the servo side of the detector's pair is tied to vraw, the reference level, so nothing nulls the offsets of the pair, the mirror and stage 2 | detect_false_mismatch, signoff/khaki_band.toml |
 | tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet, signoff/khaki_band.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
