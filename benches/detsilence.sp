@@ -32,8 +32,9 @@ while k < length(high)
   let count = count + (high[k] gt high[k - 1])
   let k = k + 1
 end
-let offset_mv = (v(xkhaki.xdetector.vservo)[0] - v(xkhaki.vo2)[0]) * 1e3
-echo "servo gate $&offset_mv mV from vo2"
+* the servo's gate against vo2 shows each sample's offset, which the servo has nulled
+let servo_offset_mv = (v(xkhaki.xdetector.vservo)[0] - v(xkhaki.vo2)[0]) * 1e3
+echo "servo_offset_mv = $&servo_offset_mv"
 echo "false_detects = $&count"
 .endc
 .end

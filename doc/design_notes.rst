@@ -1158,3 +1158,14 @@ bias_dac's vref diode node ahead of the pseudo-resistor, which is at vref's DC
 level and sees no signal. f0 is 956.8 Hz with watch low and 956.3 Hz with
 watch high (AC of the whole channel, all blocks but the detector extracted).
 bias_dac has vraw as a port for it.
+
+Whole-run time-outs and a mismatch row without an analog figure
+---------------------------------------------------------------
+
+The first whole run with the detector stopped the channel testbench at tt and
+ss_cold at its 20-minute limit, because model runs beside it held several
+cores and the testbench needs about 18 minutes on a loaded machine. Its limit
+is 30 minutes. The same run refused detect_false_mismatch, because all 30
+samples printed the same count and nothing showed that mismatch acted. The
+silence testbench now also prints the servo's gate against vo2 in each
+sample (servo_offset_mv).
