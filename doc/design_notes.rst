@@ -1079,9 +1079,9 @@ slope is zero. The readings stop when detect rises. The tones sit at 1.05
 and 1.15 times the nominal in range L, so that at range L code 2 level 3 the
 integrator is read at least twice before detect rises, and at 1.1 and 1.25 in
 range H, where 1.3 and 1.6 read range H code 15 level 3 at 0.66 of the nominal
-at tt, because the pair's tanh bends the slope at those amplitudes. In scratch
-runs of the final netlist the thresholds came to 0.75 to 0.95 of the nominal
-at range L and 0.76 to 0.80 at range H code 15, over the three corners.
+at tt, because the pair's tanh bends the slope at those amplitudes. The
+clean-clone CI run of ec38420 gave 0.742 to 0.939 of the nominal over every
+level, range and corner.
 
 The level legs were sized from a ramp of the detector alone, which reads high
 at the ramp rate used, so every threshold sits under its nominal.

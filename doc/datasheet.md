@@ -8,14 +8,19 @@ coupled current conveyor (C4) stages in subthreshold form a fourth-order band-pa
 whose centre frequency is N x 125 Hz in range L and N x 1 kHz in range H for a
 static code N from 2 to 15. Every time constant follows a bias current mirrored from
 the host's PTAT reference, so the thermal voltage cancels in f0. A pfet source
-follower drives the ADC's 4 pF sample capacitor. There is no logic.
+follower drives the ADC's 4 pF sample capacitor. A band-energy detector on stage 2's
+output raises detect while the band carries a tone above a selected threshold. The
+filter and its bias have no logic. The detector has one static gate, driven by watch
+and the code pins, and two inverters, and nothing is clocked.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-23 23:39 UTC
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-24 07:19 UTC
 (verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-23 22:45 UTC (verdict SIGNOFF PASS), both on commit b18d7a2.
+2026-12-24 06:15 UTC (verdict SIGNOFF PASS), both on commit 16de19d.
 The channel's figures simulate c4_core, bias_dac and the buffer from their drawn
-layouts, extracted with their wiring capacitance. The model's records come from
-`make model` at each corner (tt 2026-12-23 23:22 UTC, ss_cold 2026-12-23 23:25 UTC, ff_hot 2026-12-23 23:22 UTC).
+layouts, extracted with their wiring capacitance, and the detector from its
+schematic. The detector's layout and its part of the model come later, with the
+macro. The model's records come from
+`make model` at each corner (tt 2026-12-24 06:20 UTC, ss_cold 2026-12-24 06:22 UTC, ff_hot 2026-12-24 06:19 UTC).
 
 ## Blocks
 
@@ -26,7 +31,8 @@ layouts, extracted with their wiring capacitance. The model's records come from
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
-| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0; drawn by layout/bias_dac.tcl |
+| bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
+| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Pins
@@ -39,6 +45,9 @@ layouts, extracted with their wiring capacitance. The model's records come from
 | range | input | low selects L (N x 125 Hz), high selects H (N x 1 kHz) |
 | sample | input | CMOS level, high biases the buffer fully and low leaves it at its trickle; tied high, the channel is the specification's |
 | quiet | input | CMOS level, used in range L only, where high switches stage 1's quiet cell in. Tied low, the channel is the default one |
+| watch | input | CMOS level, high runs the detector. Tied low, the channel is the specification's and the detector draws nothing |
+| level0, level1 | input | static CMOS levels that select the detector's threshold, 25, 50, 75 or 100 mVpp at out for level1 level0 = 00, 01, 10 or 11 |
+| detect | output | CMOS level, high while the band at out carries a tone above the threshold, and low whenever watch is low or at code 0 |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
 
@@ -60,54 +69,63 @@ Every row is held at these corners.
 
 Each row is the specification's, with its worst figure over the corners, where it
 was found and the lowest and highest figures. Transistors means the whole channel
-with c4_core extracted. The mismatch rows are the sigma over mean of 30 fixed-seed
-samples at tt. Stretch rows are printed and gate nothing.
+with c4_core, bias_dac and the buffer extracted and the detector from its schematic.
+The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and
+detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and
+gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.8278 |  | ss_cold | 0.8278 | 1.1679 | transistors | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.8274 |  | ss_cold | 0.8274 | 1.1672 | transistors | met |
 | f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0663 |  | ff_hot | 1.0663 | 1.5199 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.037 | dB | ff_hot | 35.037 | 36.302 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.036 | dB | ff_hot | 35.036 | 36.301 | transistors | met |
 | input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | met |
 | input-referred noise, stretch goal | at most 18 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met |
-| THD, stretch goal | at most -40 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.027264 |  | tt, sigma/mean of 30 samples | 0.027264 | 0.027264 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.024584 |  | tt, sigma/mean of 30 samples | 0.024584 | 0.024584 | transistors | met |
-| supply current at range H code 15, reference current excluded | at most 3 | 2.9487 | uA | tt | 2.9487 | 2.9487 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.096 | dB | tt | 36.096 | 36.096 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.096 | dB | tt | 36.096 | 36.224 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.2402 | LSB | ss_cold | 0.013653 | 0.2402 | transistors | met |
-| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.933 | deg | ff_hot | 79.933 | 121.97 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.050004 | % | ff_hot | 0.0080446 | 0.050004 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.557 | ms | ss_cold | 31.955 | 79.557 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.08 | ms | ss_cold | 1.4194 | 110.08 | transistors | met |
-| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.21156 | LSB | ss_cold | 0.00082125 | 0.21156 | transistors | met |
-| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32282 | uA | tt | 0.32282 | 0.32282 | transistors | met |
-| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38213 | uA | ff_hot | 0.27925 | 0.38213 | transistors | met |
-| supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32282 | uA | tt | 0.32282 | 0.32282 | transistors | missed (stretch) |
-| supply current at code 0, reference current excluded | at most 30 | 1.5113 | nA | ff_hot | 0.62977 | 1.5113 | transistors | met |
-| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 64.242 | ms | ss_cold | 35.197 | 64.242 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met |
+| THD, stretch goal | at most -40 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.021905 |  | tt, sigma/mean of 30 samples | 0.021905 | 0.021905 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.019548 |  | tt, sigma/mean of 30 samples | 0.019548 | 0.019548 | transistors | met |
+| supply current at range H code 15, reference current excluded | at most 3 | 2.949 | uA | tt | 2.949 | 2.949 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.095 | dB | tt | 36.095 | 36.095 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.095 | dB | tt | 36.095 | 36.227 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.24273 | LSB | ss_cold | 0.015929 | 0.24273 | transistors | met |
+| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.766 | deg | ff_hot | 79.766 | 121.87 | transistors | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.1119 | % | ff_hot | 0.033607 | 0.1119 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.65 | ms | ss_cold | 31.862 | 79.65 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.03 | ms | ss_cold | 1.4194 | 110.03 | transistors | met |
+| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.21059 | LSB | ss_cold | 0.0003228 | 0.21059 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32307 | uA | tt | 0.32307 | 0.32307 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38639 | uA | ff_hot | 0.27943 | 0.38639 | transistors | met |
+| supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32307 | uA | tt | 0.32307 | 0.32307 | transistors | missed (stretch) |
+| supply current at code 0, reference current excluded | at most 30 | 5.8178 | nA | ff_hot | 0.81615 | 5.8178 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 63.965 | ms | ss_cold | 34.989 | 63.965 | transistors | met |
 | input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot | 14.835 | 16.633 | transistors | met |
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1789 |  | ff_hot | 0.82442 | 1.1789 | transistors | met |
-| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.5141 | transistors | met |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.434 | dB | ff_hot | 36.434 | 38.211 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.921 | dB | ss_cold | -38.132 | -36.921 | transistors | met |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.805 | ms | ss_cold | 34.26 | 75.805 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035253 |  | tt, sigma/mean of 30 samples | 0.035253 | 0.035253 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.032806 |  | tt, sigma/mean of 30 samples | 0.032806 | 0.032806 | transistors | met |
-| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.258 | dB | ss_cold | -41.782 | -41.258 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.921 | dB | ss_cold | -38.132 | -36.921 | transistors | met |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1785 |  | ff_hot | 0.8242 | 1.1785 | transistors | met |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.514 | transistors | met |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.438 | dB | ff_hot | 36.438 | 38.216 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.752 | dB | ss_cold | -37.921 | -36.752 | transistors | met |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.855 | ms | ss_cold | 34.21 | 75.855 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027347 |  | tt, sigma/mean of 30 samples | 0.027347 | 0.027347 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.027013 |  | tt, sigma/mean of 30 samples | 0.027013 | 0.027013 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.752 | dB | ss_cold | -37.921 | -36.752 | transistors | met |
+| out amplitude at f0 above which detect rises, where the integrator's mean slope between two tones crosses zero, over the level's nominal (25, 50, 75 and 100 mVpp for levels 0 to 3), range L code 8 every level, range L code 2 and range H code 15 levels 0 and 3 | at least 0.7, at most 1.4 | 0.74193 |  | ss_cold | 0.74193 | 0.93901 | transistors | met |
+| detect high after a tone at twice the level's nominal threshold starts, range L code 8, levels 0 and 3 | at most 20 | 8.8987 | ms | ff_hot | 3.0162 | 8.8987 | transistors | met |
+| detect low after that tone stops | at most 50 | 27.574 | ms | ss_cold | 6.9137 | 27.574 | transistors | met |
+| detects in 200 ms of seeded input noise at twice the worst noise figure (59.1 uV rms from 500 Hz to 2 kHz), range L code 8, level 0 | at most 0 | 0 |  | tt | 0 | 0 | transistors | met |
+| detects in silence with watch high, range L code 8, level 0, over fixed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | transistors | met |
+| detect low again with no tone after a change of range either way, of quiet either way, from code 0 to code 2, and after watch rises, code 2, level 0 | at most 150 | 104.46 | ms | ss_cold | 0 | 104.46 | transistors | met |
+| supply added by raising watch, range L code 8, level 0, sample low, with no tone and with a tone of 25 mVpp at out, from a transient | at most 30 | 18.094 | nA | tt | 15.631 | 18.094 | transistors | met |
 | peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.473 | dB | tt | 36.473 | 36.483 | c4_core alone, extracted | met |
 
 These items are open, and signoff/pending gives each reason.
 
 | Item | Reason |
 |---|---|
-| noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.6 uV with quiet low (extracted core) against 18 uV; with quiet high the channel meets it (noise_quiet, 14.9 to 16.7 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
+| noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.5 uV with quiet low against 18 uV (whole run of b18d7a2, every block extracted); with quiet high the channel meets it (noise_quiet, 14.8 to 16.6 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
-| ci_time | the whole CI run takes about 47 minutes on 8 cores (make test on commit 85d0094: 44.5 minutes), against the 25 minutes aimed at for this step; the quiet cell more than doubles stage 1's devices, so every transient of the channel is slower (sync alone takes about 14 minutes a corner), and the f0map, noise, thd, mismatch and current testbenches now also run quiet mode. Shortening the testbenches was not attempted |
-| sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws about 0.33 uA at 4 kS/s with a 20 us lead (scratch syncsupply at tt). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
+| ci_time | the whole CI run took 52 minutes on 8 cores against the 40 minutes asked (45 once the detector is in): bash .ci/run on a clean clone of d2a9bfd exited 0 after 3107 s, of which the channel's rows took 1970 s and its five faults 856 s. sync and f0map now save only the nets they read, sync stops after its last read with a 400 ns largest step, and f0map solves with KLU, which cut each by about 30% of one core's time at tt with every figure within 0.003 LSB or 1e-4 dB. channel and settle could not be shortened without moving a figure, and the detector adds seven testbenches at every corner and a fault |
+| sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws 0.323 uA at 4 kS/s with a 20 us lead (whole run of b18d7a2, every block extracted). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA, scratch runs with schematic bias_dac and buffer); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
 
 ## Typical curves
 
@@ -152,7 +170,8 @@ a low level holds vgate at vdd, so the gated units conduct only while sample is 
 
 The stages and the references are biased in both states, so only the buffer's
 current follows sample. Every row of the characteristics table other than those of
-these modes is held with sample tied high. At each rising edge of sample the gate
+these modes and of the detector is held with sample tied high, and the detector's
+rows are held with sample low. At each rising edge of sample the gate
 charge of the gated units lifts vbuf by about 27 mV at ss_cold, and the 50 nA bias
 diode takes this step off again, which is why sample must rise ahead of the
 acquisition.
@@ -183,9 +202,9 @@ allow for it.
 
 | Range and code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| L 2 | 0.04 | -2.14 | 1.36 |
-| L 8 | -0.31 | -2.41 | 0.93 |
-| H 15 | -2.26 | -4.20 | -1.19 |
+| L 2 | 0.05 | -2.14 | 1.37 |
+| L 8 | -0.30 | -2.40 | 0.94 |
+| H 15 | -2.24 | -4.18 | -1.18 |
 
 Supply current at range L code 8 with sample pulsed at 4 kS/s at each corner, from
 the syncsupply testbench of the khaki_band run above (the rows sync_current and
@@ -193,21 +212,21 @@ sync_current_corners, reference current excluded):
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Supply at 4 kS/s (uA) | 0.323 | 0.279 | 0.382 |
+| Supply at 4 kS/s (uA) | 0.323 | 0.279 | 0.386 |
 
 ![supply current against sample rate](datasheet_rates.png)
 
 Supply current at range L code 8 with the input idle, against the sample rate, with
 sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
-2026-12-23 23:12 UTC), which simulates the whole channel at tt with the schematic core
+2026-12-24 06:18 UTC), which simulates the whole channel at tt with the schematic core
 and averages the current over four whole periods after two, with the reference
 current excluded. The current rises with the rate because the gated units run for
 22 us of every period. The solid line is the current with sample tied high, and the
 dashed line is the limit of sync_current, which is held at 4 kS/s.
 
 With every code pin low (code 0) every bias branch stops. The DAC's legs carry no
-code current, the idac offset, buffer and vref taps are switched off, and vbuf and
-vgate are pulled to vdd, so the buffer is off whatever sample does. The supply
+code current, the idac offset, buffer, vref and detector taps are switched off, and
+vbuf and vgate are pulled to vdd, so the buffer is off whatever sample does. The supply
 current is then the powerdown_current row, reference current excluded. Leaving
 code 0 is a power-up of the references, so out must be ignored for the time of the
 wake row after the code pins change. That row was simulated from code 0 to code 2
@@ -236,19 +255,20 @@ with the input idle and the reference current excluded.
 The host may raise quiet in range L when the lower noise is worth the extra current,
 and must ignore out for the time of the quiet_switch row after each change of
 quiet. Every row of the characteristics table is held with quiet tied low except
-the quiet rows, which hold the channel with quiet high and are repeated here.
+the quiet rows, which hold the channel with quiet high and are repeated here, and
+detect_blanking, which changes quiet.
 
 | Row | Limit | Worst | Unit | Corner |
 |---|---|---|---|---|
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1789 |  | ff_hot |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1785 |  | ff_hot |
 | f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.434 | dB | ff_hot |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.438 | dB | ff_hot |
 | input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.921 | dB | ss_cold |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.921 | dB | ss_cold |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.035253 |  | tt, sigma/mean of 30 samples |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.032806 |  | tt, sigma/mean of 30 samples |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.805 | ms | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.752 | dB | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.752 | dB | ss_cold |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027347 |  | tt, sigma/mean of 30 samples |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.027013 |  | tt, sigma/mean of 30 samples |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.855 | ms | ss_cold |
 
 ![input-referred noise, quiet low and high](datasheet_noise_quiet.png)
 
@@ -262,15 +282,149 @@ The quiet pin is a range-L pin and must be held low in range H. There the cell's
 plate switches still join its capacitors to stage 1, while the switch in the quiet
 tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at
 range H code 8 and tt, f0 is
-2680.1 Hz against 7753.0 Hz with quiet low, and the peak gain
-is 26.30 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-23 22:53 UTC.
+2681.4 Hz against 7748.4 Hz with quiet low, and the peak gain
+is 26.30 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-24 06:24 UTC.
+
+## Band-energy detector
+
+The detector watches vo2, stage 2's output, and holds detect high while the band at
+out carries a tone above a threshold that level0 and level1 select. It lets the host
+stop its ADC and sleep until there is something to convert.
+
+A pfet pair (w = 0.42 um, l = 5 um, 10 nA tail, wells tied to the tail) compares vo2
+with a gate that a slow servo holds near vo2's DC level, and an nfet mirror forms
+their signed difference current once. A class-AB rectifier passes each half of that
+current into a near-minimum diode. Its pfet and nfet halves each idle near 26 pA,
+set by a replica, so the rectifier has little dead zone at the zero crossings. Copies of
+both halves charge a 5.9 pF MIM integrator, which a threshold current of nfet legs
+discharges. A current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA
+on its output, turns the integrator's crossing into a node at a rail, and that node
+drives the output inverter. The threshold legs are 0.21 nA units, two of them always on, two behind
+level0 and four behind level1. Hysteresis legs of half as much join them while
+detect is low and are switched off while it is high, so detect falls at a lower
+amplitude than it rises.
+
+| level1 | level0 | Level | Threshold legs | Hysteresis legs | Nominal threshold at out (mVpp) |
+|---|---|---|---|---|---|
+| 0 | 0 | 0 | 2 | 1 | 25 |
+| 0 | 1 | 1 | 4 | 2 | 50 |
+| 1 | 0 | 2 | 6 | 3 | 75 |
+| 1 | 1 | 3 | 8 | 4 | 100 |
+
+The servo copies each half of the rectified current at full size and divides it by
+a hundred, through ten parallel units into ten in series, onto a 9.1 pF MIM
+capacitor on the pair's second gate. Its corner lies under 25 Hz, a tenth of f0 at
+range L code 2, so it nulls the offsets of the pair, the mirror and stage 2 and
+leaves the band alone.
+
+bias_dac feeds the detector from a tap of four of its pfet units, 1.68 nA at 27 C and
+PTAT like iref. The tap passes the four parallel code switches and then an nfet gated
+by watch into the detector's eight-unit nfet diode, whose gate is vdet. A static hold
+gate is pulled high by a pfet gated by watch in parallel with four series pfets gated
+by the code pins, and pulled low by an nfet gated by watch in series with four
+parallel nfets gated by the code pins. While watch is low or at code 0 it holds the
+integrator at vss, the servo's gate at vraw (vref's level ahead of its filter) and
+the comparator's output at vdd,
+so detect is low, and with its tap off the detector draws nothing. With watch tied
+low the channel is the specification's. Every row of the characteristics table other than the
+detector's own is held with watch tied low.
+
+The host uses the detector as follows:
+
+1. Set range, code, quiet, level0 and level1.
+2. Raise watch.
+3. Drive sample low, stop the ADC and sleep.
+4. Take a rising edge of detect as the wake-up interrupt, ignoring edges within the
+   blanking time of the last change (table below).
+5. Pulse sample and convert as in the sample-synchronous mode.
+
+A change of range or quiet either way, a change from code 0 and the rising edge of
+watch each disturb vo2 or the detector's own state, so detect must be ignored for the
+blanking time of that change. The detect_blanking row bounds every one of them.
+
+The detector's rows are in the characteristics table above. They are the threshold
+over its nominal value (detect_threshold), the latency and release after a tone at
+twice the threshold (detect_latency, detect_release), detects in input noise and in
+silence over mismatch samples (detect_false, detect_false_mismatch), the blanking
+time (detect_blanking) and the added supply current (detect_current). The detector
+is simulated from its schematic. Its layout and the model's detector come with the
+macro later.
+
+### Thresholds
+
+Amplitude at out, in mVpp, of a tone at f0 above which detect rises, from the
+detthreshold testbench of the khaki_band run above. Two tones of 1.05 and 1.15 times
+the nominal threshold (1.1 and 1.25 in range H) are each watched from an empty
+integrator, a line is fitted to the integrator's readings once a period, and the
+threshold is the amplitude at which its slope would be zero. A steady tone above it
+raises detect after a delay that grows without bound as the amplitude falls to it.
+
+| Range and code | Level | Nominal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|
+| L 8 | 0 | 25 | 19.6 | 20.2 | 20.1 |
+| L 8 | 1 | 50 | 41.5 | 41.9 | 42.5 |
+| L 8 | 2 | 75 | 62.3 | 61.9 | 65.2 |
+| L 8 | 3 | 100 | 85.1 | 81.7 | 81.4 |
+| L 2 | 0 | 25 | 18.8 | 19.9 | 20.9 |
+| L 2 | 3 | 100 | 87.6 | 74.2 | 93.9 |
+| H 15 | 0 | 25 | 19.4 | 19.6 | 19.9 |
+| H 15 | 3 | 100 | 75.7 | 78.9 | 77.1 |
+
+![detect threshold of each level](datasheet_detect.png)
+
+Threshold of each level at range L code 8 at the three corners, from the same runs,
+with the nominal values as crosses.
+
+### Latency and release
+
+Time from the start of a burst at f0 of range L code 8, at twice the level's nominal
+threshold, to the rise of detect (latency), and from the end of the burst to its fall
+(release), from the detlatency testbench of the khaki_band run above.
+
+| Level | Time | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | latency (ms) | 8.62 | 8.12 | 8.90 |
+| 0 | release (ms) | 26.09 | 27.57 | 21.98 |
+| 3 | latency (ms) | 3.04 | 3.20 | 3.02 |
+| 3 | release (ms) | 8.95 | 10.18 | 6.91 |
+
+### Blanking
+
+Time after each change, in ms, after which detect stays low with no tone at the
+input, at code 2 and level 0, from the detblanking testbench of the khaki_band run
+above. It is the last moment within 160 ms of the change at which detect is high, and
+0 where detect stays low. The range and quiet changes are made from range L and quiet
+low and back 160 ms later.
+
+| Change | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| range L to H | 32.0 | 33.4 | 26.4 |
+| range H to L | 47.6 | 52.9 | 38.2 |
+| quiet low to high | 88.9 | 104.5 | 68.8 |
+| quiet high to low | 42.1 | 47.2 | 34.2 |
+| code 0 to 2 | 75.5 | 102.4 | 55.3 |
+| watch rising | 0.0 | 0.0 | 0.0 |
+
+### Supply current
+
+Supply current added by raising watch, and the whole channel's supply current with
+watch high (the watching current), at range L code 8, level 0 and tt with sample low,
+reference current excluded, from the detsupply testbench of the khaki_band run
+above. Both are averaged from 10 ms to 30 ms after the start, once the servo has
+followed the tone.
+
+| Input | Added by watch (nA) | Supply with watch high (uA) |
+|---|---|---|
+| idle | 15.6 | 0.223 |
+| 25 mVpp at out, at f0 | 18.1 | 0.226 |
 
 ## Behavioural model
 
 model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and
-loaded into ngspice. It has the pins of the khaki_band subcircuit, sample and quiet
-included, and reads code0 to code3, range, sample and quiet as CMOS levels. Each of
-its two sections
+loaded into ngspice. The model has no detector, so it lacks the pins watch, level0,
+level1 and detect, and otherwise has the pins of the khaki_band subcircuit, sample
+and quiet included. It reads code0 to code3, range, sample and quiet as CMOS levels.
+Each of its two sections
 is the C4 transfer function
 
     H(s) = -(C1/C2) s tau_l (1 - s tau_f) / (s^2 tau_h tau_l + s tau_b + 1)
@@ -307,16 +461,17 @@ build/model/khaki_band.osdi, with which an instance reads
 
 The model testbench of the khaki_band run above compiles the model into its own run
 folder, makes the block runs afresh at each corner and compares the model with the
-transistor channel at range L code 8, with quiet low and high.
+transistor channel at range L code 8, with quiet low and high, and with watch tied
+low.
 
 | Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
 |---|---|---|---|---|
-| tt | low | 957.3 | 957.6 | 0.030 |
-| tt | high | 958.8 | 959.0 | 0.021 |
-| ss_cold | low | 846.6 | 846.7 | 0.014 |
-| ss_cold | high | 845.3 | 845.4 | 0.008 |
-| ff_hot | low | 1099.9 | 1100.5 | 0.050 |
-| ff_hot | high | 1104.1 | 1104.4 | 0.033 |
+| tt | low | 956.8 | 957.6 | 0.083 |
+| tt | high | 958.5 | 959.0 | 0.051 |
+| ss_cold | low | 846.2 | 846.7 | 0.062 |
+| ss_cold | high | 845.1 | 845.4 | 0.034 |
+| ff_hot | low | 1099.2 | 1100.5 | 0.112 |
+| ff_hot | high | 1103.7 | 1104.4 | 0.070 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -346,11 +501,11 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.74681e-05
-    tau_h_s = 3.25115e-05
-    f0_hz = 4560.06
+    tau_l_s = 3.74661e-05
+    tau_h_s = 3.25575e-05
+    f0_hz = 4556.96
     target_hz = 4000
-    f0_over_target = 1.14002
+    f0_over_target = 1.13924
     corrected_code = 4
     clipped = no
 
