@@ -915,13 +915,20 @@ proc datasheet::watching {log} {
     return [dict create silent [dict get $found $silent] tone [dict get $found $tone]]
 }
 
+# one reader's figures from a testbench's log at every corner of the run
+proc datasheet::by_corner {run bench reader} {
+    variable corners
+    set found {}
+    foreach corner $corners {
+        dict set found $corner [$reader [file join $run spec $bench $corner run.log]]
+    }
+    return $found
+}
+
 proc datasheet::threshold_table {run} {
     variable corners
     variable detect_cases
-    set found {}
-    foreach corner $corners {
-        dict set found $corner [thresholds [file join $run spec detthreshold $corner run.log]]
-    }
+    set found [by_corner $run detthreshold thresholds]
     set lines [list "| Range and code | Level | Nominal | [join $corners { | }] |" "|---|---|---|[string repeat ---| [llength $corners]]"]
     foreach {band code level} $detect_cases {
         set row [lmap corner $corners {format %.1f [dict get $found $corner $band $code $level]}]
@@ -932,10 +939,7 @@ proc datasheet::threshold_table {run} {
 
 proc datasheet::latency_table {run} {
     variable corners
-    set found {}
-    foreach corner $corners {
-        dict set found $corner [latencies [file join $run spec detlatency $corner run.log]]
-    }
+    set found [by_corner $run detlatency latencies]
     set lines [list "| Level | Time | [join $corners { | }] |" "|---|---|[string repeat ---| [llength $corners]]"]
     foreach level {0 3} {
         foreach name {latency_ms release_ms} word {{latency (ms)} {release (ms)}} {
@@ -949,10 +953,7 @@ proc datasheet::latency_table {run} {
 proc datasheet::blanking_table {run} {
     variable corners
     variable changes
-    set found {}
-    foreach corner $corners {
-        dict set found $corner [blanking [file join $run spec detblanking $corner run.log]]
-    }
+    set found [by_corner $run detblanking blanking]
     set lines [list "| Change | [join $corners { | }] |" "|---|[string repeat ---| [llength $corners]]"]
     dict for {change names} $changes {
         set index 0
