@@ -15,7 +15,7 @@ and the code pins, and two inverters, and nothing is clocked.
 
 The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-24 07:19 UTC
 (verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-24 06:15 UTC (verdict SIGNOFF PASS), both on commit 16de19d.
+2026-12-24 06:15 UTC (verdict SIGNOFF PASS), both on commit 7b2c14e.
 The channel's figures simulate c4_core, bias_dac and the buffer from their drawn
 layouts, extracted with their wiring capacitance, and the detector from its
 schematic. The detector's layout and its part of the model come later, with the
@@ -124,7 +124,7 @@ These items are open, and signoff/pending gives each reason.
 |---|---|
 | noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.5 uV with quiet low against 18 uV (whole run of b18d7a2, every block extracted); with quiet high the channel meets it (noise_quiet, 14.8 to 16.6 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
-| ci_time | the whole CI run took 52 minutes on 8 cores against the 40 minutes asked (45 once the detector is in): bash .ci/run on a clean clone of d2a9bfd exited 0 after 3107 s, of which the channel's rows took 1970 s and its five faults 856 s. sync and f0map now save only the nets they read, sync stops after its last read with a 400 ns largest step, and f0map solves with KLU, which cut each by about 30% of one core's time at tt with every figure within 0.003 LSB or 1e-4 dB. channel and settle could not be shortened without moving a figure, and the detector adds seven testbenches at every corner and a fault |
+| ci_time | the whole CI run takes 68 minutes on 8 cores against the 45 minutes asked: bash .ci/run on a clean clone of ec38420 with an empty HOME exited 0 after 4088 s, of which the channel's rows took 2885 s and its six faults 849 s. sync and f0map now save only the nets they read, sync stops after its last read with a 400 ns largest step, and f0map solves with KLU, about 30% less each; channel and settle could not be shortened without moving a figure, and the detector added seven testbenches at every corner (detthreshold about 20 minutes a corner) and a fault of 30 mismatch samples |
 | sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws 0.323 uA at 4 kS/s with a 20 us lead (whole run of b18d7a2, every block extracted). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA, scratch runs with schematic bias_dac and buffer); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
 
 ## Typical curves
