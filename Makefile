@@ -8,7 +8,7 @@ MODEL = build/model/khaki_band.osdi
 BLOCKS = c4_core bias_dac buffer
 GDS = $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
-.PHONY: typ corners test unit results layout fit model datasheet density crossings rates
+.PHONY: typ corners test unit results runtimes layout fit model datasheet density crossings rates
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE) '$(QUIET)'
@@ -28,12 +28,22 @@ unit:
 	tclsh tests/all.tcl
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
-# The blocks are signed off first, because every run of the channel simulates their extractions.
+# The configurations read nothing of each other's runs, so they run side by side, each extracting
+# the blocks it simulates. Their logs are printed whole, one after another, once all have ended.
+CONFIGS = c4_core bias_dac buffer khaki_band
+
 test: unit $(GDS)
-	signoff run signoff/c4_core.toml
-	signoff run signoff/bias_dac.toml
-	signoff run signoff/buffer.toml
-	signoff run $(CONFIG)
+	rm -f build/signoff_status.txt
+	for config in $(CONFIGS); do \
+	    (signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1; \
+	     echo "$$config $$?" >> build/signoff_status.txt) & \
+	done; wait
+	for config in $(CONFIGS); do cat build/signoff_$$config.log; done
+	test "$$(grep -c ' 0$$' build/signoff_status.txt)" -eq $(words $(CONFIGS))
+
+# seconds of every testbench run and fault of the last runs, into doc/runtimes.md
+runtimes:
+	tclsh scripts/runtimes.tcl
 
 # the README's results table, from the last signoff run
 results:

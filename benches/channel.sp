@@ -6,12 +6,15 @@ khaki-band channel gain at f0 from the ADC's own samples, range L code 8
 xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
 * 16 kS/s with 2 us acquisitions; the capacitor is precharged to vdd between them
-.param tone=1k amplitude=1m
+* The ADC idles with its switch open until 2 ms ahead of the first read sample, on the grid
+* of a converter started at 10 us, so no acquisition is simulated through the settling.
+.param tone=1k amplitude=1m adc_start={10u + 96 * 62.5u}
 vin in_drive 0 dc {vdd/2} ac 1 sin({vdd/2} {amplitude} {tone})
-vacq acq_drive 0 pulse(0 {vdd} 10u 5n 5n 2u 62.5u)
-vpre pre_drive 0 pulse({vdd} 0 9.5u 5n 5n 3.5u 62.5u)
+vacq acq_drive 0 pulse(0 {vdd} {adc_start} 5n 5n 2u 62.5u)
+vpre pre_drive 0 pulse({vdd} 0 {adc_start - 0.5u} 5n 5n 3.5u 62.5u)
 vprecharge vpre 0 {vdd}
 
+.options klu
 .save v(out) v(hold)
 
 .control

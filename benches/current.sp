@@ -10,6 +10,9 @@ vacq acq_drive 0 0
 vpre pre_drive 0 {vdd}
 vprecharge vpre 0 {vdd}
 
+.options klu
+.save i(vdd) i(viref)
+
 .control
 set num_threads=1
 alterparam code = 15

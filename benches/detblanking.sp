@@ -9,7 +9,7 @@ xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 det
 .nodeset v(xkhaki.xdetector.integ)=0 v(xkhaki.xdetector.idle)={vdd}
 
 * gear, because trapezoidal steps ring on the range pin once the steps grow long
-.options method=gear
+.options method=gear klu
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 0

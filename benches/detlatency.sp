@@ -8,6 +8,8 @@ xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 det
 * operating points with the integrator empty, the state that raising watch leaves
 .nodeset v(xkhaki.xdetector.integ)=0 v(xkhaki.xdetector.idle)={vdd}
 
+.options klu
+
 * the burst starts at zero phase and stops after whole periods
 .param tone=1k amplitude=1m burst_on=2m burst_off=22m
 vin in_base 0 dc {vdd/2} ac 1

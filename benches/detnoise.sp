@@ -8,6 +8,8 @@ xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 det
 * operating points with the integrator empty, the state that raising watch leaves
 .nodeset v(xkhaki.xdetector.integ)=0 v(xkhaki.xdetector.idle)={vdd}
 
+.options klu
+
 * Gaussian steps every 50 us, whose one-sided density 2 sigma^2 ts is flat within 2% to 2 kHz.
 * 2 x 29.54 uV in 500 Hz to 2 kHz (the worst noise figure of every corner's .noise run, all blocks
 * extracted) needs sigma = 59.08 uV / sqrt(2 ts 1500 Hz) = 153 uV.
@@ -26,7 +28,7 @@ alterparam watch_h = 1
 alterparam code = 8
 alterparam detect_level = 0
 reset
-save v(detect) v(in_drive)
+save v(detect)
 tran 10u 200m 0 50u
 
 * detect's rising edges, and a start already high counts as one
@@ -37,8 +39,6 @@ while k < length(high)
   let count = count + (high[k] gt high[k - 1])
   let k = k + 1
 end
-let input_rms_uv = sqrt(mean((v(in_drive) - mean(v(in_drive))) ^ 2)) * 1e6
-echo "input noise $&input_rms_uv uV rms over the whole band"
 echo "false_detects = $&count"
 .endc
 .end

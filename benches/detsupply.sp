@@ -8,6 +8,8 @@ xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 det
 * operating points with the integrator empty, the state that raising watch leaves
 .nodeset v(xkhaki.xdetector.integ)=0 v(xkhaki.xdetector.idle)={vdd}
 
+.options klu
+
 .param tone=1k amplitude=0
 vin in_base 0 dc {vdd/2} ac 1
 btone in_drive in_base v={amplitude * sin(2 * pi * tone * time)}

@@ -1,4 +1,4 @@
-khaki-band f0 and peak gain at every code of both ranges, and of range L in quiet mode
+khaki-band f0 and peak gain at every code of both ranges
 .include ../ip/khaki_band.sp
 .include adc_model.sp
 .include fixture.sp
@@ -15,25 +15,11 @@ vprecharge vpre 0 {vdd}
 
 .control
 set num_threads=1
-* range L, range H, then range L with quiet high
-foreach mode 0 1 2
-  set band = 0
-  set quiet = 0
-  set suffix = ""
-  set prefix = ""
-  if $mode = 1
-    set band = 1
-  end
-  if $mode = 2
-    set quiet = 1
-    set suffix = "_quiet"
-    set prefix = "quiet_"
-  end
+foreach band 0 1
   set f0_last = 0
   foreach n 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     alterparam code = $n
     alterparam range_h = $band
-    alterparam quiet_h = $quiet
     reset
     let target = $n * 125 * (1 + 7 * $band)
     * two decades, so a code far off its target still shows its peak
@@ -45,30 +31,18 @@ foreach mode 0 1 2
     let slope = deriv(vdb(out))
     meas ac f0 when slope=0 fall=1
     meas ac peak max vdb(out)
-    wrdata response{$suffix}_$band$n vdb(out)
+    wrdata response_$band$n vdb(out)
     let ratio = f0 / target
-    echo "{$prefix}range $band code $n: f0 $&f0 Hz"
-    echo "f0{$suffix}_ratio = $&ratio"
-    echo "peak_gain{$suffix}_db = $&peak"
+    echo "range $band code $n: f0 $&f0 Hz"
+    echo "f0_ratio = $&ratio"
+    echo "peak_gain_db = $&peak"
     if $f0_last > 0
       let rise = f0 / $f0_last
-      echo "f0{$suffix}_step = $&rise"
+      echo "f0_step = $&rise"
     end
     set f0_last = $&f0
     destroy all
   end
 end
-
-* quiet high in range H, a misuse named in the datasheet, printed only
-alterparam code = 8
-alterparam range_h = 1
-alterparam quiet_h = 1
-reset
-ac dec 200 100 100k
-let slope = deriv(vdb(out))
-meas ac misuse_f0_hz when slope=0 fall=1
-meas ac misuse_peak_gain_db max vdb(out)
-echo "misuse_f0_hz = $&misuse_f0_hz"
-echo "misuse_peak_gain_db = $&misuse_peak_gain_db"
 .endc
 .end

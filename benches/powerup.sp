@@ -10,6 +10,8 @@ vacq acq_drive 0 {vdd}
 vpre pre_drive 0 0
 vprecharge vpre 0 {vdd}
 
+.save v(out) v(xkhaki.vref)
+
 .control
 set num_threads=1
 alterparam code = 2

@@ -5,7 +5,7 @@ khaki-band settling after a change of quiet at range L code 2, input idle
 
 xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
-.options reltol=1e-4 method=gear
+.options reltol=1e-4 method=gear klu
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 {vdd}

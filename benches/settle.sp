@@ -5,7 +5,7 @@ khaki-band ADC sample error after a 2 us acquisition, input idle
 
 xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 detect iref vdd 0 khaki_band
 
-.options reltol=1e-5
+.options reltol=1e-5 klu
 .save v(out) v(hold) v(vdd)
 
 vin in_drive 0 dc {vdd/2}
@@ -24,20 +24,25 @@ foreach n 2 8 15
     alterparam code = $n
     alterparam range_h = $band
     reset
-    op
-    let lsb = v(vdd) / 4096
-    let level = v(vdd)
+
+    * an operating point only for the precharge below out
     if $below
+      op
       let level = v(out) - 0.2
+      alter vprecharge dc = $&level
+      set level = $&level
+      destroy all
     end
-    alter vprecharge dc = $&level
-    set lsb = $&lsb
-    set level = $&level
-    destroy all
 
     * four acquisitions, each read as its switch starts to open, so the model's own
     * charge injection is not counted against the channel
-    tran 100n 205u
+    tran 100n 200u
+    let lsb = v(vdd)[0] / 4096
+    set lsb = $&lsb
+    if $below = 0
+      let level = v(vdd)[0]
+      set level = $&level
+    end
     meas tran idle find v(out) at=9.9u
     meas tran held1 find v(hold) at=12u
     meas tran held2 find v(hold) at=74.5u

@@ -21,6 +21,8 @@ vacq acq_drive 0 {vdd}
 vpre pre_drive 0 0
 vprecharge vpre 0 {vdd}
 
+.options klu
+
 .control
 set num_threads=1
 foreach band 0 1

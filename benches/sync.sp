@@ -23,7 +23,7 @@ vacq acq_drive 0 pulse(0 {vdd} {first} 20n 20n 2u {period})
 vpre pre_drive 0 pulse({vdd} 0 {first-0.5u} 20n 20n 3.5u {period})
 vprecharge vpre 0 {vdd}
 
-.options reltol=1e-4
+.options reltol=1e-4 klu
 .save v(hold) v(hold_tied) v(vdd)
 
 .control
@@ -52,8 +52,8 @@ foreach n 2 8 15
   alterparam tone = $&target
   reset
 
-  * the run ends 8 us after the last read, and the step may grow to 400 ns away from the edges
-  let stop = 200u + (warm + count - 1) * 250u + 10u
+  * the run ends 0.5 us after the last read, and the step may grow to 400 ns away from the edges
+  let stop = 200u + (warm + count - 1) * 250u + 2.5u
   tran 200n $&stop 0 400n
   let lsb = v(vdd)[0] / 4096
   set lsb = "$&lsb"

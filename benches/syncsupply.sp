@@ -12,6 +12,9 @@ vacq acq_drive 0 pulse(0 {vdd} {first} 20n 20n 2u {period})
 vpre pre_drive 0 pulse({vdd} 0 {first-0.5u} 20n 20n 3.5u {period})
 vprecharge vpre 0 {vdd}
 
+.options klu
+.save i(vdd) i(viref)
+
 .control
 set num_threads=1
 let lead = 20u

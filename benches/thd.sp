@@ -11,6 +11,9 @@ vacq acq_drive 0 {vdd}
 vpre pre_drive 0 0
 vprecharge vpre 0 {vdd}
 
+.options klu
+.save v(out)
+
 .control
 set num_threads=1
 alterparam range_h = 0

@@ -851,7 +851,7 @@ Buffer gate charge cut from width
 
 The 59 gated units of w = 4 l = 1 lifted vbuf from 0.72 V to 0.81 V at each
 rising edge of sample at ss_cold, 2.5 nUT, so the 25 nA diode's current
-collapsed and the lead had to be 50 us. The units are now w = 1 l = 1 at the
+collapsed and sample had to lead the acquisition by 50 us. The units are now w = 1 l = 1 at the
 same 25 nA each, a quarter of the gate and overlap. Length stays at 1 um,
 because a copy at out's drain voltage loses current to DIBL at shorter
 lengths. The bias diode is two units at 50 nA. One unit at 25 nA would keep
@@ -1169,3 +1169,648 @@ is 30 minutes. The same run refused detect_false_mismatch, because all 30
 samples printed the same count and nothing showed that mismatch acted. The
 silence testbench now also prints the servo's gate against vo2 in each
 sample (servo_offset_mv).
+
+Shorter transient testbenches
+-----------------------------
+
+Most of the sign-off time goes to the channel, sync and settle testbenches,
+and most of their timepoints sit at the ADC model's switching edges. At every
+breakpoint ngspice cuts the step to a tenth of the last one and then lets it
+grow by at most a factor of two per step, so each 62.5 us sample of the
+channel testbench costs about 105 timepoints, whatever the tone does. The
+number of simulated edges sets the run time far more than the record length.
+
+The channel testbench now holds the ADC idle through the 8 ms of settling,
+with the sample switch open and the capacitor on its precharge (the state
+between acquisitions). The converter starts 2 ms (32 samples) ahead of the
+first read sample, on the grid of a converter started at 10 us, so every
+read sample falls at the same instant as before. The AC sweep for f0, the
+settling time, the twenty periods read at range L code 8 and the rms about
+the mean are unchanged. In the two probe runs of the channel testbench at tt
+(extracted core, KLU in both, ADC from 10 us and from 6.01 ms) the accepted
+timepoints went from 47,124 to 35,497.
+
+The sync testbench ends 0.5 us after its last read instead of 8 us, which
+drops the edges of pre and sample that followed it. Its three codes, the
+20 us lead, the two warm-up periods and the four compared samples are
+unchanged. The settle testbench runs its operating point only where the
+precharge is set 0.2 V below out, reads vdd for its LSB from the
+transient, and ends at 200 us (the fourth read is at 199.5 us, ahead of pre's rising
+edge at 200.5 us). Its reltol of 1e-5 and its six cases of four
+acquisitions are unchanged.
+
+KLU (``.options klu``) is used in channel, sync, settle, thd, quietswitch,
+current and syncsupply, none of which runs .noise. thd, powerup, wake,
+current and syncsupply saved every node, and now save only the nets they
+read. powerup, wake and rangeswitch stay on the default solver, because KLU
+moved their settling times (powerup from 56.2287 ms to 56.2295 ms, wake from
+49.3344 ms to 49.3351 ms, rangeswitch by 6 to 50 us on six of its ten figures,
+whose times are read at timepoints) and saved no clear time (55 s to 56 s, 60 s to 47 s and
+169 s to 156 s at tt).
+
+Every run below is at tt with the extracted c4_core, bias_dac and buffer and
+the detector's schematic, through ``signoff sim``, with the committed deck
+(before) and the new deck (after) on the same ip/ files. Each pair ran at the
+same time on a machine shared with other simulations, so a run time can move
+by 10 to 20% with the load. The powerup and wake runs after the change (saves
+only) ran later than their pairs. A first pair of settle runs gave 480 s and
+400 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench
+     - Before (s)
+     - After (s)
+   * - channel
+     - 1224
+     - 813
+   * - sync
+     - 864
+     - 754
+   * - settle
+     - 460
+     - 383
+   * - thd
+     - 233
+     - 215
+   * - quietswitch
+     - 166
+     - 131
+   * - syncsupply
+     - 148
+     - 125
+   * - current
+     - 89
+     - 77
+   * - powerup
+     - 55
+     - 55
+   * - wake
+     - 60
+     - 53
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+   * - channel f0 (Hz)
+     - 956.83
+     - 956.83
+   * - channel.gain_db
+     - 36.095
+     - 36.086
+   * - sync.error_lsb, worst (range H code 15)
+     - 0.12988
+     - 0.12908
+   * - sync.error_lsb, least
+     - 0.00019673
+     - 0.00014635
+   * - sync.offset_lsb, range L code 2
+     - 0.049726
+     - 0.049133
+   * - sync.offset_lsb, range L code 8
+     - -0.29917
+     - -0.29911
+   * - sync.offset_lsb, range H code 15
+     - -2.2397
+     - -2.2408
+   * - settle.error_lsb, worst (range L code 2, 0.2 V below out)
+     - 0.08192
+     - 0.08192
+   * - settle.error_lsb, least
+     - 0.013653
+     - 0.015929
+   * - thd.thd_db
+     - -41.694
+     - -41.694
+   * - thd.thd_quiet_db
+     - -37.389
+     - -37.389
+   * - powerup.settle_ms (vref, out)
+     - 56.229, 68.203
+     - 56.229, 68.203
+   * - wake.wake_ms (vref, out)
+     - 49.334, 34.989
+     - 49.334, 34.989
+   * - quietswitch.settle_ms (low to high, high to low)
+     - 65.916, 36.080
+     - 65.916, 36.080
+   * - syncsupply.idd_ua
+     - 0.32306
+     - 0.32306
+   * - current.idd_ua
+     - 2.9490
+     - 2.9490
+   * - current.idd_l8_ua, current.idd_quiet_ua
+     - 1.7804, 1.9958
+     - 1.7804, 1.9958
+
+Every sync.error_lsb and settle.error_lsb figure is listed in the next
+section.
+
+Held samples carry the transient's tolerance
+--------------------------------------------
+
+With the ADC started at 6.01 ms the channel's gain from its held samples fell
+from 36.0948 dB to 36.086 dB. KLU is not the cause, because the probe run
+with KLU and the ADC from 10 us gave 36.0948 dB again. The channel itself did
+not change: out, sampled at the same instants in both probe runs, gives
+35.9627 dB and 35.9628 dB, and vref, vo2 and out averaged over each period of
+the tone agree within 3 uV through the record. The difference is in the hold node.
+At the default reltol of 1e-3 each held sample carries a numerical error that
+depends on the sequence of time steps through its acquisition and the
+switch's opening. The two runs differ by up to 0.8 mV (0.1 to 0.25 mV rms)
+over the first 230 samples, and agree within 1 uV over the last 100, where
+both runs take the same steps. A change to the time
+steps anywhere before the record can therefore move channel.gain_db by about
+0.01 dB. The row's limit of 34 dB leaves 2.1 dB of margin, so the deck keeps
+the default tolerances.
+
+KLU moves the figures below the tolerance
+-----------------------------------------
+
+KLU orders and rounds the factorization differently from the default sparse
+solver, so each Newton solution lands at another point within the tolerance
+band. The sync testbench with only its shorter stop gave every figure of the
+committed deck to its last printed digit (893 s), and with KLU the same
+number of timepoints (4971, 4983 and 4990 rows at the three codes). The
+held differences then moved by up to 0.003 LSB (1.3 uV), far inside
+reltol 1e-4 of a 1.2 V sample.
+
+.. list-table::
+   :header-rows: 1
+
+   * - sync, tt
+     - offset_lsb before
+     - offset_lsb after
+     - error_lsb before
+     - error_lsb after
+   * - range L code 2
+     - 0.0497265
+     - 0.0491327
+     - 0.0303824, 0.00488487, 0.012407, 0.0228603
+     - 0.0303492, 0.00488435, 0.0120719, 0.0231616
+   * - range L code 8
+     - -0.299172
+     - -0.299114
+     - 0.000378524, 0.00930902, 0.00019673, 0.00873377
+     - 0.000443218, 0.00954528, 0.000146353, 0.00924841
+   * - range H code 15
+     - -2.23969
+     - -2.24081
+     - 0.129877, 0.0161191, 0.0630129, 0.0507454
+     - 0.129083, 0.0187432, 0.0626588, 0.0476812
+
+The settle testbench's measures print seven digits, so a held sample or the
+idle level is read to 1 uV (0.0023 LSB). Three of its 24 figures moved by
+exactly that step and the worst did not move. The committed settle deck with
+KLU alone gave the same 24 figures as the new deck (414 s), so the shorter
+stop and the dropped operating points move none of them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settle, tt
+     - error_lsb before
+     - error_lsb after
+   * - range L code 2, precharge to vdd
+     - 0.0250311, 0.0227556, 0.0227556, 0.02048
+     - 0.0250311, 0.0227556, 0.0227556, 0.02048
+   * - range L code 2, 0.2 V below out
+     - 0.08192, 0.0796445, 0.0773689, 0.0750934
+     - 0.08192, 0.0796445, 0.0773689, 0.0750934
+   * - range L code 8, precharge to vdd
+     - 0.02048, 0.0182044, 0.0159289, 0.0136533
+     - 0.02048, 0.0182044, 0.0159289, 0.0159289
+   * - range L code 8, 0.2 V below out
+     - 0.0705422, 0.0659911, 0.0637156, 0.0637156
+     - 0.0705422, 0.0659911, 0.0637156, 0.06144
+   * - range H code 15, precharge to vdd
+     - 0.0341333, 0.0318578, 0.0318578, 0.0318578
+     - 0.0318578, 0.0318578, 0.0318578, 0.0318578
+   * - range H code 15, 0.2 V below out
+     - 0.0546133, 0.0500622, 0.0500622, 0.0500622
+     - 0.0546133, 0.0500622, 0.0500622, 0.0500622
+
+thd's f0 moved from 956.8316 Hz to 956.8329 Hz and thd_db from -41.6943 dB
+to -41.6937 dB in the log, below the printed digits.
+
+Channel testbench saved only the held node
+------------------------------------------
+
+The first version of the faster channel testbench saved only hold. The
+.save line holds for the AC sweep as well, so the sweep had no out, f0 was
+not found and the run gave no figure. The testbench saves out and hold.
+
+Settle testbench printed a stale precharge level
+------------------------------------------------
+
+The first version of the faster settle testbench set the precharge level's
+variable after ``destroy all`` had removed the vector it came from, so the
+cases 0.2 V below out printed the previous case's level of 1.8 V. The
+precharge itself was set correctly and the figures were not affected. The
+variable is now set before the operating point's plot is destroyed.
+
+Watch rising over mismatch samples
+----------------------------------
+
+While watch is low the servo capacitor is held at vraw and the integrator at
+vss. When watch rises, the servo starts from vraw and must null the sum of the
+pair's, the mirror's and stage 2's offsets and of vo2's difference from vraw.
+Over 30 fixed mismatch samples at tt this start error spread from -23.4 to
++20.6 mV (sigma 10.6 mV), about twice the pair's own sigma. The servo settles
+with a time constant near 10 ms at tt, and is within 0.1 mV of its final value
+50 ms after watch rises (samples 1 and 2). Until then the pair passes the
+remaining error as a signed current, and the integrator runs up wherever the
+rectified error exceeds the threshold with its hysteresis leg (three units, or
+0.63 nA at level 0).
+
+The silence testbench (benches/detsilence.sp) therefore starts each sample
+from the held state, with watch low, and raises watch 1 ms into the record. One
+run gives the figures of detect_false_mismatch, detect_blanking_mismatch
+(detect low again within 150 ms) and detect_rises_mismatch (at most one rising
+edge). The record ends 160 ms after the rise, 10 ms past the blanking limit,
+so that a detect still high at the end reads 160 ms and fails. The count of detect_false_mismatch
+starts 60 ms after the rise, once the servo has settled.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Window after watch rises
+     - Reading
+   * - watch_blanking_ms
+     - 0 to 160 ms
+     - last moment at which detect is high, 0 if it never rises
+   * - watch_rises
+     - 0 to 160 ms
+     - rising edges of detect
+   * - false_detects
+     - 60 to 160 ms
+     - rising edges of detect, a start already high counted as one
+   * - servo_offset_mv
+     - at 160 ms
+     - the servo's gate minus vo2
+
+The transient uses gear and KLU. Each sample took 29 to 47 s at tt (1155 s in
+all, 575 s of wall time with two samples at once).
+
+The table gives the silence testbench at tt over samples 1 to 30, with the
+detector from its schematic and c4_core, bias_dac and the buffer extracted, on
+the ten-unit tail. The servo step is the servo gate's move from vraw over the
+record, which is the start error, and the integrator peak is the highest
+voltage of the integrator in the record.
+
+======  ==========  ==========  ===============  =================  ===========  =============  ========
+Sample  Servo step  Integrator  servo_offset_mv  watch_blanking_ms  watch_rises  false_detects  Run time
+        (mV)        peak (V)                                                                    (s)
+======  ==========  ==========  ===============  =================  ===========  =============  ========
+1       -5.35       0.031       -1.841           0                  0            0              34
+2       -5.03       0.024       -5.249           0                  0            0              41
+3       -13.19      0.310       -6.694           0                  0            0              38
+4       -8.10       0.231       -0.288           0                  0            0              29
+5       -8.96       0.043       -6.912           0                  0            0              39
+6       -12.46      0.096       -4.641           0                  0            0              34
+7       -23.36      1.081       -8.648           0                  0            0              45
+8       -12.41      0.146       -1.696           0                  0            0              41
+9       -10.25      0.063       1.167            0                  0            0              46
+10      -8.62       0.054       -7.178           0                  0            0              37
+11      1.65        0.003       7.096            0                  0            0              40
+12      -3.71       0.019       -12.128          0                  0            0              39
+13      -12.38      0.117       -1.818           0                  0            0              38
+14      -7.63       0.046       -7.867           0                  0            0              36
+15      15.84       0.167       2.760            0                  0            0              41
+16      -3.94       0.022       -0.819           0                  0            0              38
+17      6.44        0.029       -1.950           0                  0            0              37
+18      6.98        0.034       -2.306           0                  0            0              44
+19      13.22       0.075       12.814           0                  0            0              36
+20      -17.06      0.543       -0.671           0                  0            0              33
+21      20.56       1.008       6.077            0                  0            0              36
+22      4.28        0.019       -2.378           0                  0            0              33
+23      -15.75      0.626       -6.844           0                  0            0              36
+24      -1.63       0.006       -0.389           0                  0            0              38
+25      14.20       0.167       -2.255           0                  0            0              39
+26      4.12        0.009       -10.402          0                  0            0              32
+27      -14.10      0.163       -8.362           0                  0            0              45
+28      -2.91       0.022       -11.662          0                  0            0              43
+29      -6.37       0.028       -9.618           0                  0            0              47
+30      9.46        0.234       3.378            0                  0            0              40
+======  ==========  ==========  ===============  =================  ===========  =============  ========
+
+No sample raised detect, so the three rows hold at tt. The margin is smaller than
+these zeros suggest. The integrator's peak grows steeply with the start error,
+and sample 7 (-23.4 mV) reached 1.081 V against the comparator's rising trip of
+1.23 V at tt. Samples 7 and 21 put the trip near a start error of 25 mV, which
+about one part in forty has at the spread of these samples.
+
+The same testbench was run at ss_cold over samples 1 to 8, where the
+comparator trips at 0.96 V. Sample 7 (start error -23.6 mV) raised detect once
+after watch rose, and detect was low for good 53.6 ms after the rise, with no
+detect in the settled window. The other seven samples stayed low, and their
+figures were within 0.5 mV and 0.04 V of those at tt. These runs took 42 to
+51 s a sample. A part with such a start error gives the host one interrupt
+after watch rises, within the blanking time that detect_blanking_mismatch
+bounds, and detect_rises_mismatch rejects a second one.
+
+The planted open_servo fault (the servo side of the pair on vraw) was applied
+to a copy of the tree and run over samples 1 to 4 at tt. With the servo out of
+the loop the pair keeps the whole start error. Samples 3 and 4, whose start
+errors are 13.2 and 8.1 mV in the intact circuit, raised detect and held it to
+the end of the record (false_detects 1, watch_blanking_ms 160, watch_rises 1).
+Samples 1 and 2 (5.3 and 5.0 mV) stayed low. The fault is caught by
+detect_false_mismatch, and also by detect_blanking_mismatch. Its runs took 43
+to 46 s a sample.
+
+
+Detector testbenches on the ten-unit tail
+-----------------------------------------
+
+detlatency, detnoise, detblanking, detsupply and detsilence now solve their
+transients with KLU, and detnoise saves only detect. Each was run at tt with
+the ten-unit tail, and detlatency, detsupply, detblanking and detnoise also
+without KLU on the same tail. The twelve-unit figures are the datasheet's,
+from the whole run of 2026-12-24 07:19 UTC at tt, without KLU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Twelve units
+     - Ten units, no KLU
+     - Ten units, KLU
+   * - latency, level 0 (ms)
+     - 8.62
+     - 11.380
+     - 11.380
+   * - release, level 0 (ms)
+     - 26.09
+     - 25.764
+     - 25.755
+   * - latency, level 3 (ms)
+     - 3.04
+     - 4.080
+     - 4.069
+   * - release, level 3 (ms)
+     - 8.95
+     - 8.326
+     - 8.320
+   * - added by watch, idle (nA)
+     - 15.6
+     - 13.81
+     - 13.81
+   * - added by watch, 25 mVpp at out (nA)
+     - 18.1
+     - 15.582
+     - 15.580
+   * - watching current, idle (uA)
+     - 0.223
+     - 0.2214
+     - 0.2214
+   * - watching current, 25 mVpp at out (uA)
+     - 0.226
+     - 0.2232
+     - 0.2232
+   * - false detects in 200 ms of noise
+     - 0
+     - 0
+     - 0
+   * - blanking, range L to H (ms)
+     - 32.0
+     - 31.50
+     - 31.53
+   * - blanking, range H to L (ms)
+     - 47.6
+     - 48.02
+     - 48.08
+   * - blanking, quiet low to high (ms)
+     - 88.9
+     - 91.56
+     - 91.53
+   * - blanking, quiet high to low (ms)
+     - 42.1
+     - 42.73
+     - 42.78
+   * - blanking, code 0 to 2 (ms)
+     - 75.5
+     - 80.42
+     - 80.38
+   * - blanking, watch rising (ms)
+     - 0.0
+     - 0
+     - 0
+
+The tail accounts for every change beyond a few tens of us. For a given
+amplitude the signed current is 1.2 times smaller, so the integrator's net
+current at twice the threshold falls, and the latency grew from 8.62 to
+11.38 ms at level 0 and from 3.04 to 4.08 ms at level 3. The release moved by
+under 0.7 ms. The added supply fell by 1.8 nA idle, the two tail units' share
+of the bias, and by 2.5 nA with the tone. The blanking after quiet rises and
+after code 0 grew by 2.7 and 4.9 ms, and the other changes moved by under
+0.7 ms. KLU moved no time by more than 61 us and no current by more than
+0.002 nA. That is within the largest step of each testbench (20 us in
+detlatency, 100 us in detblanking), but it changes the last digit that the
+datasheet prints in six places: the release at level 0 (25.76 to 25.75 ms),
+the latency and release at level 3 (4.08 to 4.07 ms, 8.33 to 8.32 ms), and the
+blanking after range H to L (48.0 to 48.1 ms), quiet low to high (91.6 to
+91.5 ms) and quiet high to low (42.7 to 42.8 ms). KLU shortened detblanking by
+13% and detnoise by 25%, and left detlatency and detsupply within 2%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench at tt
+     - Run time without KLU (s)
+     - Run time with KLU (s)
+   * - detlatency
+     - 152
+     - 149
+   * - detsupply
+     - 146
+     - 148
+   * - detnoise
+     - 401
+     - 301
+   * - detblanking
+     - 254
+     - 220
+   * - detsilence, each of 30 samples
+     - not run
+     - 29 to 47
+
+
+Detect raised by a trapezoidal step after watch rises
+-----------------------------------------------------
+
+The first watch-rise runs of the silence testbench used the trapezoidal rule
+with a largest step of 100 us. In sample 4 at tt, detect rose about 30 us after
+watch rose and stayed high for some 40 us. While the pfet bias vbp falls from
+its held level to its running level (1.27 V to 1.05 V in about 50 us), one
+17 us step carried idle from 1.81 V to 0.58 V. The same sample run with a
+largest step of 10 us, or with gear at 100 us, keeps idle within 60 mV of vdd
+and detect low. The testbench now uses gear, as detblanking does, and the
+other figures of samples 1 to 4 moved by under 0.001 mV of servo offset and
+0.2 mV of integrator peak.
+
+A deck copied from a run folder and run by hand without that run's start-up
+file (spice/.spiceinit, which sets ngbehavior=hsa) showed no glitch at the
+coarse step and took four times as long, so scratch runs of a sample must
+copy that file beside the deck.
+
+
+Negative zero blanking time
+---------------------------
+
+A blanking time formed as the product of the time after the rise and the
+detect flag printed -0 in samples where detect never rose. The figure is now
+set only when detect has been high, and reads 0 otherwise.
+
+Other testbenches on KLU, and the quiet map apart
+-------------------------------------------------
+
+The mismatch and stability testbenches and the model's c4_core, bias_dac and
+agreement decks now solve with KLU, none of them running .noise. Each pair
+below ran at tt through ``signoff sim`` on the same tree, the committed deck
+beside the new one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Testbench at tt
+     - Before (s)
+     - After (s)
+     - Figures
+   * - mismatch, three samples
+     - 100, 91, 95
+     - 73, 83, 92
+     - sigma over mean 0.0202495 and 0.0202497 at L2, the quiet figures within 4e-7
+   * - stability
+     - 194
+     - 162
+     - pm_deg 81.0037 in both
+   * - model (c4_core block runs)
+     - 517 (321)
+     - 394 (202)
+     - f0_error_pct 0.08246 and 0.082565
+
+The model's f0 at range L code 8 in quiet mode moved from 957.61 Hz to
+957.62 Hz. Its sections are fitted to c4_core's complex response at every
+code, which KLU solves to another point within the tolerance, so
+f0_error_pct moved in its fourth digit. The powerdown testbench moved from
+1.0551 nA to 1.0589 nA with KLU and gained nothing, so it stays on the
+default solver.
+
+The quiet map now has its own testbench (f0quiet), apart from f0map's 28 codes
+of both ranges, so that the quiet_supply_gate fault reruns 14 codes instead
+of 42 at each corner. The locked rows on f0map keep every case. At tt f0map
+took 195 s and f0quiet 134 s, with the figures of the combined testbench
+(the misuse at range H code 8 still gives 2681.4 Hz and 26.30 dB).
+short_dac_leg, which moves every step of idac from code 7 on, is caught by
+dac_steps in bias_dac's own configuration, a testbench of seconds, instead of
+by f0map at three corners. wide_offset_sink stays on f0_accuracy, because a
+code-independent current cancels in every step of dac_steps, and it is the
+fault that moves the model's f0.
+
+The four configurations read nothing of each other's runs, so make test runs
+them side by side and prints each log once all have ended.
+
+Threshold read far under the comparator's trip
+----------------------------------------------
+
+The threshold testbench fitted the integrator's slope at 1.05 and 1.15 of the
+nominal from an empty integrator and extrapolated to zero slope, so it read
+the pair's tanh as a line and read the slope over the lower part of the
+integrator's range. The integrator is not ideal. Its copies are short pfets
+whose current falls as their drain voltage shrinks, so a steady tone lifts
+the integrator towards an equilibrium, and a tone whose slope is positive at
+0.9 V can stall under the trip. At range L code 2 level 0 and tt with ten
+tail units, a tone at 1.1 of the nominal rose at 4.8 mV/ms from 0.91 V and
+never raised detect in 130 ms. The slope reads therefore have to be taken
+just under the trip.
+
+The comparator's trip on the integrator also depends on how fast the
+integrator reaches it. Lifted by a tone at twice level 3's nominal, detect
+rose with the integrator at 1.19 V (tt) and 1.50 V (ff_hot). Lifted by a tone
+at 1.3 times level 0's nominal it rose at 1.115 V and 1.339 V, and reads held
+between the two levels raised detect during the read. The testbench takes the
+trip once a corner from the slow lift.
+
+A first version stopped the lift where the comparator's internal node had
+fallen by 50 mV and cut the tone. The starved stage swings that node within
+microseconds once the integrator crosses its trip, so detect always rose. A
+version that held the integrator through a 1 MOhm switch from the testbench
+raised detect through the starved stage when the switch stepped and tripped
+the comparator while the integrator was held, and was dropped, because no
+bench element should touch the detector's nodes.
+
+The testbench now lifts the integrator with a tone that moves it by at most
+0.2 V a period, climbs it with the upper tone of a pair to a margin of
+0.08 V plus 0.15 of the swing of one period at the threshold legs' current
+under the trip, and reads a tone under and a tone over the estimate, each for
+whole periods between the same phase at both ends. It then holds the upper
+tone until detect rises. A held tone that stalls under the trip becomes the
+lower tone, with its slope taken as zero, and the pair moves up. The figure is
+interpolated between the two reads and never extrapolated. Reads that do not
+bracket after four moves, or a detect that rises during a lower read or a
+climb, print ``ratio = failed``, and signoff then reports the row as not
+measured (checked with a run in which two range H cases failed).
+
+With ten tail units an earlier version of this testbench read 1.08 to 1.10 of
+the nominal at tt at range L codes 2 and 8, so the tail has eleven units.
+
+At range H code 15 the integrator's ripple is small, and the comparator let
+the integrator's mean pass the trip taken at range L code 8 without switching
+(1.52 V against 1.339 V at ff_hot, level 3, rising at 0.09 V/ms). The upper
+tone's hold, sized from that trip, ran out and the tone was taken as stalled,
+so the pair moved up four times and read 1.268 of the nominal, and at ss_cold
+level 0 a tone taken as stalled raised detect during the next read and the
+case failed. Each hold now lasts at least 20 ms.
+
+With the other cases of that run (eleven tail units, signoff sim at the three
+corners, every block but the detector extracted) the figures at range L were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - L2 level 0
+     - 0.962
+     - 0.927
+     - 1.080
+   * - L2 level 3
+     - 0.989
+     - 0.949
+     - 1.043
+   * - L8 level 0
+     - 0.983
+     - 0.942
+     - 1.127
+   * - L8 level 1
+     - 0.963
+     - 0.925
+     - 1.041
+   * - L8 level 2
+     - 0.962
+     - 0.921
+     - 1.024
+   * - L8 level 3
+     - 0.966
+     - 0.924
+     - 1.023
+
+The run before it, with the same method but two moves at most and a narrower
+pair at range L code 2 level 3, took 662 to 844 s a corner, against about
+1,350 s for the fitting testbench. The run of the table took 1,353 to 1,748 s,
+with the false stalls at range H and a whole sign-off run started beside it.
+The whole run's figures are in doc/runtimes.md.
+
+The confirmation testbench (detconfirm, signoff sim at tt, every block but the
+detector extracted) held tones at 0.95 and 1.05 of range L code 8 level 0's
+figure of 24.58 mVpp for 300 ms after watch rose. At 23.15 mVpp at out detect
+stayed low, and at 25.58 mVpp it rose once, 139.9 ms after watch. The level 3
+pair was not run.

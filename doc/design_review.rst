@@ -325,3 +325,78 @@ from its schematic until it is drawn with the macro.
        thresholds are 25, 50, 75 and 100 mVpp at out.
      - detthreshold (detect_threshold at all four levels), detlatency
        (detect_latency, detect_release)
+
+Fifth revision
+--------------
+
+The plan centred the detector's thresholds, drew the detector and the khaki_band
+macro with its views, and set a budget for the sign-off's run time. One
+reviewer read the built project, the plan and the draft lock files and worked
+the faults below by hand from the files' figures. Findings 28 and 31 belong to
+the detector's drawing and the macro, which are not built yet, and stand open
+in signoff/pending under detector_threshold and macro_noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 28
+     - serious
+     - Once the channel simulates the extracted detector, open_servo.patch,
+       which edits only ip/detector.sp and has no build line, no longer
+       reaches the simulation, and a Makefile without the detector in its
+       block list leaves a clean clone with no detector GDS.
+     - The patch is to edit the detector's layout script as well and rebuild
+       its GDS, and the detector joins the block list, both with the
+       detector's drawing. Until then the detector is simulated from its
+       schematic, so the schematic patch still reaches every run.
+     - fault open_servo (detect_false_mismatch), caught today on the
+       schematic; the drawn case is open with the detector's layout
+   * - 29
+     - serious
+     - wide_offset_sink takes a code-independent current off idac, which
+       cancels in every step of dac_steps, so it would go uncaught in
+       bias_dac's configuration.
+     - wide_offset_sink stays on f0_accuracy in the channel's configuration,
+       where it is caught and moves the model's f0. short_dac_leg, which
+       moves the steps, moved to dac_steps.
+     - faults wide_offset_sink (f0_accuracy) and short_dac_leg (dac_steps)
+   * - 30
+     - serious
+     - Centring the thresholds by finer threshold units makes one unit 1/9
+       of level 0's sink and 1/36 of level 3's, so a unit left out of the
+       drawing moves a centred threshold by under 0.01 or not at all, and the
+       shared diode feeds the tail too.
+     - The thresholds are centred through the pair's tail. The bracketing
+       testbench read ten units at 1.08 to 1.10 of the nominal at tt, so the
+       tail has eleven units (9.2 nA). The threshold units keep 0.21 nA, the
+       1:2:3:4 levels and hysteresis at half of each level.
+     - detthreshold (detect_threshold), detlatency (detect_latency); the
+       layout fault comes with the detector's drawing
+   * - 31
+     - serious
+     - With the macro drawn, about 70 fF of wire on vo2 uses up
+       f0_accuracy's margin at ss_cold H15, and a channel configuration that
+       lists the leaf blocks sees no wire between them.
+     - vo2's added wire is held under 20 fF and the channel's configuration
+       lists the macro alone once it is drawn.
+     - open with the macro (signoff/pending, macro_noise)
+   * - 32
+     - serious
+     - KLU takes about a fifth off the transients at best, splitting a
+       testbench saves wall time and not the sum, and a shorter detnoise
+       record would weaken detect_false, so the run time cannot be halved
+       by solver options.
+     - The budget has two steps: CI under 40 minutes on 8 cores, and every
+       testbench run and fault summed under 13,000 s as the goal. The ADC no
+       longer samples through the channel testbench's settling, KLU runs in
+       the transients where it keeps the figures, the quiet map has its own
+       testbench, faults aim at shorter testbenches, and the configurations
+       run side by side. The run time of every testbench and fault is
+       tabled from each whole run.
+     - ci_time in signoff/pending, doc/runtimes.md (make runtimes)

@@ -4,7 +4,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 cd $root
 set config crossings/khaki_band.toml
-set benches {f0map stability current noise thd settle}
+set benches {f0map f0quiet stability current noise thd settle}
 set corners {ff_hot_1v62 ss_cold_1v98 ss_cold_rc_low ff_hot_rc_high}
 
 set folder [file join build crossings]

@@ -21,7 +21,7 @@ namespace eval datasheet {
 
     # rows of signoff/khaki_band.toml that hold the detector, with watch high
     variable detect_rows {detect_threshold detect_latency detect_release detect_false detect_false_mismatch
-        detect_blanking detect_current}
+        detect_blanking detect_blanking_mismatch detect_rises_mismatch detect_current}
 
     # range, code and level of each case of the detthreshold testbench
     variable detect_cases {0 8 0 0 8 1 0 8 2 0 8 3 0 2 0 0 2 3 1 15 0 1 15 3}
@@ -31,7 +31,7 @@ namespace eval datasheet {
         3 {{code 0 to 2}} 4 {{watch rising}}}
 
     # f0 and peak gain at range H code 8 with quiet high, as "name = value" lines
-    variable misuse build/signoff/khaki_band/spec/f0map/tt/run.log
+    variable misuse build/signoff/khaki_band/spec/f0quiet/tt/run.log
 }
 
 # the run's report, which must be of the tree as it stands
@@ -153,7 +153,7 @@ proc datasheet::records {folder} {
     return $map
 }
 
-# "quiet_range 0 code N: f0 F Hz" lines of the f0map testbench
+# "quiet_range 0 code N: f0 F Hz" lines of the f0quiet testbench
 proc datasheet::f0map_quiet {log} {
     variable codes
     set found {}
@@ -275,7 +275,7 @@ plot [join $lines {, }]
             }
             text::save [file join $folder ratio_${corner}_$name.txt] [join $rows \n]\n
         }
-        set measured [f0map_quiet [file join $run spec f0map $corner run.log]]
+        set measured [f0map_quiet [file join $run spec f0quiet $corner run.log]]
         set rows {}
         foreach code $codes {
             set target [dict get [setting::parse L $code 1] target_hz]
@@ -984,7 +984,7 @@ proc datasheet::detector {run} {
     append text "The detector watches vo2, stage 2's output, and holds detect high while the band at\n"
     append text "out carries a tone above a threshold that level0 and level1 select. It lets the host\n"
     append text "stop its ADC and sleep until there is something to convert.\n\n"
-    append text "A pfet pair (w = 0.42 um, l = 5 um, 10 nA tail, wells tied to the tail) compares vo2\n"
+    append text "A pfet pair (w = 0.42 um, l = 5 um, 9.2 nA tail, wells tied to the tail) compares vo2\n"
     append text "with a gate that a slow servo holds near vo2's DC level, and an nfet mirror forms\n"
     append text "their signed difference current once. A class-AB rectifier passes each half of that\n"
     append text "current into a near-minimum diode. Its pfet and nfet halves each idle near 26 pA,\n"
@@ -1027,22 +1027,30 @@ proc datasheet::detector {run} {
     append text "5. Pulse sample and convert as in the sample-synchronous mode.\n\n"
     append text "A change of range or quiet either way, a change from code 0 and the rising edge of\n"
     append text "watch each disturb vo2 or the detector's own state, so detect must be ignored for the\n"
-    append text "blanking time of that change. The detect_blanking row bounds every one of them.\n\n"
+    append text "blanking time of that change. The detect_blanking row bounds every one of them. After\n"
+    append text "watch rises the servo starts from vraw and nulls each part's offset within about\n"
+    append text "50 ms. Over 30 fixed mismatch samples at tt detect must be low again within 150 ms\n"
+    append text "and rise at most once (detect_blanking_mismatch, detect_rises_mismatch), so that the\n"
+    append text "host never takes a train of interrupts.\n\n"
     append text "The detector's rows are in the characteristics table above. They are the threshold\n"
     append text "over its nominal value (detect_threshold), the latency and release after a tone at\n"
     append text "twice the threshold (detect_latency, detect_release), detects in input noise and in\n"
     append text "silence over mismatch samples (detect_false, detect_false_mismatch), the blanking\n"
-    append text "time (detect_blanking) and the added supply current (detect_current). The detector\n"
+    append text "time (detect_blanking, and after watch rises over mismatch samples\n"
+    append text "detect_blanking_mismatch and detect_rises_mismatch) and the added supply current\n"
+    append text "(detect_current). The detector\n"
     append text "is simulated from its schematic. Its layout and the model's detector come with the\n"
     append text "macro later.\n\n"
 
     append text "### Thresholds\n\n"
     append text "Amplitude at out, in mVpp, of a tone at f0 above which detect rises, from the\n"
-    append text "detthreshold testbench of the khaki_band run above. Two tones of 1.05 and 1.15 times\n"
-    append text "the nominal threshold (1.1 and 1.25 in range H) are each watched from an empty\n"
-    append text "integrator, a line is fitted to the integrator's readings once a period, and the\n"
-    append text "threshold is the amplitude at which its slope would be zero. A steady tone above it\n"
-    append text "raises detect after a delay that grows without bound as the amplitude falls to it.\n\n"
+    append text "detthreshold testbench of the khaki_band run above. The integrator is lifted to a\n"
+    append text "little under the comparator's trip, and a tone under and a tone over the estimate\n"
+    append text "are each held for whole periods while the integrator's mean slope is read between\n"
+    append text "the same phase at both ends. The threshold is interpolated between the nearest reads\n"
+    append text "whose slopes fall and rise, and the upper tone is then held until detect rises. A\n"
+    append text "steady tone above the threshold raises detect after a delay that grows without bound\n"
+    append text "as the amplitude falls to it.\n\n"
     append text "[threshold_table $run]\n\n"
     append text "!\[detect threshold of each level\](datasheet_detect.png)\n\n"
     append text "Threshold of each level at range L code 8 at the three corners, from the same runs,\n"

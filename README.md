@@ -179,7 +179,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
-| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
+| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 on an eleven-unit tail of 9.2 nA against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Use
@@ -187,7 +187,8 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | Command | What it does |
 |---|---|
 | `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png. `QUIET=1` runs the same in quiet mode, in range L only |
-| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml and signoff/khaki_band.toml (this is what CI runs) |
+| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml and signoff/khaki_band.toml side by side, with each log printed whole once all four have ended (this is what CI runs) |
+| `make runtimes` | the run time of every testbench run and fault of the last `make test`, at each corner, from the run folders under build/signoff, into doc/runtimes.md |
 | `make layout` | draws each block with layout/BLOCK.tcl (which sources the device and via helpers of layout/devices.tcl) into build/layout/BLOCK.gds, runs `signoff run signoff/BLOCK.toml` for each and writes doc/BLOCK_layout.png |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
 | `make results` | rewrites the results table above from the last sign-off run |
@@ -232,13 +233,13 @@ patches its schematic alone, from which it is simulated.
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/short_dac_leg.patch | bias_dac's code-3 leg has seven of its eight unit pairs | f0_accuracy, signoff/khaki_band.toml |
+| tests/faults/short_dac_leg.patch | bias_dac's code-3 leg has seven of its eight unit pairs | dac_steps, signoff/bias_dac.toml |
 | tests/faults/short_drawn_leg.patch | bias_dac's code-3 leg is drawn with fifteen of its sixteen units, the schematic untouched | dac_steps, signoff/bias_dac.toml |
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
 | tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
 | tests/faults/open_servo.patch | the servo side of the detector's pair is tied to vraw, the reference level, so nothing nulls the offsets of the pair, the mirror and stage 2 | detect_false_mismatch, signoff/khaki_band.toml |
-| tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet, signoff/khaki_band.toml |
+| tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet (the f0quiet testbench), signoff/khaki_band.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
 With tests/faults/wide_offset_sink.patch applied to a clone of commit
@@ -277,8 +278,8 @@ the buses.
 | ss_cold | ss | 1.62 V | 0 C | high |
 | ff_hot | ff | 1.98 V | 70 C | low |
 
-Before the corners are closed, `make crossings` runs f0map, stability,
-current, noise, thd and settle once at each corner below, one testbench at
+Before the corners are closed, `make crossings` runs f0map, f0quiet,
+stability, current, noise, thd and settle once at each corner below, one testbench at
 a time. Its configuration, crossings/khaki_band.toml, includes
 signoff/khaki_band.toml, so it has the same rows, cells and testbenches, and
 adds these corners. It is kept out of signoff/ because CI must not run it.
