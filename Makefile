@@ -5,7 +5,7 @@ CORNER ?= tt
 SWEEP ?=
 CONFIG = signoff/khaki_band.toml
 MODEL = build/model/khaki_band.osdi
-BLOCKS = c4_core bias_dac buffer
+BLOCKS = c4_core bias_dac buffer detector
 GDS = $(foreach block,$(BLOCKS),build/layout/$(block).gds)
 
 .PHONY: typ corners test unit results runtimes layout fit model datasheet density crossings rates
@@ -30,7 +30,7 @@ unit:
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
 # The configurations read nothing of each other's runs, so they run side by side, each extracting
 # the blocks it simulates. Their logs are printed whole, one after another, once all have ended.
-CONFIGS = c4_core bias_dac buffer khaki_band
+CONFIGS = c4_core bias_dac buffer detector khaki_band
 
 test: unit $(GDS)
 	rm -f build/signoff_status.txt

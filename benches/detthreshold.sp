@@ -1,4 +1,4 @@
-khaki-band detect threshold at range L code 8 for every level, and at L2 and H15 for the lowest and highest
+khaki-band detect threshold at range L codes 2 and 8 and range H code 15, lowest and highest level
 .include ../ip/khaki_band.sp
 .include adc_model.sp
 .include fixture.sp
@@ -82,7 +82,7 @@ set width = $&width
 foreach band 0 1
   foreach code 2 8 15
     foreach level 0 1 2 3
-      let wanted = ($band eq 0) * ($code eq 8) + ($band eq 0) * ($code eq 2) * (($level eq 0) + ($level eq 3)) + ($band eq 1) * ($code eq 15) * (($level eq 0) + ($level eq 3))
+      let wanted = (($band eq 0) * (($code eq 2) + ($code eq 8)) + ($band eq 1) * ($code eq 15)) * (($level eq 0) + ($level eq 3))
       if wanted > 0
         alterparam code = $code
         alterparam range_h = $band

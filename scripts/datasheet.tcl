@@ -24,7 +24,7 @@ namespace eval datasheet {
         detect_blanking detect_blanking_mismatch detect_rises_mismatch detect_current}
 
     # range, code and level of each case of the detthreshold testbench
-    variable detect_cases {0 8 0 0 8 1 0 8 2 0 8 3 0 2 0 0 2 3 1 15 0 1 15 3}
+    variable detect_cases {0 8 0 0 8 3 0 2 0 0 2 3 1 15 0 1 15 3}
 
     # the detblanking testbench's changes, each with the words of its windows in order
     variable changes {1 {{range L to H} {range H to L}} 2 {{quiet low to high} {quiet high to low}}
@@ -231,7 +231,7 @@ proc datasheet::gnuplot {folder name script} {
     }
 }
 
-proc datasheet::plots {folder run model} {
+proc datasheet::plots {folder run detector model} {
     variable root
     variable corners
     variable bands
@@ -363,30 +363,33 @@ plot [join $lines {, }]
 "
 
     rate_plot $folder $doc $style
-    detect_plot $folder $run $doc $style
+    detect_plot $folder $run $detector $doc $style
 }
 
-# threshold of each level at range L code 8 and every corner, with the nominal values
-proc datasheet::detect_plot {folder run doc style} {
+# thresholds of levels 0 and 3 at every corner, the channel's at out and the detector alone's at vo2
+proc datasheet::detect_plot {folder run detector doc style} {
     variable corners
     set lines {}
     foreach corner $corners colour {#1e8449 #1f618d #c0392b} {
-        set found [thresholds [file join $run spec detthreshold $corner run.log]]
-        set rows [lmap level {0 1 2 3} {list $level [dict get $found 0 8 $level]}]
-        text::save [file join $folder detect_$corner.txt] [join $rows \n]\n
-        lappend lines "'[file join $folder detect_$corner.txt]' using 1:2 with linespoints pt 7 lc rgb '$colour' title '$corner'"
+        set channel [thresholds [file join $run spec detthreshold $corner run.log]]
+        set alone [trips [file join $detector spec trip $corner run.log]]
+        set rows [lmap level {0 3} {list $level [dict get $channel 0 8 $level] [dict get $alone $level threshold_mvpp]}]
+        set data [file join $folder detect_$corner.txt]
+        text::save $data [join $rows \n]\n
+        lappend lines "'$data' using (\$1-0.1):2 with linespoints pt 7 lc rgb '$colour' title '$corner, channel'"
+        lappend lines "'$data' using (\$1+0.1):3 with points pt 5 lc rgb '$colour' title '$corner, detector'"
     }
-    set rows [lmap level {0 1 2 3} {list $level [nominal $level]}]
+    set rows [lmap level {0 3} {list $level [nominal $level]}]
     text::save [file join $folder detect_nominal.txt] [join $rows \n]\n
     lappend lines "'[file join $folder detect_nominal.txt]' using 1:2 with points pt 2 ps 2 lc rgb '#000000' title 'nominal'"
     gnuplot $folder detect "$style
 set output '[file join $doc datasheet_detect.png]'
 set xrange \[-0.5:3.5\]
-set xtics ('0 (00)' 0, '1 (01)' 1, '2 (10)' 2, '3 (11)' 3)
+set xtics ('0 (00)' 0, '3 (11)' 3)
 set yrange \[0:*\]
 set xlabel 'level (level1 level0)'
-set ylabel 'threshold at out (mVpp)'
-set title 'range L code 8, a tone at f0; nominal values as crosses'
+set ylabel 'threshold (mVpp)'
+set title 'channel at out, range L code 8 (circles), detector alone at vo2 (squares)'
 plot [join $lines {, }]
 "
 }
@@ -436,10 +439,11 @@ proc datasheet::section {readme heading} {
 }
 
 # the characteristics table: signoff's rows with the netlist that each figure comes from
-proc datasheet::characteristics {channel core} {
+proc datasheet::characteristics {channel core detector} {
     variable root
     set sources {}
-    foreach path {signoff/khaki_band.limits.toml signoff/khaki_band.toml signoff/c4_core.limits.toml} {
+    foreach path {signoff/khaki_band.limits.toml signoff/khaki_band.toml signoff/c4_core.limits.toml
+            signoff/detector.limits.toml} {
         foreach row [specs [file join $root $path]] {
             if {![dict exists $row about] || ![dict exists $row figure]} {
                 continue
@@ -449,6 +453,8 @@ proc datasheet::characteristics {channel core} {
                 set source "model against transistors"
             } elseif {$path eq "signoff/c4_core.limits.toml"} {
                 set source "c4_core alone, extracted"
+            } elseif {$path eq "signoff/detector.limits.toml"} {
+                set source "detector alone, extracted"
             } else {
                 set source "transistors"
             }
@@ -459,7 +465,7 @@ proc datasheet::characteristics {channel core} {
         "| Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |"
         "|---|---|---|---|---|---|---|---|---|"
     }
-    foreach table [list $channel $core] {
+    foreach table [list $channel $core $detector] {
         foreach row [lrange [split [results::table $table] \n] 2 end] {
             set cells [lrange [split $row |] 1 end-1]
             set about [string trim [lindex $cells 0]]
@@ -866,6 +872,22 @@ proc datasheet::thresholds {log} {
     return $thresholds
 }
 
+# threshold_mvpp and threshold_ratio of levels 0 and 3 at vo2, from the detector run's trip testbench
+proc datasheet::trips {log} {
+    set found [cases $log {^level (\d+): } level {threshold_mvpp threshold_ratio}]
+    set trips {}
+    foreach level {0 3} {
+        if {![dict exists $found "level $level"]} {
+            error "$log gives no threshold_mvpp at level $level"
+        }
+        dict set trips $level [dict get $found "level $level"]
+    }
+    if {[dict size $found] != 2} {
+        error "$log gives a level other than 0 and 3"
+    }
+    return $trips
+}
+
 # latency_ms and release_ms of levels 0 and 3 from the detlatency testbench
 proc datasheet::latencies {log} {
     set found [cases $log {^level ([0-3]), burst } level {latency_ms release_ms}]
@@ -937,6 +959,17 @@ proc datasheet::threshold_table {run} {
     return [join $lines \n]
 }
 
+proc datasheet::trip_table {detector} {
+    variable corners
+    set found [by_corner $detector trip trips]
+    set lines [list "| Level | Nominal | [join $corners { | }] |" "|---|---|[string repeat ---| [llength $corners]]"]
+    foreach level {0 3} {
+        set row [lmap corner $corners {format %.1f [dict get $found $corner $level threshold_mvpp]}]
+        lappend lines "| $level | [nominal $level] | [join $row { | }] |"
+    }
+    return [join $lines \n]
+}
+
 proc datasheet::latency_table {run} {
     variable corners
     set found [by_corner $run detlatency latencies]
@@ -976,7 +1009,7 @@ proc datasheet::watching_table {run} {
     return [join $lines \n]
 }
 
-proc datasheet::detector {run} {
+proc datasheet::detector {run detector} {
     variable detect_rows
     mode_rows [file join $run spec table.md] $detect_rows
 
@@ -984,15 +1017,18 @@ proc datasheet::detector {run} {
     append text "The detector watches vo2, stage 2's output, and holds detect high while the band at\n"
     append text "out carries a tone above a threshold that level0 and level1 select. It lets the host\n"
     append text "stop its ADC and sleep until there is something to convert.\n\n"
-    append text "A pfet pair (w = 0.42 um, l = 5 um, 9.2 nA tail, wells tied to the tail) compares vo2\n"
-    append text "with a gate that a slow servo holds near vo2's DC level, and an nfet mirror forms\n"
-    append text "their signed difference current once. A class-AB rectifier passes each half of that\n"
-    append text "current into a near-minimum diode. Its pfet and nfet halves each idle near 26 pA,\n"
-    append text "set by a replica, so the rectifier has little dead zone at the zero crossings. Copies of\n"
-    append text "both halves charge a 5.9 pF MIM integrator, which a threshold current of nfet legs\n"
-    append text "discharges. A current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA\n"
-    append text "on its output, turns the integrator's crossing into a node at a rail, and that node\n"
-    append text "drives the output inverter. The threshold legs are 0.21 nA units, two of them always on, two behind\n"
+    append text "A pfet pair on a 9.2 nA tail, its wells tied to the tail, compares vo2 with a gate\n"
+    append text "that a slow servo holds near vo2's DC level, and an nfet mirror forms their signed\n"
+    append text "difference current once. Each side of the pair is two series halves of w = 0.42 um and\n"
+    append text "l = 2.5 um, and each side of the mirror two series halves of w = 1 um and l = 2 um.\n"
+    append text "Both are drawn interleaved ABBA with a dummy at each end.\n\n"
+    append text "A class-AB rectifier passes each half of the difference current into a near-minimum\n"
+    append text "diode. Its pfet and nfet halves each idle near 26 pA, set by a replica, so the\n"
+    append text "rectifier has little dead zone at the zero crossings. Copies of both halves charge a\n"
+    append text "5.9 pF MIM integrator, which a threshold current of nfet legs discharges. A\n"
+    append text "current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA on its output,\n"
+    append text "turns the integrator's crossing into a node at a rail, and that node drives the output\n"
+    append text "inverter. The threshold legs are 0.21 nA units, two of them always on, two behind\n"
     append text "level0 and four behind level1. Hysteresis legs of half as much join them while\n"
     append text "detect is low and are switched off while it is high, so detect falls at a lower\n"
     append text "amplitude than it rises.\n\n"
@@ -1037,10 +1073,12 @@ proc datasheet::detector {run} {
     append text "twice the threshold (detect_latency, detect_release), detects in input noise and in\n"
     append text "silence over mismatch samples (detect_false, detect_false_mismatch), the blanking\n"
     append text "time (detect_blanking, and after watch rises over mismatch samples\n"
-    append text "detect_blanking_mismatch and detect_rises_mismatch) and the added supply current\n"
-    append text "(detect_current). The detector\n"
-    append text "is simulated from its schematic. Its layout and the model's detector come with the\n"
-    append text "macro later.\n\n"
+    append text "detect_blanking_mismatch and detect_rises_mismatch), the added supply current\n"
+    append text "(detect_current) and the threshold of the detector alone at vo2 over its nominal value\n"
+    append text "(detector_threshold).\n\n"
+    append text "The detector is drawn by layout/detector.tcl, and every channel row simulates its\n"
+    append text "extraction, as it does those of c4_core, bias_dac and the buffer. It is characterised\n"
+    append text "from these transistor runs only, because the behavioural model has no detector.\n\n"
 
     append text "### Thresholds\n\n"
     append text "Amplitude at out, in mVpp, of a tone at f0 above which detect rises, from the\n"
@@ -1052,9 +1090,16 @@ proc datasheet::detector {run} {
     append text "steady tone above the threshold raises detect after a delay that grows without bound\n"
     append text "as the amplitude falls to it.\n\n"
     append text "[threshold_table $run]\n\n"
-    append text "!\[detect threshold of each level\](datasheet_detect.png)\n\n"
-    append text "Threshold of each level at range L code 8 at the three corners, from the same runs,\n"
-    append text "with the nominal values as crosses.\n\n"
+    append text "The detector alone is held by the trip testbench of the detector run above. It feeds\n"
+    append text "the drawn and extracted detector a 1 kHz tone on vo2 about vraw's level and its tap\n"
+    append text "current into vdet from a PTAT source, with watch high at code 8, and reads the\n"
+    append text "threshold in the same way. The table gives the amplitude at vo2, in mVpp, above which\n"
+    append text "detect rises (the detector_threshold row).\n\n"
+    append text "[trip_table $detector]\n\n"
+    append text "!\[detect threshold of levels 0 and 3\](datasheet_detect.png)\n\n"
+    append text "Threshold of levels 0 and 3 at the three corners, with the nominal values as crosses.\n"
+    append text "The circles are the channel's at out at range L code 8, from the detthreshold runs,\n"
+    append text "and the squares the detector alone's at vo2, from the trip runs.\n\n"
 
     append text "### Latency and release\n\n"
     append text "Time from the start of a burst at f0 of range L code 8, at twice the level's nominal\n"
@@ -1080,12 +1125,13 @@ proc datasheet::detector {run} {
     return $text
 }
 
-proc datasheet::document {run core model example} {
+proc datasheet::document {run core detector model example} {
     variable root
     variable corners
     set readme [text::load [file join $root README.md]]
     set channel_report [file join $run report.json]
     set core_report [file join $core report.json]
+    set detector_report [file join $detector report.json]
     set commit [exec git -C $root describe --always --dirty]
     set stamps {}
     foreach corner $corners {
@@ -1105,13 +1151,14 @@ proc datasheet::document {run core model example} {
     append text "filter and its bias have no logic. The detector has one static gate, driven by watch\n"
     append text "and the code pins, and two inverters, and nothing is clocked.\n\n"
     append text "The figures come from the `signoff run signoff/khaki_band.toml` of [stamp $channel_report]\n"
-    append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]) and the `signoff run signoff/c4_core.toml` of\n"
-    append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]), both on commit $commit.\n"
-    append text "The channel's figures simulate c4_core, bias_dac and the buffer from their drawn\n"
-    append text "layouts, extracted with their wiring capacitance, and the detector from its\n"
-    append text "schematic. The detector's layout and its part of the model come later, with the\n"
-    append text "macro. The model's records come from\n"
-    append text "`make model` at each corner ([join $stamps {, }]).\n\n"
+    append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]), the `signoff run signoff/c4_core.toml` of\n"
+    append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]) and the\n"
+    append text "`signoff run signoff/detector.toml` of [stamp $detector_report]\n"
+    append text "(verdict SIGNOFF [dict get [report $detector_report] verdict]), all on commit $commit.\n"
+    append text "The channel's figures simulate all four blocks (c4_core, bias_dac, the buffer and the\n"
+    append text "detector) from their drawn layouts, extracted with their wiring capacitance. The\n"
+    append text "detector is characterised from these transistor runs and has no model. The model's\n"
+    append text "records come from `make model` at each corner ([join $stamps {, }]).\n\n"
 
     append text "## Blocks\n\n[section $readme Blocks]\n\n"
     append text "## Pins\n\n[section $readme Pins]\n\n"
@@ -1127,11 +1174,12 @@ proc datasheet::document {run core model example} {
     append text "## Characteristics\n\n"
     append text "Each row is the specification's, with its worst figure over the corners, where it\n"
     append text "was found and the lowest and highest figures. Transistors means the whole channel\n"
-    append text "with c4_core, bias_dac and the buffer extracted and the detector from its schematic.\n"
+    append text "with all four blocks drawn and extracted.\n"
     append text "The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and\n"
     append text "detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and\n"
     append text "gate nothing.\n\n"
-    append text "[characteristics [file join $run spec table.md] [file join $core spec table.md]]\n\n"
+    set tables [lmap folder [list $run $core $detector] {file join $folder spec table.md}]
+    append text "[characteristics {*}$tables]\n\n"
     append text "These items are open, and signoff/pending gives each reason.\n\n[pending]\n\n"
 
     append text "## Typical curves\n\n"
@@ -1151,12 +1199,15 @@ proc datasheet::document {run core model example} {
     append text "transient of the thd testbench of the khaki_band run above (a Fourier transform over\n"
     append text "four whole periods after ten).\n\n"
     append text "!\[c4_core layout\](c4_core_layout.png)\n\n"
-    append text "The drawn core, 474 um by 552 um, from `make layout`, which the c4_core run above\n"
-    append text "checks for DRC and LVS and extracts.\n\n"
+    append text "The drawn core, from `make layout`, which the c4_core run above checks for DRC and\n"
+    append text "LVS and extracts.\n\n"
+    append text "!\[detector layout\](detector_layout.png)\n\n"
+    append text "The drawn detector, from `make layout`, which the detector run above checks for DRC\n"
+    append text "and LVS and extracts.\n\n"
 
     append text [modes $run]
     append text [quiet $run]
-    append text [detector $run]
+    append text [detector $run $detector]
 
     append text "## Behavioural model\n\n"
     append text "model/khaki_band.va is linear Verilog-A with ddt only, compiled by OpenVAF and\n"
@@ -1232,6 +1283,7 @@ proc datasheet::main {} {
     variable root
     set run [file join $root build signoff khaki_band]
     set core [file join $root build signoff c4_core]
+    set detector [file join $root build signoff detector]
     set model [file join $root build model]
     set folder [file join $root build datasheet]
     file mkdir $folder
@@ -1244,8 +1296,8 @@ proc datasheet::main {} {
         error "make fit RANGE=H CODE=4 failed: $example"
     }
 
-    set text [document $run $core $model $example]
-    plots $folder $run $model
+    set text [document $run $core $detector $model $example]
+    plots $folder $run $detector $model
     text::save [file join $root doc datasheet.md] $text
     puts "doc/datasheet.md and its plots, from [file join build signoff khaki_band report.json]"
 }

@@ -301,11 +301,11 @@ test detect-thresholds {the threshold of every case, keyed by range, code and le
     set found [datasheet::thresholds [file join $cases detthreshold.log]]
     list [dict get $found 0 8 0] [dict get $found 0 8 3] [dict get $found 0 2 3] [dict get $found 1 15 0] \
         [dict size [dict get $found 0 8]]
-} -result {24.1 98.6 103.4 23.7 4}
+} -result {24.1 98.6 103.4 23.7 2}
 
 test detect-thresholds-short {a log without one level at range L code 8 stops} -body {
     datasheet::thresholds [file join $cases detthreshold_short.log]
-} -returnCodes error -match glob -result {*gives no threshold_mvpp at range 0 code 8 level 2}
+} -returnCodes error -match glob -result {*gives no threshold_mvpp at range 0 code 8 level 3}
 
 test detect-thresholds-garbled {a threshold of nan stops} -body {
     datasheet::thresholds [file join $cases detthreshold_garbled.log]
@@ -313,16 +313,16 @@ test detect-thresholds-garbled {a threshold of nan stops} -body {
 
 test detect-thresholds-twice {a threshold printed twice for one case stops} -setup {
     set text [text::load [file join $cases detthreshold.log]]
-    set path [makeFile [string map {"threshold_mvpp = 49.3\n" "threshold_mvpp = 49.3\nthreshold_mvpp = 51.2\n"} $text] twice.log]
+    set path [makeFile [string map {"threshold_mvpp = 98.6\n" "threshold_mvpp = 98.6\nthreshold_mvpp = 101.2\n"} $text] twice.log]
 } -body {
     datasheet::thresholds $path
 } -cleanup {
     removeFile twice.log
-} -returnCodes error -match glob -result {*gives threshold_mvpp more than once at range 0 code 8 level 1}
+} -returnCodes error -match glob -result {*gives threshold_mvpp more than once at range 0 code 8 level 3}
 
 test detect-thresholds-case-twice {a case run twice stops, since it cannot say which run it is} -setup {
     set text [text::load [file join $cases detthreshold.log]]
-    set case "range 1 code 15 level 3: 0.15 Vpp at 0.05 V/ms, 0.22 Vpp at 0.05 V/ms\nthreshold_mvpp = 95.1\n"
+    set case "range 1 code 15 level 3: between 0.92 and 1.08 of the nominal\nthreshold_mvpp = 95.1\n"
     set path [makeFile "$text$case" twice.log]
 } -body {
     datasheet::thresholds $path
@@ -331,12 +331,82 @@ test detect-thresholds-case-twice {a case run twice stops, since it cannot say w
 } -returnCodes error -match glob -result {*gives range 1 code 15 level 3 more than once}
 
 test detect-thresholds-meas {an ngspice meas line of the same name is not read} -setup {
-    set path [makeFile "range 0 code 8 level 0: 0.0375 Vpp at 0.05 V/ms, 0.055 Vpp at 0.05 V/ms\nthreshold_mvpp      =  2.410000e+01\n" meas.log]
+    set path [makeFile "range 0 code 8 level 0: between 0.92 and 1.08 of the nominal\nthreshold_mvpp      =  2.410000e+01\n" meas.log]
 } -body {
     datasheet::thresholds $path
 } -cleanup {
     removeFile meas.log
 } -returnCodes error -match glob -result {*gives no threshold_mvpp at range 0 code 8 level 0}
+
+test detect-thresholds-old-case {a case that the datasheet no longer reads stops} -setup {
+    set text [text::load [file join $cases detthreshold.log]]
+    set case "range 0 code 8 level 1: between 0.92 and 1.08 of the nominal\nthreshold_mvpp = 49.3\n"
+    set path [makeFile "$text$case" extra.log]
+} -body {
+    datasheet::thresholds $path
+} -cleanup {
+    removeFile extra.log
+} -returnCodes error -match glob -result {*gives a case other than those of the datasheet}
+
+test trip-levels {the detector alone's threshold at vo2 of levels 0 and 3} -body {
+    set found [datasheet::trips [file join $cases trip.log]]
+    list [dict get $found 0 threshold_mvpp] [dict get $found 0 threshold_ratio] \
+        [dict get $found 3 threshold_mvpp] [dict get $found 3 threshold_ratio] [dict size $found]
+} -result {26.2561 1.05024 100.235 1.00235 2}
+
+test trip-short {a trip log that ends before level 3 stops} -body {
+    datasheet::trips [file join $cases trip_short.log]
+} -returnCodes error -match glob -result {*trip_short.log gives no threshold_mvpp at level 3}
+
+test trip-garbled {a level that found no figure stops} -body {
+    datasheet::trips [file join $cases trip_garbled.log]
+} -returnCodes error -match glob -result {*trip_garbled.log gives 'failed' as threshold_mvpp at level 3}
+
+test trip-nan {a ratio of nan stops} -setup {
+    set text [text::load [file join $cases trip.log]]
+    set path [makeFile [string map {"threshold_ratio = 1.05024\n" "threshold_ratio = nan\n"} $text] nan.log]
+} -body {
+    datasheet::trips $path
+} -cleanup {
+    removeFile nan.log
+} -returnCodes error -match glob -result {*nan.log gives 'nan' as threshold_ratio at level 0}
+
+test trip-twice {a threshold printed twice for one level stops} -setup {
+    set text [text::load [file join $cases trip.log]]
+    set path [makeFile [string map {"threshold_mvpp = 26.2561\n" "threshold_mvpp = 26.2561\nthreshold_mvpp = 27.0\n"} $text] twice.log]
+} -body {
+    datasheet::trips $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*twice.log gives threshold_mvpp more than once at level 0}
+
+test trip-level-twice {a level run twice stops, since it cannot say which run it is} -setup {
+    set text [text::load [file join $cases trip.log]]
+    set level "level 3: between 0.9 and 1.1 of the nominal\nthreshold_mvpp = 99.1\nthreshold_ratio = 0.991\n"
+    set path [makeFile "$text$level" twice.log]
+} -body {
+    datasheet::trips $path
+} -cleanup {
+    removeFile twice.log
+} -returnCodes error -match glob -result {*twice.log gives level 3 more than once}
+
+test trip-extra {a level other than 0 and 3 stops} -setup {
+    set text [text::load [file join $cases trip.log]]
+    set level "level 1: between 0.9 and 1.1 of the nominal\nthreshold_mvpp = 50.2\nthreshold_ratio = 1.004\n"
+    set path [makeFile "$text$level" extra.log]
+} -body {
+    datasheet::trips $path
+} -cleanup {
+    removeFile extra.log
+} -returnCodes error -match glob -result {*extra.log gives a level other than 0 and 3}
+
+test trip-no-case {a figure before any level line stops} -setup {
+    set path [makeFile "threshold_mvpp = 26.2\nlevel 0: between 0.96 and 1.12 of the nominal\nthreshold_mvpp = 26.2\nthreshold_ratio = 1.05\n" early.log]
+} -body {
+    datasheet::trips $path
+} -cleanup {
+    removeFile early.log
+} -returnCodes error -match glob -result {*early.log gives threshold_mvpp = 26.2 under no case}
 
 test detect-latencies {latency and release of levels 0 and 3} -body {
     set found [datasheet::latencies [file join $cases detlatency.log]]
@@ -444,15 +514,44 @@ proc detector_run {run cases {skip {}}} {
     file copy -force [file join $cases detsupply.log] [file join $run spec detsupply tt run.log]
 }
 
+# a detector run folder with the trip log at every corner, changed in the same way
+proc trip_run {detector cases {skip {}}} {
+    foreach corner {tt ss_cold ff_hot} change {{} {26.2561 24.7489} {100.235 110.265}} {
+        if {$corner eq $skip} {
+            continue
+        }
+        file mkdir [file join $detector spec trip $corner]
+        text::save [file join $detector spec trip $corner run.log] [string map $change [text::load [file join $cases trip.log]]]
+    }
+}
+
 test detect-threshold-table {one row per case and one column per corner, in mVpp to one place} -setup {
     set run [file join $scratch run]
     detector_run $run $cases
 } -body {
     set lines [split [datasheet::threshold_table $run] \n]
-    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 5] [lindex $lines 9]
+    list [llength $lines] [lindex $lines 0] [lindex $lines 2] [lindex $lines 3] [lindex $lines 7]
 } -cleanup {
     file delete -force $run
-} -result {10 {| Range and code | Level | Nominal | tt | ss_cold | ff_hot |} {| L 8 | 0 | 25 | 24.1 | 21.6 | 24.1 |} {| L 8 | 3 | 100 | 98.6 | 98.6 | 112.3 |} {| H 15 | 3 | 100 | 95.1 | 95.1 | 95.1 |}}
+} -result {8 {| Range and code | Level | Nominal | tt | ss_cold | ff_hot |} {| L 8 | 0 | 25 | 24.1 | 21.6 | 24.1 |} {| L 8 | 3 | 100 | 98.6 | 98.6 | 112.3 |} {| H 15 | 3 | 100 | 95.1 | 95.1 | 95.1 |}}
+
+test trip-table {levels 0 and 3 at vo2 with the nominal, one column per corner, in mVpp to one place} -setup {
+    set detector [file join $scratch detector]
+    trip_run $detector $cases
+} -body {
+    split [datasheet::trip_table $detector] \n
+} -cleanup {
+    file delete -force $detector
+} -result {{| Level | Nominal | tt | ss_cold | ff_hot |} |---|---|---|---|---| {| 0 | 25 | 26.3 | 24.7 | 26.3 |} {| 3 | 100 | 100.2 | 100.2 | 110.3 |}}
+
+test trip-table-corner {a corner without its trip run stops} -setup {
+    set detector [file join $scratch detector]
+    trip_run $detector $cases ff_hot
+} -body {
+    datasheet::trip_table $detector
+} -cleanup {
+    file delete -force $detector
+} -returnCodes error -match glob -result {no file *trip*ff_hot*}
 
 test detect-latency-table {latency and release of each level at each corner} -setup {
     set run [file join $scratch run]
@@ -492,49 +591,88 @@ test detect-watching-table {the added and the watching current at tt} -setup {
 
 test detect-section {the section gives the levels, the procedure and every table} -setup {
     set run [file join $scratch run]
+    set detector [file join $scratch detector]
     detector_run $run $cases
+    trip_run $detector $cases
     set rows {}
     foreach name $datasheet::detect_rows {
         lappend rows "| [dict get [datasheet::abouts] $name] | at most 1 | 0.5 |  | tt | 0.5 | 0.5 | met on the schematic |"
     }
     text::save [file join $run spec table.md] "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n[join $rows \n]\n"
 } -body {
-    set text [datasheet::detector $run]
+    set text [datasheet::detector $run $detector]
     list [string match "## Band-energy detector*" $text] [string match {*| 1 | 0 | 2 | 6 | 3 | 75 |*} $text] \
         [string match "*\n5. Pulse sample*" $text] [string match {*| H 15 | 0 | 25 | 23.7 | 23.7 | 23.7 |*} $text] \
         [string match {*| 3 | release (ms) | 2.97 |*} $text] [string match {*| watch rising | 0.0 |*} $text] \
-        [string match {*| idle | 15.8 | 0.223 |*} $text] [string match {*(datasheet_detect.png)*} $text]
+        [string match {*| idle | 15.8 | 0.223 |*} $text] [string match {*(datasheet_detect.png)*} $text] \
+        [string match {*| 3 | 100 | 100.2 | 100.2 | 110.3 |*} $text] [string match {*schematic*} $text]
 } -cleanup {
-    file delete -force $run
-} -result {1 1 1 1 1 1 1 1}
+    file delete -force $run $detector
+} -result {1 1 1 1 1 1 1 1 1 0}
 
 test detect-section-rows {a run whose table lacks the detector's rows stops the section} -setup {
     set run [file join $scratch run]
+    set detector [file join $scratch detector]
     detector_run $run $cases
+    trip_run $detector $cases
     file copy -force [file join $cases table_quiet.md] [file join $run spec table.md]
 } -body {
-    datasheet::detector $run
+    datasheet::detector $run $detector
 } -cleanup {
-    file delete -force $run
+    file delete -force $run $detector
 } -returnCodes error -match glob -result {*has no row detect_threshold}
+
+test characteristics-detector {the detector's own row follows the channel's and the core's, with its source} -setup {
+    set folder [file join $scratch characteristics]
+    file mkdir $folder
+    set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    foreach name {channel core detector} path {signoff/khaki_band.toml signoff/c4_core.limits.toml signoff/detector.limits.toml} {
+        set about [dict get [lindex [datasheet::specs [file join $root $path]] 0] about]
+        text::save [file join $folder $name.md] "$header| $about | at most 1 | 0.5 |  | tt | 0.5 | 0.5 | met |\n"
+    }
+} -body {
+    set lines [split [datasheet::characteristics {*}[lmap name {channel core detector} {file join $folder $name.md}]] \n]
+    list [llength $lines] [lindex [split [lindex $lines 3] |] 8] [lindex [split [lindex $lines 4] |] 8] \
+        [string match {| vo2 amplitude above which detect rises*} [lindex $lines 4]]
+} -cleanup {
+    file delete -force $folder
+} -result {5 { c4_core alone, extracted } { detector alone, extracted } 1}
 
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 
-test detect-plot {the threshold plot is drawn from every corner's run} -constraints gnuplot -setup {
+test detect-plot {the threshold plot is drawn from every corner's channel and detector runs} -constraints gnuplot -setup {
     set run [file join $scratch run]
+    set detector [file join $scratch detector]
     detector_run $run $cases
+    trip_run $detector $cases
     set folder [file join $scratch plot]
     file mkdir $folder
 } -body {
-    datasheet::detect_plot $folder $run $folder "set terminal pngcairo size 640,400\nset termoption noenhanced\n"
-    list [file size [file join $folder datasheet_detect.png]] [text::load [file join $folder detect_ss_cold.txt]]
+    datasheet::detect_plot $folder $run $detector $folder "set terminal pngcairo size 640,400\nset termoption noenhanced\n"
+    list [file size [file join $folder datasheet_detect.png]] [text::load [file join $folder detect_ss_cold.txt]] \
+        [text::load [file join $folder detect_ff_hot.txt]] [text::load [file join $folder detect_nominal.txt]]
 } -cleanup {
-    file delete -force $run $folder
-} -match glob -result {[1-9]* {0 21.6
-1 49.3
-2 73.8
-3 98.6
+    file delete -force $run $detector $folder
+} -match glob -result {[1-9]* {0 21.6 24.7489
+3 98.6 100.235
+} {0 24.1 26.2561
+3 112.3 110.265
+} {0 25
+3 100
 }}
+
+test detect-plot-trip {a corner without its trip run stops the plot} -constraints gnuplot -setup {
+    set run [file join $scratch run]
+    set detector [file join $scratch detector]
+    detector_run $run $cases
+    trip_run $detector $cases ss_cold
+    set folder [file join $scratch plot]
+    file mkdir $folder
+} -body {
+    datasheet::detect_plot $folder $run $detector $folder "set terminal pngcairo size 640,400\nset termoption noenhanced\n"
+} -cleanup {
+    file delete -force $run $detector $folder
+} -returnCodes error -match glob -result {no file *trip*ss_cold*}
 
 cleanupTests
 file delete -force $scratch

@@ -73,9 +73,11 @@ stage 2 with a corner under 25 Hz, below the band of every code. The detector
 runs on vdet, a 1.68 nA tap of bias_dac behind the code switches and an nfet
 gated by watch. A static hold gate of watch and the code pins holds the
 integrator at vss, the servo at vraw (vref's level ahead of its filter) and
-detect low while watch is low or at code 0. Tied low, watch leaves the channel the specification's and the detector
-draws nothing. The detector is simulated from its schematic, and its layout and
-its part of the model will come with the macro.
+detect low while watch is low or at code 0. Tied low, watch leaves the channel
+the specification's and the detector draws nothing. The detector is drawn by
+layout/detector.tcl and simulated from its extraction, like the other three
+blocks. The behavioural model has no detector, which is characterised from
+transistor runs only.
 
 A host that waits for a tone sets range, code, quiet and the level, raises
 watch, lowers sample, stops the ADC and sleeps. A rising edge of detect wakes
@@ -179,7 +181,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
-| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 on an eleven-unit tail of 9.2 nA against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
+| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair on an eleven-unit tail of 9.2 nA against the servo's gate, each side two series halves of w = 0.42 l = 2.5, an nfet mirror of two series halves of w = 1 l = 2 a side, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; drawn by layout/detector.tcl |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Use
@@ -187,7 +189,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | Command | What it does |
 |---|---|
 | `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png. `QUIET=1` runs the same in quiet mode, in range L only |
-| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml and signoff/khaki_band.toml side by side, with each log printed whole once all four have ended (this is what CI runs) |
+| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml, signoff/detector.toml and signoff/khaki_band.toml side by side, with each log printed whole once all five have ended (this is what CI runs) |
 | `make runtimes` | the run time of every testbench run and fault of the last `make test`, at each corner, from the run folders under build/signoff, into doc/runtimes.md |
 | `make layout` | draws each block with layout/BLOCK.tcl (which sources the device and via helpers of layout/devices.tcl) into build/layout/BLOCK.gds, runs `signoff run signoff/BLOCK.toml` for each and writes doc/BLOCK_layout.png |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
@@ -205,13 +207,20 @@ The project is judged by `signoff`, a tool the project needs on the
 machine (at /usr/local/bin/signoff). `signoff run signoff/khaki_band.toml`
 simulates every testbench under benches/ that a row uses at the corners of
 signoff/khaki_band.limits.toml, which is a copy of the specification's
-locked rows, and holds each figure to its limit. c4_core, bias_dac and the
-buffer are simulated there from their drawn layouts, extracted with their
-wiring capacitance by Magic, and the detector from its schematic. Each block
-has its own configuration, which checks the drawn block itself (DRC, LVS,
-extraction) and one row on the extracted block alone: the core's peak gain (signoff/c4_core.toml), each
-step of idac over the mean step (dac_steps, signoff/bias_dac.toml) and the
-ADC sample error of the buffer alone (buffer_settling, signoff/buffer.toml). Only a
+locked rows, and holds each figure to its limit. All four blocks, c4_core,
+bias_dac, the buffer and the detector, are simulated there from their drawn
+layouts, extracted with their wiring capacitance by Magic. Each block has its
+own configuration, which checks the drawn block itself (DRC, LVS, extraction)
+and one row on the extracted block alone: the core's peak gain
+(signoff/c4_core.toml), each step of idac over the mean step (dac_steps,
+signoff/bias_dac.toml), the ADC sample error of the buffer alone
+(buffer_settling, signoff/buffer.toml) and the amplitude on vo2 above which the
+detector alone raises detect, over its nominal, at levels 0 and 3
+(detector_threshold, signoff/detector.toml). The trip testbench of that row
+feeds the detector its tap current and vraw from sources, and reads the
+threshold by the bracketing method of detthreshold. The channel's
+detect_threshold keeps the cases that only the whole chain shows (levels 0 and
+3 at range L codes 2 and 8 and range H code 15). Only a
 last line of `SIGNOFF PASS` means a configuration is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed, with its reason,
 in signoff/pending.
@@ -225,11 +234,11 @@ transistor channel side by side at range L code 8, with quiet low and high. Noth
 other testbenches or kept between runs. The model has no detector and lacks the pins watch,
 level0, level1 and detect, so the channel beside it runs with watch tied low.
 
-Eight faults are planted in copies of the project by the sign-off runs, and
-each must make a check fail that passes without it. Those on bias_dac and the
-buffer patch the schematic and the layout script alike and redraw the block,
-because the channel's rows simulate the extracted blocks. The detector's fault
-patches its schematic alone, from which it is simulated.
+Nine faults are planted in copies of the project by the sign-off runs, and
+each must make a check fail that passes without it. Those aimed at the
+channel's rows patch the schematic and the layout script alike and redraw the
+block, because the channel's rows simulate the extracted blocks. The drawn-only
+faults patch a layout script and leave the schematic untouched.
 
 | Patch | Slip | Caught by |
 |---|---|---|
@@ -238,7 +247,8 @@ patches its schematic alone, from which it is simulated.
 | tests/faults/wide_offset_sink.patch | bias_dac's idac offset sink is 10 um wide for 1 um, which also moves the model's f0 | f0_accuracy, signoff/khaki_band.toml |
 | tests/faults/open_buffer_tap.patch | bias_dac's buffer tap has no code switches, so at code 0 the tap and the sinks keep running | powerdown_current, signoff/khaki_band.toml |
 | tests/faults/gated_on_vbuf.patch | the buffer's gated units take their gates from vbuf, so the whole current source runs whatever sample does | sync_current, signoff/khaki_band.toml |
-| tests/faults/open_servo.patch | the servo side of the detector's pair is tied to vraw, the reference level, so nothing nulls the offsets of the pair, the mirror and stage 2 | detect_false_mismatch, signoff/khaki_band.toml |
+| tests/faults/open_servo.patch | the servo side of the detector's pair is tied to vraw, the reference level, in the schematic and the drawing, so nothing nulls the offsets of the pair, the mirror and stage 2 | detect_false_mismatch, signoff/khaki_band.toml |
+| tests/faults/short_threshold_leg.patch | one unit of the detector's always-on threshold legs is left out of the drawing, the schematic untouched | detector_threshold, signoff/detector.toml |
 | tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet (the f0quiet testbench), signoff/khaki_band.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
@@ -252,6 +262,8 @@ it, and the model's f0 at range L code 2 fell from 241.5 Hz to 98.9 Hz.
 ![bias_dac layout](doc/bias_dac_layout.png)
 
 ![buffer layout](doc/buffer_layout.png)
+
+![detector layout](doc/detector_layout.png)
 
 The layout (doc/c4_core_layout.png, written by scripts/layout_png.py) places
 stage 1 left of a central column of metal 3 buses and stage 2 with the bias
@@ -271,6 +283,16 @@ code-0 pull-ups follow. The buffer (doc/buffer_layout.png) holds its 61 source
 units in one common-centroid array around the follower's row, with the two
 trickle units at the centre, and its sample switches and decoupling beside
 the buses.
+
+The detector (doc/detector_layout.png, 206 um by 187 um) puts vo2's pin on
+metal 3 at its left edge. Its input pair and its nfet mirror are each one row
+of two interleaved halves (ABBA) with a dummy at each end. The bias diode on
+vdet, the threshold legs, their hysteresis legs and the comparator's sinks
+share one common-centroid nfet array with dummies, and the pfet bias diode, the
+pair's tail and the rectifier's reference share one on vbp. Each half of the rectifier sits in one row beside the
+replica units it copies, the servo's divider units form one row, the
+integrator and the servo's MIMs are unit arrays, and the hold gate and the
+inverters form a small row.
 
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
