@@ -275,6 +275,8 @@ foreach band 0 1
 
           * the upper tone held, allowed twice the time its slope needs to pass the trip by the margin
           * and at least 20 ms, because without the ripple of range L the comparator trips higher
+          * At most 100 ms: an upper tone that barely rises would otherwise be held for seconds of
+          * range H tone, and is taken as stalled instead.
           if bracketed * early
             let below = lower
             let above = lower + pair_step
@@ -296,6 +298,9 @@ foreach band 0 1
             let rise_limit = boundary + 2 * ($trip + $margin - level_now) / rates[1] + 4 * $period
             if rise_limit lt boundary + 20m
               let rise_limit = boundary + 20m
+            end
+            if rise_limit gt boundary + 100m
+              let rise_limit = boundary + 100m
             end
             delete all
             stop when v(detect) > 0.9

@@ -284,6 +284,9 @@ foreach level 0 3
         if rise_limit lt boundary + 20m
           let rise_limit = boundary + 20m
         end
+        if rise_limit gt boundary + 100m
+          let rise_limit = boundary + 100m
+        end
         delete all
         stop when v(detect) > 0.9
         stop when time > $&rise_limit

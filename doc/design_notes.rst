@@ -1813,4 +1813,113 @@ The confirmation testbench (detconfirm, signoff sim at tt, every block but the
 detector extracted) held tones at 0.95 and 1.05 of range L code 8 level 0's
 figure of 24.58 mVpp for 300 ms after watch rose. At 23.15 mVpp at out detect
 stayed low, and at 25.58 mVpp it rose once, 139.9 ms after watch. The level 3
-pair was not run.
+pair ran later on the same tree (commit 39f0527), each tone in its own run of
+the same testbench with its loop cut to that tone. The tones are set from the
+channel's peak gain, and against level 3's figure of 96.62 mVpp they measured
+90.41 mVpp (0.936) and 99.85 mVpp (1.033) at out. At the lower one detect
+stayed low for the 300 ms, and at the upper one it rose once, 40.7 ms after
+watch.
+
+Detector drawn
+--------------
+
+The input pair and its nfet mirror were single devices of l = 5 and l = 4,
+which cannot be drawn as two interleaved halves. Each side is now two series
+halves of half the length (l = 2.5 for the pair, l = 2 for the mirror), drawn
+ABBA with a dummy at each end, so each side keeps its W/L and the two sides
+share one centroid. The bias diode, the threshold legs, their hysteresis legs
+and the comparator's sinks form one common-centroid nfet array on vdet, and
+the pfet bias diode, the pair's tail and the rectifier's reference one array
+on vbp. The drawn detector is 206.3 um by 187.1 um (38,595 um2), with vo2's
+pin on metal 3 at the left edge, and its extraction holds 1,996 fF of wiring
+capacitance.
+
+detector_threshold is read by benches/trip.sp on the extracted detector alone,
+fed at vdet with its tap current and at vraw from a diode at its two taps'
+current, both from sources, with a tone on vo2 about vraw. It uses the
+bracketing method of detthreshold. The first slow lift takes the comparator's
+trip on the integrator, and each level then climbs, reads a pair of tones and
+holds the upper one until detect rises. The margin under the trip is 0.15 V
+plus 0.15 of one period's swing, wider than the channel's testbench uses,
+because an integrator held 0.1 V under the slow lift's trip for a few periods
+raised detect in this testbench. ngspice prints "Too many iterations without
+convergence" after each `stop when` interrupts a transient; the run goes on
+from the stop, and no figure is read at that point.
+
+In the whole run of e2adbc7 (signoff run signoff/detector.toml, on a clean
+clone under .ci/run) the figures were:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Level
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 0
+     - 1.080
+     - 0.990
+     - 1.125
+   * - 3
+     - 1.033
+     - 0.984
+     - 1.103
+
+Every figure lies in 0.85 to 1.2. The three trip runs took 22 to 29 s
+together. short_threshold_leg draws the always-on base leg with one of its two units,
+and the same run read 0.682 to 1.008, three of six figures
+outside the row, worst 0.682 at ss_cold.
+
+With the detector extracted, the channel's detthreshold read these figures in
+the same whole run (every block extracted on its own). The case at range H
+code 15 level 3 and ff_hot gave no figure, and the next section gives the
+reason.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt
+     - ss_cold
+     - ff_hot
+   * - L2 level 0
+     - 1.001
+     - 0.951
+     - 1.085
+   * - L2 level 3
+     - 1.030
+     - 0.974
+     - 1.060
+   * - L8 level 0
+     - 1.033
+     - 0.982
+     - 1.106
+   * - L8 level 3
+     - 1.024
+     - 0.978
+     - 1.091
+   * - H15 level 0
+     - 1.199
+     - 1.136
+     - 1.293
+   * - H15 level 3
+     - 1.120
+     - 1.071
+     - none
+
+Threshold hold without an upper bound
+-------------------------------------
+
+In the clean-clone run of e2adbc7 the channel's detthreshold ran out of its
+45 minutes at ff_hot, in its last case (range H code 15, level 3). Its pair
+bracketed with the upper tone rising at 0.00083 V/ms from 1.412 V, and the
+hold of that tone was sized as twice the time that slope needs to pass the
+comparator's trip (1.500 V) by the margin, about 0.4 s of a 15 kHz tone. The
+hold now lasts at most 100 ms, and a tone that has not raised detect by then
+is taken as stalled, so the pair moves up. The longest rise of detect in the
+held tones of that run was 56.5 ms. The same bound went into the trip
+testbench. A run of detthreshold alone at ff_hot (signoff sim, on the
+working tree with the macro drawn, 1,330 s) held that tone for 100 ms without
+a rise, moved the pair up, saw detect rise 4.2 ms after the tone at 1.291 of
+the nominal and read 1.188. Its other five cases read within 0.0016 of the
+whole run's.

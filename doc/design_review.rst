@@ -332,9 +332,9 @@ Fifth revision
 The plan centred the detector's thresholds, drew the detector and the khaki_band
 macro with its views, and set a budget for the sign-off's run time. One
 reviewer read the built project, the plan and the draft lock files and worked
-the faults below by hand from the files' figures. Findings 28 and 31 belong to
-the detector's drawing and the macro, which are not built yet, and stand open
-in signoff/pending under detector_threshold and macro_noise.
+the faults below by hand from the files' figures. Finding 28 is answered with
+the detector's drawing. Finding 31 belongs to the macro, which is not built
+yet, and stands open in signoff/pending under macro_noise.
 
 .. list-table::
    :header-rows: 1
@@ -355,8 +355,9 @@ in signoff/pending under detector_threshold and macro_noise.
        its GDS, and the detector joins the block list, both with the
        detector's drawing. Until then the detector is simulated from its
        schematic, so the schematic patch still reaches every run.
-     - fault open_servo (detect_false_mismatch), caught today on the
-       schematic; the drawn case is open with the detector's layout
+     - fault open_servo (detect_false_mismatch), which patches
+       ip/detector.sp and layout/detector.tcl and rebuilds the detector's
+       GDS; BLOCKS in the Makefile lists the detector
    * - 29
      - serious
      - wide_offset_sink takes a code-independent current off idac, which
@@ -376,8 +377,10 @@ in signoff/pending under detector_threshold and macro_noise.
        testbench read ten units at 1.08 to 1.10 of the nominal at tt, so the
        tail has eleven units (9.2 nA). The threshold units keep 0.21 nA, the
        1:2:3:4 levels and hysteresis at half of each level.
-     - detthreshold (detect_threshold), detlatency (detect_latency); the
-       layout fault comes with the detector's drawing
+     - detthreshold (detect_threshold), detlatency (detect_latency), trip
+       (detector_threshold, signoff/detector.toml) and its layout fault
+       short_threshold_leg, which draws the base leg with one of its two
+       units
    * - 31
      - serious
      - With the macro drawn, about 70 fF of wire on vo2 uses up
