@@ -7,13 +7,15 @@ CONFIG = signoff/khaki_band.toml
 MODEL = build/model/khaki_band.osdi
 BLOCKS = c4_core bias_dac buffer detector
 GDS = $(foreach block,$(BLOCKS),build/layout/$(block).gds)
+MACRO = build/layout/khaki_band.gds
+LAYOUT = $(GDS) $(MACRO)
 
-.PHONY: typ corners test unit results runtimes layout fit model datasheet density crossings rates
+.PHONY: typ corners test unit results runtimes layout extracted fit model datasheet density crossings rates
 
 typ:
 	tclsh scripts/typ.tcl $(RANGE) $(CODE) '$(QUIET)'
 
-corners: $(GDS)
+corners: $(LAYOUT)
 	signoff run $(CONFIG)
 
 # input pair densities at ss 0 C and ff 70 C, range L and H codes 2 and 15
@@ -21,21 +23,25 @@ density:
 	tclsh scripts/density.tcl
 
 # crossings/khaki_band.toml stays outside signoff/, so CI never runs it
-crossings: $(GDS)
+crossings: $(LAYOUT)
 	tclsh scripts/crossings.tcl
 
-unit:
+# the views tests read the macro's LEF
+unit: build/layout/khaki_band.lef
 	tclsh tests/all.tcl
 
 # signoff's own exit code stands: OPEN exits 0, FAIL and ERROR do not
 # The configurations read nothing of each other's runs, so they run side by side, each extracting
 # the blocks it simulates. Their logs are printed whole, one after another, once all have ended.
-CONFIGS = c4_core bias_dac buffer detector khaki_band
+# Each .noise run of the flat macro holds about 2.6 GB, so the macro's configuration runs two
+# simulations at a time, to keep the whole run inside 24 GB beside the channel's testbenches.
+CONFIGS = c4_core bias_dac buffer detector khaki_band_macro khaki_band
 
-test: unit $(GDS)
+test: unit $(LAYOUT)
 	rm -f build/signoff_status.txt
 	for config in $(CONFIGS); do \
-	    (signoff run signoff/$$config.toml > build/signoff_$$config.log 2>&1; \
+	    cores=; [ $$config = khaki_band_macro ] && cores="-j 2"; \
+	    (signoff run $$cores signoff/$$config.toml > build/signoff_$$config.log 2>&1; \
 	     echo "$$config $$?" >> build/signoff_status.txt) & \
 	done; wait
 	for config in $(CONFIGS); do cat build/signoff_$$config.log; done
@@ -56,10 +62,21 @@ build/layout/%.gds: layout/%.tcl layout/devices.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/$*.tcl < /dev/null
 
-# every block drawn, signed off on its own, and its picture for the docs
-layout: $(GDS)
+# the macro places the four blocks from their GDS and writes its LEF in the same run
+$(MACRO): $(GDS)
+build/layout/khaki_band.lef: $(MACRO)
+
+# every block and the macro drawn, each signed off on its own, and their pictures for the docs
+layout: $(LAYOUT)
 	for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
-	for block in $(BLOCKS); do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; done
+	signoff run signoff/khaki_band_macro.toml || exit 1
+	for cell in $(BLOCKS) khaki_band; do $(PYTHON_EXE) scripts/layout_png.py build/layout/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
+# extracted netlists of the blocks and the macro, and the capacitance that the macro's wires add
+extracted: $(LAYOUT)
+	for block in $(BLOCKS); do signoff extract signoff/$$block.toml $$block || exit 1; done
+	signoff extract signoff/khaki_band_macro.toml khaki_band
+	tclsh scripts/wiring.tcl
 
 # the behavioural model for loading by hand, compiled for any host
 # The model testbench compiles its own copy in its run folder and never reads this one.
@@ -70,7 +87,7 @@ $(MODEL): model/khaki_band.va
 # the model's parameters from block runs at CORNER, its f0 map and the fit of each code
 # signoff supplies the corner's models and the extracted blocks. The records stay in build/model/CORNER and
 # signoff's own run folder beside them, so the three corners can run at once.
-model: $(MODEL) $(GDS)
+model: $(MODEL) $(LAYOUT)
 	test -n "$(CORNER)"
 	rm -rf build/model/$(CORNER)
 	MODEL_RECORDS=build/model/$(CORNER) signoff sim $(CONFIG) model --corner $(CORNER) --out build/model/$(CORNER)/run
@@ -83,7 +100,7 @@ fit:
 # from the last whole signoff runs, which must be of this tree, and the model at three corners
 RECORDS = $(foreach corner,tt ss_cold ff_hot,build/model/$(corner)/f0_map.txt)
 
-build/model/%/f0_map.txt: $(GDS) $(wildcard model/*.va model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
+build/model/%/f0_map.txt: $(LAYOUT) $(wildcard model/*.va model/*.tcl model/*.sp.in ip/*.sp) fit/fit.tcl scripts/setting.tcl scripts/text.tcl
 	$(MAKE) model CORNER=$*
 
 # supply current against sample rate at tt, with the schematic core
@@ -93,5 +110,5 @@ rates:
 build/rates/rates.txt: scripts/rates.tcl scripts/rates.sp.in scripts/setting.tcl scripts/text.tcl $(wildcard ip/*.sp) benches/adc_model.sp benches/fixture.sp
 	$(MAKE) rates
 
-datasheet: $(RECORDS) build/rates/rates.txt
+datasheet: $(RECORDS) build/rates/rates.txt extracted
 	tclsh scripts/datasheet.tcl

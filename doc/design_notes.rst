@@ -1921,5 +1921,44 @@ held tones of that run was 56.5 ms. The same bound went into the trip
 testbench. A run of detthreshold alone at ff_hot (signoff sim, on the
 working tree with the macro drawn, 1,330 s) held that tone for 100 ms without
 a rise, moved the pair up, saw detect rise 4.2 ms after the tone at 1.291 of
-the nominal and read 1.188. Its other five cases read within 0.0016 of the
+the nominal and read 1.188. Its other five cases read within 0.002 of the
 whole run's.
+
+Macro wiring on vo2
+-------------------
+
+vo2 carries the filter's output at high impedance, so every femtofarad of
+wire on it lowers f0, and about 70 fF would use up f0_accuracy's margin at
+ss_cold range H code 15. The buffer and the detector therefore sit in the row
+under c4_core, beside the core's vo2 bus. vo2 leaves the core on metal 4 and
+runs straight down for 123 um to the detector's pin, and the buffer's input,
+mirrored to face it, joins from the side over 74 um. `make extracted` printed
+342.94 fF on vo2 in the macro against 325.48 fF in the three blocks' own
+extractions, so the macro's wires add 17.46 fF, which is held under 20 fF.
+
+vgate swings by about 1.6 V with every edge of sample, and it crosses the
+channel between the row and the core beside vbuf, the trickle units' gate. Its
+metal 3 track keeps 2.5 um from the other tracks and has no supply strap over
+it, and the macro's wires add 36.30 fF to vgate (123.43 fF against
+87.13 fF in bias_dac's and the buffer's own extractions).
+
+LEF pins without a direction
+----------------------------
+
+`port makeall` numbers the labels as ports but leaves each port's class and
+use unset, so Magic's first LEF of the macro had no DIRECTION or USE in any
+pin. With a label selected, `port makeall` also made a port of that label
+alone. The script now selects the whole cell first and sets each port's class
+(input, output or inout) and use (signal, power or ground) from the
+subcircuit's pin list.
+
+Whole runs killed for memory
+----------------------------
+
+Each .noise run of the flat macro holds about 2.6 GB. The first run of the
+macro's configuration ran its three corners at once beside a whole sign-off
+run of the channel, whose sync testbench holds 2.6 GB a corner, and beside
+model runs. The kernel killed the ff_hot .noise run for lack of memory, and the
+fault's rerun lost the same corner, so the fault looked uncaught. `make test`
+runs all six configurations side by side on a machine of 24 GB without swap,
+so the macro's configuration runs two simulations at a time.

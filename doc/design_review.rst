@@ -333,8 +333,7 @@ The plan centred the detector's thresholds, drew the detector and the khaki_band
 macro with its views, and set a budget for the sign-off's run time. One
 reviewer read the built project, the plan and the draft lock files and worked
 the faults below by hand from the files' figures. Finding 28 is answered with
-the detector's drawing. Finding 31 belongs to the macro, which is not built
-yet, and stands open in signoff/pending under macro_noise.
+the detector's drawing and finding 31 with the macro's.
 
 .. list-table::
    :header-rows: 1
@@ -388,7 +387,10 @@ yet, and stands open in signoff/pending under macro_noise.
        lists the leaf blocks sees no wire between them.
      - vo2's added wire is held under 20 fF and the channel's configuration
        lists the macro alone once it is drawn.
-     - open with the macro (signoff/pending, macro_noise)
+     - signoff/khaki_band.toml lists the macro, whose flat extraction every
+       channel row simulates; `make extracted` prints the added wiring
+       (17.46 fF on vo2); macro_noise (signoff/khaki_band_macro.toml) and its
+       layout fault unjoined_vo2
    * - 32
      - serious
      - KLU takes about a fifth off the transients at best, splitting a

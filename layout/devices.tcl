@@ -7,7 +7,7 @@ proc rect {layer x1 y1 x2 y2} {
 
 # least via, centred on a 10 nm grid
 proc via {level x y} {
-    set half [dict get {1 0.13 2 0.14 3 0.16} $level]
+    set half [dict get {1 0.13 2 0.14 3 0.16 4 0.59} $level]
     set x [expr {round($x * 100) / 100.0}]
     set y [expr {round($y * 100) / 100.0}]
     box values [um [expr {$x - $half}]] [um [expr {$y - $half}]] [um [expr {$x + $half}]] [um [expr {$y + $half}]]

@@ -5,6 +5,7 @@ package require json
 source [file join [file dirname [file normalize [info script]]] results.tcl]
 source [file join [file dirname [file normalize [info script]]] setting.tcl]
 source [file join [file dirname [file normalize [info script]]] rates.tcl]
+source [file join [file dirname [file normalize [info script]]] wiring.tcl]
 
 namespace eval datasheet {
     variable root [file normalize [file join [file dirname [info script]] ..]]
@@ -438,12 +439,233 @@ proc datasheet::section {readme heading} {
     return [join $lines \n]
 }
 
+# the README's views table and what the model leaves out
+proc datasheet::views {readme} {
+    append text "[section $readme Views]\n\n"
+    append text "The behavioural model is linear Verilog-A with ddt only, as the specification gives it,\n"
+    append text "so it has no detector and lacks the pins watch, level0, level1 and detect, and the\n"
+    append text "detector is characterised from the transistor runs of this datasheet only.\n\n"
+    return $text
+}
+
+# the edge that a port rectangle reaches and the position of its centre along that edge
+# A wire that ends at a corner touches two edges, and it sits on the one that its narrow end meets.
+proc datasheet::place {width height rect} {
+    lassign $rect x1 y1 x2 y2
+    set slack 0.001
+    if {$x1 < -$slack || $y1 < -$slack || $x2 > $width + $slack || $y2 > $height + $slack} {
+        return -code error "lies outside the macro"
+    }
+    set touched {}
+    if {abs($x1) <= $slack} {lappend touched left [expr {$y2 - $y1}] [expr {($y1 + $y2) / 2.0}]}
+    if {abs($x2 - $width) <= $slack} {lappend touched right [expr {$y2 - $y1}] [expr {($y1 + $y2) / 2.0}]}
+    if {abs($y1) <= $slack} {lappend touched bottom [expr {$x2 - $x1}] [expr {($x1 + $x2) / 2.0}]}
+    if {abs($y2 - $height) <= $slack} {lappend touched top [expr {$x2 - $x1}] [expr {($x1 + $x2) / 2.0}]}
+    set touched [lsort -real -index 1 [lmap {edge span position} $touched {list $edge $span $position}]]
+    if {[llength $touched] > 1 && [lindex $touched 0 1] == [lindex $touched 1 1]} {
+        return -code error "sits in a corner"
+    }
+    if {![llength $touched]} {
+        return {}
+    }
+    lassign [lindex $touched 0] edge span position
+    return [list $edge $position]
+}
+
+# size of MACRO khaki_band in a LEF, and each pin's direction, layer, edge and position in um
+proc datasheet::lef {path} {
+    set macro khaki_band
+    set state outside
+    set size {}
+    set pins {}
+    foreach line [split [text::load $path] \n] {
+        set line [regsub -all {\s+} [string trim [regsub {#.*$} $line {}]] " "]
+        if {$line eq ""} {
+            continue
+        }
+        set garbled "$path has a garbled line: $line"
+        switch -- $state {
+            outside {
+                if {$line eq "MACRO $macro"} {
+                    set state macro
+                }
+            }
+            macro {
+                if {$line eq "END $macro"} {
+                    set state done
+                    break
+                } elseif {[regexp {^SIZE\M} $line]} {
+                    if {![regexp {^SIZE (\S+) BY (\S+) ;$} $line -> width height]
+                            || ![regexp $rates::number $width] || ![regexp $rates::number $height]} {
+                        error $garbled
+                    }
+                    set size [list $width $height]
+                } elseif {[regexp {^ORIGIN\M} $line]} {
+                    if {![regexp {^ORIGIN (\S+) (\S+) ;$} $line -> x y]
+                            || ![regexp $rates::number $x] || ![regexp $rates::number $y]} {
+                        error $garbled
+                    }
+                    # Pin places are measured from the lower left corner of SIZE, which a nonzero ORIGIN moves.
+                    if {$x != 0 || $y != 0} {
+                        error "$path places MACRO $macro at ORIGIN $x $y, and only 0 0 is read"
+                    }
+                } elseif {[regexp {^PIN (\S+)$} $line -> pin]} {
+                    if {[dict exists $pins $pin]} {
+                        error "$path gives pin $pin more than once"
+                    }
+                    dict set pins $pin {direction {} rects {}}
+                    set state pin
+                } elseif {$line eq "OBS"} {
+                    set state obstruction
+                } elseif {[regexp {^(PIN|END)\M} $line]} {
+                    error $garbled
+                }
+            }
+            pin {
+                if {$line eq "END $pin"} {
+                    set state macro
+                } elseif {[regexp {^DIRECTION\M} $line]} {
+                    if {![regexp {^DIRECTION (INPUT|OUTPUT|INOUT|FEEDTHRU)( TRISTATE)? ;$} $line -> direction]} {
+                        error $garbled
+                    }
+                    dict set pins $pin direction [string tolower $direction]
+                } elseif {$line eq "PORT"} {
+                    set layer {}
+                    set state port
+                } elseif {[regexp {^(PIN|END|MACRO)\M} $line]} {
+                    error $garbled
+                }
+            }
+            port {
+                if {$line eq "END"} {
+                    set state pin
+                } elseif {[regexp {^LAYER\M} $line]} {
+                    if {![regexp {^LAYER (\S+) ;$} $line -> layer]} {
+                        error $garbled
+                    }
+                } elseif {[regexp {^RECT\M} $line]} {
+                    if {$layer eq "" || ![regexp {^RECT (\S+) (\S+) (\S+) (\S+) ;$} $line -> x1 y1 x2 y2]
+                            || [lsearch -not -regexp [list $x1 $y1 $x2 $y2] $rates::number] >= 0} {
+                        error $garbled
+                    }
+                    dict with pins $pin {
+                        lappend rects [list $layer [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] \
+                            [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
+                    }
+                } elseif {[regexp {^(PIN|END|MACRO|PORT)\M} $line]} {
+                    error $garbled
+                }
+            }
+            obstruction {
+                if {$line eq "END"} {
+                    set state macro
+                }
+            }
+        }
+    }
+    if {$state eq "outside"} {
+        error "$path has no MACRO $macro"
+    }
+    if {$state ne "done"} {
+        error "$path ends inside MACRO $macro"
+    }
+    if {![llength $size]} {
+        error "$path gives MACRO $macro no SIZE"
+    }
+    if {![dict size $pins]} {
+        error "$path gives MACRO $macro no pins"
+    }
+
+    lassign $size width height
+    set placed {}
+    dict for {pin found} $pins {
+        if {![llength [dict get $found rects]]} {
+            error "$path gives pin $pin no PORT rectangle"
+        }
+        if {[dict get $found direction] eq ""} {
+            error "$path gives pin $pin no DIRECTION"
+        }
+        set places {}
+        foreach rect [dict get $found rects] {
+            if {[catch {place $width $height [lrange $rect 1 end]} where]} {
+                error "$path: pin $pin $where"
+            }
+            if {[llength $where]} {
+                lappend places [list [lindex $rect 0] {*}$where]
+            }
+        }
+        if {![llength $places]} {
+            error "$path: pin $pin reaches no edge of the macro"
+        }
+        if {[llength [lsort -unique [lmap item $places {lindex $item 1}]]] > 1} {
+            error "$path: pin $pin reaches more than one edge"
+        }
+        lassign [lindex $places 0] layer edge position
+        dict set placed $pin [dict create direction [dict get $found direction] layer $layer edge $edge position $position]
+    }
+    return [dict create width $width height $height pins $placed]
+}
+
+# the macro's size, pins and picture, and the wiring capacitance that it adds, from the extractions in folder
+proc datasheet::macro {lef project folder} {
+    variable root
+    set picture [file join $root doc khaki_band_layout.png]
+    if {![file isfile $picture]} {
+        error "no picture $picture, which make layout draws"
+    }
+    set found [lef $lef]
+    set rows [wiring::rows $project $folder]
+    set extraction [file join $folder khaki_band.spice]
+
+    append text "## Macro\n\n"
+    append text "The four blocks are placed in one drawn macro, khaki_band, by layout/khaki_band.tcl,\n"
+    append text "which writes build/layout/khaki_band.gds and its abstract, build/layout/khaki_band.lef.\n"
+    set size "[format %.3f [dict get $found width]] um wide and [format %.3f [dict get $found height]] um high"
+    append text "The macro is $size.\n"
+    append text "Each pin is a wire that ends at an edge of the macro. The table gives each pin's\n"
+    append text "direction, its edge, the position of its centre along that edge and its layer, from\n"
+    append text "the LEF of [stamp $lef]. Positions are measured from the lower left corner,\n"
+    append text "upward on the left and right edges and to the right on the top and bottom edges.\n\n"
+    append text "| Pin | Direction | Edge | Position (um) | Layer |\n|---|---|---|---|---|\n"
+    dict for {pin place} [dict get $found pins] {
+        dict with place {
+            append text "| $pin | $direction | $edge | [format %.2f $position] | $layer |\n"
+        }
+    }
+    append text "\n!\[khaki_band layout\](khaki_band_layout.png)\n\n"
+    append text "The drawn macro, from `make layout`.\n\n"
+
+    lassign [lindex $rows 0] net total blocks added
+    append text "### Wiring capacitance\n\n"
+    append text "Wire on vo2 lowers f0, so vo2 is drawn at minimum width and runs straight from the\n"
+    append text "core down to the detector, and the buffer's input joins it from the side. The macro\n"
+    append text "adds [format %.1f $added] fF to vo2, on top of the [format %.1f $blocks] fF of the blocks' own\n"
+    append text "layouts, so vo2 carries [format %.1f $total] fF in all. Each figure sums a net's capacitance to\n"
+    append text "ground and to every other net, from the extractions of `make extracted`\n"
+    append text "(build/extracted/khaki_band.spice of [stamp $extraction]). The other nets that join\n"
+    append text "two or more blocks are given below.\n\n"
+    append text "| Net | Blocks | Blocks' own (fF) | Added by the macro (fF) | Total (fF) |\n|---|---|---|---|---|\n"
+    set others 0
+    foreach row [lrange $rows 1 end] {
+        lassign $row net total blocks added names
+        if {[llength [split $names ,]] < 2} {
+            continue
+        }
+        append text "| $net | [string map {, {, }} $names] | [format %.1f $blocks] | [format %.1f $added] | [format %.1f $total] |\n"
+        incr others
+    }
+    if {!$others} {
+        error "$extraction has no net other than vo2 that joins two blocks"
+    }
+    return "$text\n"
+}
+
 # the characteristics table: signoff's rows with the netlist that each figure comes from
-proc datasheet::characteristics {channel core detector} {
+proc datasheet::characteristics {channel core detector macro} {
     variable root
     set sources {}
     foreach path {signoff/khaki_band.limits.toml signoff/khaki_band.toml signoff/c4_core.limits.toml
-            signoff/detector.limits.toml} {
+            signoff/detector.limits.toml signoff/khaki_band_macro.limits.toml} {
         foreach row [specs [file join $root $path]] {
             if {![dict exists $row about] || ![dict exists $row figure]} {
                 continue
@@ -455,6 +677,8 @@ proc datasheet::characteristics {channel core detector} {
                 set source "c4_core alone, extracted"
             } elseif {$path eq "signoff/detector.limits.toml"} {
                 set source "detector alone, extracted"
+            } elseif {$path eq "signoff/khaki_band_macro.limits.toml"} {
+                set source "macro, extracted flat"
             } else {
                 set source "transistors"
             }
@@ -465,7 +689,7 @@ proc datasheet::characteristics {channel core detector} {
         "| Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |"
         "|---|---|---|---|---|---|---|---|---|"
     }
-    foreach table [list $channel $core $detector] {
+    foreach table [list $channel $core $detector $macro] {
         foreach row [lrange [split [results::table $table] \n] 2 end] {
             set cells [lrange [split $row |] 1 end-1]
             set about [string trim [lindex $cells 0]]
@@ -1125,13 +1349,14 @@ proc datasheet::detector {run detector} {
     return $text
 }
 
-proc datasheet::document {run core detector model example} {
+proc datasheet::document {run core detector macro model example} {
     variable root
     variable corners
     set readme [text::load [file join $root README.md]]
     set channel_report [file join $run report.json]
     set core_report [file join $core report.json]
     set detector_report [file join $detector report.json]
+    set macro_report [file join $macro report.json]
     set commit [exec git -C $root describe --always --dirty]
     set stamps {}
     foreach corner $corners {
@@ -1154,14 +1379,18 @@ proc datasheet::document {run core detector model example} {
     append text "(verdict SIGNOFF [dict get [report $channel_report] verdict]), the `signoff run signoff/c4_core.toml` of\n"
     append text "[stamp $core_report] (verdict SIGNOFF [dict get [report $core_report] verdict]) and the\n"
     append text "`signoff run signoff/detector.toml` of [stamp $detector_report]\n"
-    append text "(verdict SIGNOFF [dict get [report $detector_report] verdict]), all on commit $commit.\n"
-    append text "The channel's figures simulate all four blocks (c4_core, bias_dac, the buffer and the\n"
-    append text "detector) from their drawn layouts, extracted with their wiring capacitance. The\n"
+    append text "(verdict SIGNOFF [dict get [report $detector_report] verdict]) and the\n"
+    append text "`signoff run signoff/khaki_band_macro.toml` of [stamp $macro_report]\n"
+    append text "(verdict SIGNOFF [dict get [report $macro_report] verdict]), all on commit $commit.\n"
+    append text "The channel's figures simulate the drawn khaki_band macro, extracted flat with the\n"
+    append text "wiring capacitance of its four blocks and of the wires between them. The\n"
     append text "detector is characterised from these transistor runs and has no model. The model's\n"
     append text "records come from `make model` at each corner ([join $stamps {, }]).\n\n"
 
     append text "## Blocks\n\n[section $readme Blocks]\n\n"
     append text "## Pins\n\n[section $readme Pins]\n\n"
+    append text [macro [file join $root build layout khaki_band.lef] $root [file join $root build extracted]]
+    append text "## Views\n\n[views $readme]"
 
     append text "## Operating conditions\n\n"
     append text "The supply runs from 1.62 V to 1.98 V and the temperature from 0 C to 70 C. The\n"
@@ -1174,11 +1403,11 @@ proc datasheet::document {run core detector model example} {
     append text "## Characteristics\n\n"
     append text "Each row is the specification's, with its worst figure over the corners, where it\n"
     append text "was found and the lowest and highest figures. Transistors means the whole channel\n"
-    append text "with all four blocks drawn and extracted.\n"
+    append text "on the drawn and extracted macro.\n"
     append text "The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and\n"
     append text "detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and\n"
     append text "gate nothing.\n\n"
-    set tables [lmap folder [list $run $core $detector] {file join $folder spec table.md}]
+    set tables [lmap folder [list $run $core $detector $macro] {file join $folder spec table.md}]
     append text "[characteristics {*}$tables]\n\n"
     append text "These items are open, and signoff/pending gives each reason.\n\n[pending]\n\n"
 
@@ -1284,6 +1513,7 @@ proc datasheet::main {} {
     set run [file join $root build signoff khaki_band]
     set core [file join $root build signoff c4_core]
     set detector [file join $root build signoff detector]
+    set macro [file join $root build signoff khaki_band_macro]
     set model [file join $root build model]
     set folder [file join $root build datasheet]
     file mkdir $folder
@@ -1296,7 +1526,7 @@ proc datasheet::main {} {
         error "make fit RANGE=H CODE=4 failed: $example"
     }
 
-    set text [document $run $core $detector $model $example]
+    set text [document $run $core $detector $macro $model $example]
     plots $folder $run $detector $model
     text::save [file join $root doc datasheet.md] $text
     puts "doc/datasheet.md and its plots, from [file join build signoff khaki_band report.json]"

@@ -7,6 +7,7 @@ import klayout.lay as lay
 # The devices are painted over the routing, so transistors and capacitors stay visible.
 LAYERS = [
     (64, 20, 0xc8c8ff),  # nwell
+    (72, 20, 0x7878a0),  # metal 5
     (71, 20, 0x808000),  # metal 4
     (70, 20, 0x80e0e0),  # metal 3
     (69, 20, 0xe0a0e0),  # metal 2

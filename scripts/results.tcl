@@ -38,9 +38,9 @@ proc results::block {report table commit} {
     set verdict [verdict $report]
     set rows [results::table $table]
     append text "Figures from the `signoff run signoff/khaki_band.toml` of $stamp on commit\n"
-    append text "$commit, verdict SIGNOFF $verdict. Every figure simulates c4_core, bias_dac\n"
-    append text "and the buffer from their drawn layouts, extracted with their wiring\n"
-    append text "capacitance. Rows not met are listed with their reasons in signoff/pending.\n\n"
+    append text "$commit, verdict SIGNOFF $verdict. Every figure simulates the drawn khaki_band\n"
+    append text "macro, extracted flat with the wiring capacitance of its four blocks and of the\n"
+    append text "wires between them. Rows not met are listed with their reasons in signoff/pending.\n\n"
     append text $rows \n
     return $text
 }

@@ -622,21 +622,159 @@ test detect-section-rows {a run whose table lacks the detector's rows stops the 
     file delete -force $run $detector
 } -returnCodes error -match glob -result {*has no row detect_threshold}
 
-test characteristics-detector {the detector's own row follows the channel's and the core's, with its source} -setup {
+test characteristics-detector {the detector's and the macro's own rows follow the channel's and the core's, with their sources} -setup {
     set folder [file join $scratch characteristics]
     file mkdir $folder
     set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-    foreach name {channel core detector} path {signoff/khaki_band.toml signoff/c4_core.limits.toml signoff/detector.limits.toml} {
+    foreach name {channel core detector macro} path {signoff/khaki_band.toml signoff/c4_core.limits.toml signoff/detector.limits.toml signoff/khaki_band_macro.limits.toml} {
         set about [dict get [lindex [datasheet::specs [file join $root $path]] 0] about]
         text::save [file join $folder $name.md] "$header| $about | at most 1 | 0.5 |  | tt | 0.5 | 0.5 | met |\n"
     }
 } -body {
-    set lines [split [datasheet::characteristics {*}[lmap name {channel core detector} {file join $folder $name.md}]] \n]
+    set lines [split [datasheet::characteristics {*}[lmap name {channel core detector macro} {file join $folder $name.md}]] \n]
     list [llength $lines] [lindex [split [lindex $lines 3] |] 8] [lindex [split [lindex $lines 4] |] 8] \
-        [string match {| vo2 amplitude above which detect rises*} [lindex $lines 4]]
+        [string match {| vo2 amplitude above which detect rises*} [lindex $lines 4]] [lindex [split [lindex $lines 5] |] 8]
 } -cleanup {
     file delete -force $folder
-} -result {5 { c4_core alone, extracted } { detector alone, extracted } 1}
+} -result {6 { c4_core alone, extracted } { detector alone, extracted } 1 { macro, extracted flat }}
+
+# a copy of the macro's LEF case with each pair of strings replaced
+proc lef_copy {cases name changes} {
+    makeFile [string map $changes [text::load [file join $cases macro.lef]]] $name
+}
+
+test lef-macro {the size of khaki_band and each pin's direction, layer and place, other macros skipped} -body {
+    set found [datasheet::lef [file join $cases macro.lef]]
+    set pins [dict get $found pins]
+    list [dict get $found width] [dict get $found height] [dict keys $pins] \
+        [lmap pin [dict keys $pins] {dict with pins $pin {format "%s %s %s %.2f" $direction $layer $edge $position}}]
+} -result {100.000 50.000 {in out code0 range detect vdd} {{input met5 left 30.80} {output met4 left 0.20} {input met4 right 10.20} {input met3 top 20.20} {output met4 bottom 60.20} {inout met5 left 21.50}}}
+
+test lef-missing {a missing LEF stops} -body {
+    datasheet::lef [file join $cases nothere.lef]
+} -returnCodes error -match glob -result {no file *nothere.lef}
+
+test lef-other-macro {a LEF of another macro alone stops} -setup {
+    set path [lef_copy $cases other.lef {"MACRO khaki_band" "MACRO detector" "END khaki_band" "END detector"}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile other.lef
+} -returnCodes error -match glob -result {*other.lef has no MACRO khaki_band}
+
+test lef-no-size {a macro without its SIZE stops} -setup {
+    set path [lef_copy $cases nosize.lef {"SIZE 100.000 BY 50.000 ;" ""}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile nosize.lef
+} -returnCodes error -match glob -result {*gives MACRO khaki_band no SIZE}
+
+test lef-garbled {a port rectangle with three coordinates stops} -body {
+    datasheet::lef [file join $cases macro_garbled.lef]
+} -returnCodes error -match glob -result {*macro_garbled.lef has a garbled line: RECT 70.000 10.000 100.000 ;}
+
+test lef-no-port {a pin without a PORT rectangle stops} -body {
+    datasheet::lef [file join $cases macro_no_port.lef]
+} -returnCodes error -match glob -result {*gives pin range no PORT rectangle}
+
+test lef-no-direction {a pin without its DIRECTION stops} -setup {
+    set path [lef_copy $cases nodirection.lef {"DIRECTION OUTPUT TRISTATE ;" ""}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile nodirection.lef
+} -returnCodes error -match glob -result {*gives pin detect no DIRECTION}
+
+test lef-cut-short {a LEF that ends inside the macro stops} -setup {
+    set text [text::load [file join $cases macro.lef]]
+    set path [makeFile [string range $text 0 [string first "  OBS" $text]-1] short.lef]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile short.lef
+} -returnCodes error -match glob -result {*ends inside MACRO khaki_band}
+
+test lef-inside {a pin that reaches no edge stops} -setup {
+    set path [lef_copy $cases inside.lef {"RECT 70.000 10.000 100.000 10.400 ;" "RECT 70.000 10.000 99.000 10.400 ;"}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile inside.lef
+} -returnCodes error -match glob -result {*pin code0 reaches no edge of the macro}
+
+test lef-corner {a square pin in a corner stops, since its edge is unknown} -setup {
+    set path [lef_copy $cases corner.lef {"RECT 70.000 10.000 100.000 10.400 ;" "RECT 99.000 49.000 100.000 50.000 ;"}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile corner.lef
+} -returnCodes error -match glob -result {*pin code0 sits in a corner}
+
+test lef-outside {a pin beyond the SIZE stops} -setup {
+    set path [lef_copy $cases outside.lef {"RECT 70.000 10.000 100.000 10.400 ;" "RECT 70.000 10.000 101.000 10.400 ;"}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile outside.lef
+} -returnCodes error -match glob -result {*pin code0 lies outside the macro}
+
+test lef-origin {a macro moved by its ORIGIN stops} -setup {
+    set path [lef_copy $cases origin.lef {"ORIGIN 0.000 0.000 ;\n  SIZE 100" "ORIGIN 5.000 0.000 ;\n  SIZE 100"}]
+} -body {
+    datasheet::lef $path
+} -cleanup {
+    removeFile origin.lef
+} -returnCodes error -match glob -result {*places MACRO khaki_band at ORIGIN 5.000 0.000, and only 0 0 is read}
+
+set wiring [file join $root tests cases wiring]
+
+test wiring-rows {each net's macro, blocks' and added capacitance, vo2 first and then by added capacitance} -body {
+    lmap row [wiring::rows $wiring [file join $wiring extracted]] {format "%s %.2f %.2f %.2f %s" {*}$row}
+} -result {{vo2 54.50 51.50 3.00 back,front} {out 46.00 40.00 6.00 back} {vb 11.50 7.50 4.00 back,front} {in 11.25 11.00 0.25 front}}
+
+test wiring-missing {a folder without the macro's extraction stops} -setup {
+    set folder [makeDirectory extracted]
+    file copy [file join $wiring extracted front.spice] [file join $wiring extracted back.spice] $folder
+} -body {
+    wiring::rows $wiring $folder
+} -cleanup {
+    removeDirectory extracted
+} -returnCodes error -match glob -result {no extracted netlist *khaki_band.spice; run 'signoff extract signoff/khaki_band_macro.toml khaki_band'}
+
+test wiring-missing-block {a folder without a block's extraction stops} -setup {
+    set folder [makeDirectory extracted]
+    file copy [file join $wiring extracted khaki_band.spice] [file join $wiring extracted front.spice] $folder
+} -body {
+    wiring::rows $wiring $folder
+} -cleanup {
+    removeDirectory extracted
+} -returnCodes error -match glob -result {no extracted netlist *back.spice*}
+
+test macro-section {the section gives the size, every pin's place, the picture and vo2's wiring} -body {
+    set text [datasheet::macro [file join $cases macro.lef] $wiring [file join $wiring extracted]]
+    list [string match "## Macro\n*" $text] [string match {*100.000 um wide and 50.000 um high*} $text] \
+        [string match {*| out | output | left | 0.20 | met4 |*} $text] [string match {*| range | input | top | 20.20 | met3 |*} $text] \
+        [string match {*!\[khaki_band layout\](khaki_band_layout.png)*} $text] \
+        [string match {*adds 3.0 fF to vo2, on top of the 51.5 fF*} $text] [string match {*vo2 carries 54.5 fF in all*} $text] \
+        [string match {*| vb | back, front | 7.5 | 4.0 | 11.5 |*} $text] [string match {*| out | back |*} $text]
+} -result {1 1 1 1 1 1 1 1 0}
+
+test macro-section-no-port {a LEF with a pin without its PORT stops the section} -body {
+    datasheet::macro [file join $cases macro_no_port.lef] $wiring [file join $wiring extracted]
+} -returnCodes error -match glob -result {*gives pin range no PORT rectangle}
+
+test views-section {the README's views table, then what the model leaves out} -body {
+    set text [datasheet::views [text::load [file join $cases readme_views.md]]]
+    set lines [split $text \n]
+    list [lindex $lines 0] [lindex $lines 6] [string match {*| schematic | ip/khaki_band.sp |*} $text] \
+        [string match {*| khaki_band | ip/khaki_band.sp | top level*} $text] \
+        [string match {*lacks the pins watch, level0, level1 and detect*} [string map {\n " "} $text]]
+} -result {{| View | File | Made by |} {| behavioural model | model/khaki_band.va | by hand |} 1 0 1}
+
+test views-missing {a README without its views table stops} -body {
+    datasheet::views "# khaki-band\n\n## Pins\n\n| Pin | Direction |\n|---|---|\n| in | input |\n"
+} -returnCodes error -result {the README has no table under Views}
 
 testConstraint gnuplot [expr {[auto_execok gnuplot] ne ""}]
 

@@ -75,9 +75,15 @@ gated by watch. A static hold gate of watch and the code pins holds the
 integrator at vss, the servo at vraw (vref's level ahead of its filter) and
 detect low while watch is low or at code 0. Tied low, watch leaves the channel
 the specification's and the detector draws nothing. The detector is drawn by
-layout/detector.tcl and simulated from its extraction, like the other three
-blocks. The behavioural model has no detector, which is characterised from
+layout/detector.tcl, like the other three blocks. The behavioural model has no detector, which is characterised from
 transistor runs only.
+
+The four blocks are drawn into one macro, khaki_band, of 860 um by 1069.6 um
+(layout/khaki_band.tcl), which a digital flow places as a block from its LEF.
+c4_core sits on top, and bias_dac, the buffer and the detector form a row
+under it, with the buffer and the detector beside the core's vo2 bus, so vo2
+runs on about 200 um of metal 4. in, out and iref leave at the left edge, the
+digital pins at the right edge, and vdd and vss cross the macro on metal 5.
 
 A host that waits for a tone sets range, code, quiet and the level, raises
 watch, lowers sample, stops the ADC and sleeps. A rising edge of detect wakes
@@ -175,7 +181,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 
 | Block | File | Contents |
 |---|---|---|
-| khaki_band | ip/khaki_band.sp | top level, instances only |
+| khaki_band | ip/khaki_band.sp | top level, instances only; drawn by layout/khaki_band.tcl from the four blocks' GDS, with straight wires between their ports on metal 3 and 4, supply straps on metal 5 and every pin at an edge |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
@@ -184,14 +190,35 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair on an eleven-unit tail of 9.2 nA against the servo's gate, each side two series halves of w = 0.42 l = 2.5, an nfet mirror of two series halves of w = 1 l = 2 a side, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; drawn by layout/detector.tcl |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| schematic of each block and of the macro | ip/BLOCK.sp, ip/khaki_band.sp | by hand |
+| xschem symbol of the macro, pins in the subcircuit's order | ip/khaki_band.sym | by hand |
+| layout of each block | build/layout/BLOCK.gds | make layout |
+| layout of the macro | build/layout/khaki_band.gds | make layout |
+| abstract of the macro (CLASS BLOCK, every pin on its metal, the rest under OBS) | build/layout/khaki_band.lef | make layout |
+| extracted netlist of each block and of the macro, with wiring capacitance | build/extracted/BLOCK.spice, build/extracted/khaki_band.spice | make extracted |
+| behavioural model, linear Verilog-A with ddt only, and its compiled form | model/khaki_band.va, build/model/khaki_band.osdi | make build/model/khaki_band.osdi |
+| datasheet | doc/datasheet.md | make datasheet |
+
+The detector has no model and is characterised from transistor runs only.
+tests/views.test netlists a one-instance schematic (tests/cases/views/) with
+xschem in batch mode and compares the symbol's pin order with ip/khaki_band.sp,
+and reads the kit's technology LEF and the macro's LEF into OpenROAD, places
+the macro in a die and checks that every pin reaches the DEF. Each check fails
+on its broken case (two pins swapped, a pin left out of a copy of the LEF).
+
 ## Use
 
 | Command | What it does |
 |---|---|
 | `make typ RANGE=L CODE=8` | AC, .noise and a 1 kHz transient of the whole channel at tt with the schematic core, printing f0, peak gain, input noise and THD, with the response in build/typ/response.png. `QUIET=1` runs the same in quiet mode, in range L only |
-| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml, signoff/detector.toml and signoff/khaki_band.toml side by side, with each log printed whole once all five have ended (this is what CI runs) |
+| `make test` | the unit tests, then `signoff run` on signoff/c4_core.toml, signoff/bias_dac.toml, signoff/buffer.toml, signoff/detector.toml, signoff/khaki_band_macro.toml and signoff/khaki_band.toml side by side, with each log printed whole once all six have ended (this is what CI runs). The macro's configuration runs two simulations at a time, because each .noise run of the flat macro holds about 2.6 GB |
 | `make runtimes` | the run time of every testbench run and fault of the last `make test`, at each corner, from the run folders under build/signoff, into doc/runtimes.md |
-| `make layout` | draws each block with layout/BLOCK.tcl (which sources the device and via helpers of layout/devices.tcl) into build/layout/BLOCK.gds, runs `signoff run signoff/BLOCK.toml` for each and writes doc/BLOCK_layout.png |
+| `make layout` | draws each block with layout/BLOCK.tcl (which sources the device and via helpers of layout/devices.tcl) into build/layout/BLOCK.gds, places the four into the macro with layout/khaki_band.tcl (build/layout/khaki_band.gds and its LEF, build/layout/khaki_band.lef), runs `signoff run` on each block's configuration and on signoff/khaki_band_macro.toml, and writes doc/BLOCK_layout.png and doc/khaki_band_layout.png |
+| `make extracted` | extracts each block and the macro with their wiring capacitance into build/extracted, and prints the capacitance that the macro's wires add to each net between the blocks |
 | `make corners` | every row of the specification at every corner (the same sign-off run) |
 | `make results` | rewrites the results table above from the last sign-off run |
 | `make density` | the current per W/L of every input pair device of both stages at range L and H codes 2 and 15, with ss at 0 C and ff at 70 C, marking figures outside 10 to 100 nA per W/L |
@@ -199,7 +226,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 | `make rates` | the supply current at range L code 8 and tt against the sample rate, 0.5 to 16 kS/s, with the schematic core, in build/rates/rates.txt |
 | `make model CORNER=tt` | compiles model/khaki_band.va, makes the block runs at the corner (tt, ss_cold or ff_hot) through `signoff sim`, and writes the model's .model card, its f0 map of all 28 codes and of the 14 codes of range L in quiet mode, and a correction-fit sweep of each to build/model/CORNER |
 | `make fit RANGE=H CODE=4` | sweeps the schematic channel at tt around its peak and fits tau_L, tau_H, f0 over target and the corrected code, with a line clipped = yes and a sentence where the code range cannot reach the target; `SWEEP=file` fits a measured sweep of one frequency (Hz) and magnitude per line, separated by white space or one comma, instead |
-| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of the configurations, which must be of the tree as it stands, and `make model` at the three corners |
+| `make datasheet` | writes doc/datasheet.md and its plots from the last whole runs of the configurations, which must be of the tree as it stands, `make model` at the three corners and `make extracted` |
 
 ## Sign-off
 
@@ -207,10 +234,12 @@ The project is judged by `signoff`, a tool the project needs on the
 machine (at /usr/local/bin/signoff). `signoff run signoff/khaki_band.toml`
 simulates every testbench under benches/ that a row uses at the corners of
 signoff/khaki_band.limits.toml, which is a copy of the specification's
-locked rows, and holds each figure to its limit. All four blocks, c4_core,
-bias_dac, the buffer and the detector, are simulated there from their drawn
-layouts, extracted with their wiring capacitance by Magic. Each block has its
-own configuration, which checks the drawn block itself (DRC, LVS, extraction)
+locked rows, and holds each figure to its limit. Every channel row simulates
+the drawn khaki_band macro, extracted flat by Magic with the wiring
+capacitance of its four blocks and of the wires between them. The blocks are
+also listed there, each extracted from its own layout, for the testbenches
+that take the channel apart (the model's block runs and the stability
+testbench's opened loops). Each block has its own configuration, which checks the drawn block itself (DRC, LVS, extraction)
 and one row on the extracted block alone: the core's peak gain
 (signoff/c4_core.toml), each step of idac over the mean step (dac_steps,
 signoff/bias_dac.toml), the ADC sample error of the buffer alone
@@ -220,8 +249,11 @@ detector alone raises detect, over its nominal, at levels 0 and 3
 feeds the detector its tap current and vraw from sources, and reads the
 threshold by the bracketing method of detthreshold. The channel's
 detect_threshold keeps the cases that only the whole chain shows (levels 0 and
-3 at range L codes 2 and 8 and range H code 15). Only a
-last line of `SIGNOFF PASS` means a configuration is signed off.
+3 at range L codes 2 and 8 and range H code 15). The macro's configuration,
+signoff/khaki_band_macro.toml, checks the drawn macro (DRC, LVS, extraction
+and its LEF) and holds macro_noise, the input-referred noise from 500 Hz to
+2 kHz at range L code 8 from .noise on the extracted macro (benches/macro.sp).
+Only a last line of `SIGNOFF PASS` means a configuration is signed off.
 `SIGNOFF OPEN` means that everything that failed is listed, with its reason,
 in signoff/pending.
 
@@ -234,10 +266,11 @@ transistor channel side by side at range L code 8, with quiet low and high. Noth
 other testbenches or kept between runs. The model has no detector and lacks the pins watch,
 level0, level1 and detect, so the channel beside it runs with watch tied low.
 
-Nine faults are planted in copies of the project by the sign-off runs, and
+Ten faults are planted in copies of the project by the sign-off runs, and
 each must make a check fail that passes without it. Those aimed at the
-channel's rows patch the schematic and the layout script alike and redraw the
-block, because the channel's rows simulate the extracted blocks. The drawn-only
+channel's rows patch the schematic and the layout script alike, redraw the
+block and then the macro, because the channel's rows simulate the extracted
+macro. The drawn-only
 faults patch a layout script and leave the schematic untouched.
 
 | Patch | Slip | Caught by |
@@ -250,6 +283,7 @@ faults patch a layout script and leave the schematic untouched.
 | tests/faults/open_servo.patch | the servo side of the detector's pair is tied to vraw, the reference level, in the schematic and the drawing, so nothing nulls the offsets of the pair, the mirror and stage 2 | detect_false_mismatch, signoff/khaki_band.toml |
 | tests/faults/short_threshold_leg.patch | one unit of the detector's always-on threshold legs is left out of the drawing, the schematic untouched | detector_threshold, signoff/detector.toml |
 | tests/faults/quiet_supply_gate.patch | the switch in the quiet tails' supply is gated by quiet instead of range, so quiet mode joins the cell's capacitors with its OTA segments unbiased | f0_quiet (the f0quiet testbench), signoff/khaki_band.toml |
+| tests/faults/unjoined_vo2.patch | the macro's wire from vo2's bus to the buffer's input is left out of the drawing, the schematic untouched | macro_noise, signoff/khaki_band_macro.toml |
 | tests/faults/stacked_mirror_unit.patch | each bias mirror unit of the drawn core has its lower and upper transistors drawn on top of each other | drc, signoff/c4_core.toml |
 
 With tests/faults/wide_offset_sink.patch applied to a clone of commit
@@ -264,6 +298,8 @@ it, and the model's f0 at range L code 2 fell from 241.5 Hz to 98.9 Hz.
 ![buffer layout](doc/buffer_layout.png)
 
 ![detector layout](doc/detector_layout.png)
+
+![khaki_band macro layout](doc/khaki_band_layout.png)
 
 The layout (doc/c4_core_layout.png, written by scripts/layout_png.py) places
 stage 1 left of a central column of metal 3 buses and stage 2 with the bias
@@ -294,6 +330,18 @@ replica units it copies, the servo's divider units form one row, the
 integrator and the servo's MIMs are unit arrays, and the hold gate and the
 inverters form a small row.
 
+The macro (doc/khaki_band_layout.png, 860 um by 1069.6 um) reads the four
+blocks from their GDS. c4_core sits on top. Under it bias_dac, the buffer
+(mirrored, so that its input faces the detector) and the detector form one
+row, and vo2 runs straight down on metal 4 from the core's bus to the
+detector's pin, with the buffer's input joined from the side. The references
+(idac, vref, vref1, vref2) and the buffer's gate lines (vbuf, vgate) cross the
+channel between the row and the core on metal 3 tracks, with vgate, which
+swings with sample, 2.5 um from the rest. The digital lines, vdet, vraw, out
+and iref run on metal 4 in a channel under the row, and vdd and vss cross on
+metal 5. Magic writes the LEF in the same run (`lef write -hide`), so
+everything but the pins lies under one OBS per layer.
+
 | Corner | Process | vdd | Temperature | R and C |
 |---|---|---|---|---|
 | tt | tt | 1.8 V | 27 C | nominal |
@@ -321,7 +369,8 @@ crossing. The results are recorded in doc/design_notes.rst.
 
 ngspice 45, signoff, OpenVAF (for the model, compiled with
 `--target_cpu generic`), Magic with the SKY130 PDK under $PDK_ROOT
-(sky130A, with libs.tech/combined and libs.tech/magic), Tcl 8.6 with tcllib
+(sky130A, with libs.tech/combined, libs.tech/magic and the technology LEF of
+sky130_fd_sc_hd), xschem and OpenROAD (for the views tests), Tcl 8.6 with tcllib
 (its json package) and GNU make. `make typ` and `make datasheet` also need
 gnuplot (Debian package gnuplot-nox) for their plots, and `make layout`
 needs the klayout module of $PYTHON_EXE for the picture. .ci/run installs make, Tcl, tcllib and
