@@ -9,7 +9,9 @@ xkhaki in out code0 code1 code2 code3 range sample quiet watch level0 level1 det
 .nodeset v(xkhaki.xdetector.integ)=0 v(xkhaki.xdetector.idle)={vdd}
 
 * gear, because trapezoidal steps ring on the range pin once the steps grow long
-.options method=gear klu
+* gmin well under its default, because the servo's copies carry about 0.3 pA, and 1e-12 S on
+* every junction pulled the servo off vo2 on the flat macro at tt
+.options method=gear klu gmin=1e-15
 
 vin in_drive 0 dc {vdd/2}
 vacq acq_drive 0 0

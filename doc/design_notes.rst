@@ -1962,3 +1962,37 @@ model runs. The kernel killed the ff_hot .noise run for lack of memory, and the
 fault's rerun lost the same corner, so the fault looked uncaught. `make test`
 runs all six configurations side by side on a machine of 24 GB without swap,
 so the macro's configuration runs two simulations at a time.
+
+Core bus lines moved by a fault
+-------------------------------
+
+The macro first placed its vias on c4_core's bus lines at fixed points. The
+device helpers give each bus net its line in the order in which the rows
+first use it, and quiet_supply_gate, which gates the quiet tails' supply
+switch by quiet instead of range, uses quiet in an earlier row than before.
+In the patched core range, vss and quiet changed lines (4.5, 6.5 and 7.5 um
+became 6.5, 7.5 and 4.5 um), so the macro's quiet pin landed on vss, and in
+the clean-clone run of e780084 the fault's rerun stopped at extraction with
+quiet and vss shorted instead of failing f0_quiet. The macro now reads the
+place of each of the core's bus lines that it joins from the core's port
+labels. The unpatched macro is unchanged (the same LEF, and a GDS that
+differs only in its time stamps), the patched one extracts, and f0quiet at
+tt on it read f0_quiet at 0.301 (signoff sim, a copy with the patch applied).
+
+Blanking on the flat macro at tt
+--------------------------------
+
+In the clean-clone run of e780084 detect_blanking read 159.99 ms at tt, over
+its 150 ms, after the change of range both ways and the change of quiet back
+to low, while ss_cold and ff_hot read 110.6 and 73.0 ms and the four
+separately extracted blocks had read 94.0 ms at tt (run of e2adbc7). With no
+tone, detect fell 46 ms after the range change and rose again at 125.7 ms,
+because the servo's gate drifted from 0.3555 V to 0.345 V while vo2 stayed at
+0.362 V. The servo's copies carry about 0.3 pA, and ngspice puts its gmin of
+1e-12 S across every junction, which at these voltages is a current of the
+same size. The same deck read 34.5 ms without signoff's start-up file and
+34.4 ms with it and gmin at 1e-15, so the figure came from the simulator's
+conductance and not from the drawn wiring. detblanking now sets gmin to
+1e-15. With it, detblanking on the macro (signoff sim at each
+corner) read at worst 84.5 ms at tt, 104.0 ms at ss_cold and 90.8 ms at
+ff_hot.

@@ -9,6 +9,18 @@ set ports {in out code0 code1 code2 code3 range sample quiet watch level0 level1
 
 # blocks
 dict for {block at} $place {gds read build/layout/$block.gds}
+
+# c4_core's bus lines, each found from its port label
+# A change to the core's rows can reorder its bus lines, so their places are read, not assumed.
+load c4_core
+box values 0 0 0 0
+set lines {}
+foreach net {vdd vss range quiet vref vref2 idac vo2} {
+    findlabel $net
+    lassign [box values] x1 - x2
+    dict set lines $net [expr {($x1 + $x2) / 400.0}]
+}
+
 load $cell
 dict for {block at} $place {
     lassign $at x y orientation
@@ -61,6 +73,11 @@ set risers {
     buffer {vss {4.5 23} vbuf {3.5 54} vgate {2.5 21} vdd {1.5 55.5}}
     detector {vss {1.5 158.5} vdd {12.5 80}}
     c4_core {vref1 {-12.5 108.3} vdd {1.5 4.4} vss {6.5 77.6} vref {10.5 124.3} vref2 {18.5 44.2 25 44.2} idac {44.5 415.9}}
+}
+dict for {net points} [dict get $risers c4_core] {
+    if {[dict exists $lines $net]} {
+        dict set risers c4_core $net [lreplace $points 0 0 [dict get $lines $net]]
+    }
 }
 
 set ends {}
@@ -132,7 +149,7 @@ dict for {net xs} $ends {
 }
 
 # core pins on metal 5, in's between two rows of stage 1's capacitors
-foreach {net x y side} {in -45.5 518.4 -1 range 4.5 645 1 quiet 7.5 668 1} {
+foreach {net x y side} [list in -45.5 518.4 -1 range [dict get $lines range] 645 1 quiet [dict get $lines quiet] 668 1] {
     lassign [spots c4_core [list $x $y]] x y
     via 3 $x $y
     via 4 $x $y
@@ -143,7 +160,7 @@ foreach {net x y side} {in -45.5 518.4 -1 range 4.5 645 1 quiet 7.5 668 1} {
 # Each um of wire costs the filter's centre frequency, so vo2 is drawn at least width and runs
 # straight down from the core's bus to the detector's stub below it. The buffer's input joins
 # from the side.
-lassign [spots c4_core {15.5 52.6}] x top
+lassign [spots c4_core [list [dict get $lines vo2] 52.6]] x top
 lassign [spots detector {-34.5 128.06}] - bottom
 lassign [spots buffer {-5.5 23.31}] inx iny
 foreach {px py} [list $x $top $x $bottom $inx $iny] {via 3 $px $py}
