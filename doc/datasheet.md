@@ -13,26 +13,29 @@ output raises detect while the band carries a tone above a selected threshold. T
 filter and its bias have no logic. The detector has one static gate, driven by watch
 and the code pins, and two inverters, and nothing is clocked.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-24 07:19 UTC
-(verdict SIGNOFF PASS) and the `signoff run signoff/c4_core.toml` of
-2026-12-24 06:15 UTC (verdict SIGNOFF PASS), both on commit 7b2c14e.
-The channel's figures simulate c4_core, bias_dac and the buffer from their drawn
-layouts, extracted with their wiring capacitance, and the detector from its
-schematic. The detector's layout and its part of the model come later, with the
-macro. The model's records come from
-`make model` at each corner (tt 2026-12-24 06:20 UTC, ss_cold 2026-12-24 06:22 UTC, ff_hot 2026-12-24 06:19 UTC).
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-25 06:20 UTC
+(verdict SIGNOFF PASS), the `signoff run signoff/c4_core.toml` of
+2026-12-25 05:13 UTC (verdict SIGNOFF PASS) and the
+`signoff run signoff/detector.toml` of 2026-12-25 05:11 UTC
+(verdict SIGNOFF PASS) and the
+`signoff run signoff/khaki_band_macro.toml` of 2026-12-25 05:15 UTC
+(verdict SIGNOFF PASS), all on commit 00d52ff-dirty.
+The channel's figures simulate the drawn khaki_band macro, extracted flat with the
+wiring capacitance of its four blocks and of the wires between them. The
+detector is characterised from these transistor runs and has no model. The model's
+records come from `make model` at each corner (tt 2026-12-25 06:02 UTC, ss_cold 2026-12-25 06:02 UTC, ff_hot 2026-12-25 06:02 UTC).
 
 ## Blocks
 
 | Block | File | Contents |
 |---|---|---|
-| khaki_band | ip/khaki_band.sp | top level, instances only |
+| khaki_band | ip/khaki_band.sp | top level, instances only; drawn by layout/khaki_band.tcl from the four blocks' GDS, with straight wires between their ports on metal 3 and 4, supply straps on metal 5 and every pin at an edge |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
 | c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
-| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair of w = 0.42 l = 5 against the servo's gate, an nfet mirror, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; simulated from its schematic |
+| detector | ip/detector.sp | band-energy detector on vo2, with its eight-unit bias diode on vdet, a pfet pair on an eleven-unit tail of 9.2 nA against the servo's gate, each side two series halves of w = 0.42 l = 2.5, an nfet mirror of two series halves of w = 1 l = 2 a side, the class-AB rectifier and its replica, the 5.9 pF integrator, threshold legs of 0.21 nA units behind level0 and level1 with hysteresis legs of half as much, the current-starved comparator with its latch, the output inverter, the servo with its 9.1 pF capacitor and the hold gate of watch and the code pins; drawn by layout/detector.tcl |
 | buffer | ip/buffer.sp | body-tied pfet source follower with a pfet current source of 2 trickle and 59 gated units of w = 1 l = 1, the sample switches of the gated units' gates and 4 pF of decoupling on vbuf; drawn by layout/buffer.tcl |
 
 ## Pins
@@ -50,6 +53,82 @@ macro. The model's records come from
 | detect | output | CMOS level, high while the band at out carries a tone above the threshold, and low whenever watch is low or at code 0 |
 | iref | input | PTAT reference current sunk by the host, 50 nA at 27 C; the pin sits between 0.8 V and 1.3 V |
 | vdd, vss | supply | 1.62 V to 1.98 V, 0 C to 70 C |
+
+## Macro
+
+The four blocks are placed in one drawn macro, khaki_band, by layout/khaki_band.tcl,
+which writes build/layout/khaki_band.gds and its abstract, build/layout/khaki_band.lef.
+The macro is 860.000 um wide and 1069.595 um high.
+Each pin is a wire that ends at an edge of the macro. The table gives each pin's
+direction, its edge, the position of its centre along that edge and its layer, from
+the LEF of 2026-12-25 05:10 UTC. Positions are measured from the lower left corner,
+upward on the left and right edges and to the right on the top and bottom edges.
+
+| Pin | Direction | Edge | Position (um) | Layer |
+|---|---|---|---|---|
+| in | input | left | 801.70 | met5 |
+| out | output | left | 0.20 | met4 |
+| code0 | input | right | 11.20 | met4 |
+| code1 | input | right | 10.20 | met4 |
+| code2 | input | right | 9.20 | met4 |
+| code3 | input | right | 8.20 | met4 |
+| range | input | right | 928.30 | met5 |
+| sample | input | right | 2.20 | met4 |
+| quiet | input | right | 951.30 | met5 |
+| watch | input | right | 6.20 | met4 |
+| level0 | input | right | 5.20 | met4 |
+| level1 | input | right | 4.20 | met4 |
+| detect | output | right | 3.20 | met4 |
+| iref | input | left | 1.20 | met4 |
+| vdd | inout | left | 282.10 | met5 |
+| vss | inout | left | 277.50 | met5 |
+
+![khaki_band layout](khaki_band_layout.png)
+
+The drawn macro, from `make layout`.
+
+### Wiring capacitance
+
+Wire on vo2 lowers f0, so vo2 is drawn at minimum width and runs straight from the
+core down to the detector, and the buffer's input joins it from the side. The macro
+adds 17.5 fF to vo2, on top of the 325.5 fF of the blocks' own
+layouts, so vo2 carries 342.9 fF in all. Each figure sums a net's capacitance to
+ground and to every other net, from the extractions of `make extracted`
+(build/extracted/khaki_band.spice of 2026-12-25 06:25 UTC). The other nets that join
+two or more blocks are given below.
+
+| Net | Blocks | Blocks' own (fF) | Added by the macro (fF) | Total (fF) |
+|---|---|---|---|---|
+| code2 | bias_dac, detector | 68.9 | 158.1 | 227.0 |
+| code1 | bias_dac, detector | 65.2 | 156.1 | 221.3 |
+| code3 | bias_dac, detector | 63.7 | 141.3 | 205.0 |
+| code0 | bias_dac, detector | 61.1 | 139.4 | 200.6 |
+| watch | bias_dac, detector | 20.2 | 123.4 | 143.7 |
+| idac | bias_dac, c4_core | 1034.8 | 114.9 | 1149.7 |
+| vdet | bias_dac, detector | 134.6 | 99.6 | 234.2 |
+| vref | bias_dac, c4_core | 894.5 | 81.2 | 975.7 |
+| vref2 | bias_dac, c4_core | 470.2 | 75.6 | 545.8 |
+| vraw | bias_dac, detector | 131.1 | 72.6 | 203.7 |
+| vref1 | bias_dac, c4_core | 2642.9 | 66.4 | 2709.3 |
+| vbuf | bias_dac, buffer | 282.5 | 45.7 | 328.2 |
+| vgate | bias_dac, buffer | 87.1 | 36.3 | 123.4 |
+
+## Views
+
+| View | File | Made by |
+|---|---|---|
+| schematic of each block and of the macro | ip/BLOCK.sp, ip/khaki_band.sp | by hand |
+| xschem symbol of the macro, pins in the subcircuit's order | ip/khaki_band.sym | by hand |
+| layout of each block | build/layout/BLOCK.gds | make layout |
+| layout of the macro | build/layout/khaki_band.gds | make layout |
+| abstract of the macro (CLASS BLOCK, every pin on its metal, the rest under OBS) | build/layout/khaki_band.lef | make layout |
+| extracted netlist of each block and of the macro, with wiring capacitance | build/extracted/BLOCK.spice, build/extracted/khaki_band.spice | make extracted |
+| behavioural model, linear Verilog-A with ddt only, and its compiled form | model/khaki_band.va, build/model/khaki_band.osdi | make build/model/khaki_band.osdi |
+| datasheet | doc/datasheet.md | make datasheet |
+
+The behavioural model is linear Verilog-A with ddt only, as the specification gives it,
+so it has no detector and lacks the pins watch, level0, level1 and detect, and the
+detector is characterised from the transistor runs of this datasheet only.
 
 ## Operating conditions
 
@@ -69,54 +148,58 @@ Every row is held at these corners.
 
 Each row is the specification's, with its worst figure over the corners, where it
 was found and the lowest and highest figures. Transistors means the whole channel
-with c4_core, bias_dac and the buffer extracted and the detector from its schematic.
+on the drawn and extracted macro.
 The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and
 detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and
 gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.8274 |  | ss_cold | 0.8274 | 1.1672 | transistors | met |
-| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0663 |  | ff_hot | 1.0663 | 1.5199 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.036 | dB | ff_hot | 35.036 | 36.301 | transistors | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | met |
-| input-referred noise, stretch goal | at most 18 | 29.539 | uV | ff_hot | 24.103 | 29.539 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met |
-| THD, stretch goal | at most -40 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.021905 |  | tt, sigma/mean of 30 samples | 0.021905 | 0.021905 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.019548 |  | tt, sigma/mean of 30 samples | 0.019548 | 0.019548 | transistors | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.82222 |  | ss_cold | 0.82222 | 1.1609 | transistors | met |
+| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0663 |  | ff_hot | 1.0663 | 1.5198 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.042 | dB | ff_hot | 35.042 | 36.291 | transistors | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.533 | uV | ff_hot | 24.101 | 29.533 | transistors | met |
+| input-referred noise, stretch goal | at most 18 | 29.533 | uV | ff_hot | 24.101 | 29.533 | transistors | missed (stretch) |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met |
+| THD, stretch goal | at most -40 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.024951 |  | tt, sigma/mean of 30 samples | 0.024951 | 0.024951 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.018215 |  | tt, sigma/mean of 30 samples | 0.018215 | 0.018215 | transistors | met |
 | supply current at range H code 15, reference current excluded | at most 3 | 2.949 | uA | tt | 2.949 | 2.949 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.095 | dB | tt | 36.095 | 36.095 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.095 | dB | tt | 36.095 | 36.227 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.24273 | LSB | ss_cold | 0.015929 | 0.24273 | transistors | met |
-| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.766 | deg | ff_hot | 79.766 | 121.87 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.1119 | % | ff_hot | 0.033607 | 0.1119 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.65 | ms | ss_cold | 31.862 | 79.65 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.03 | ms | ss_cold | 1.4194 | 110.03 | transistors | met |
-| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.21059 | LSB | ss_cold | 0.0003228 | 0.21059 | transistors | met |
-| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32307 | uA | tt | 0.32307 | 0.32307 | transistors | met |
-| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38639 | uA | ff_hot | 0.27943 | 0.38639 | transistors | met |
-| supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32307 | uA | tt | 0.32307 | 0.32307 | transistors | missed (stretch) |
-| supply current at code 0, reference current excluded | at most 30 | 5.8178 | nA | ff_hot | 0.81615 | 5.8178 | transistors | met |
-| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 63.965 | ms | ss_cold | 34.989 | 63.965 | transistors | met |
-| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot | 14.835 | 16.633 | transistors | met |
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1785 |  | ff_hot | 0.8242 | 1.1785 | transistors | met |
-| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.514 | transistors | met |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.438 | dB | ff_hot | 36.438 | 38.216 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.752 | dB | ss_cold | -37.921 | -36.752 | transistors | met |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.855 | ms | ss_cold | 34.21 | 75.855 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027347 |  | tt, sigma/mean of 30 samples | 0.027347 | 0.027347 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.027013 |  | tt, sigma/mean of 30 samples | 0.027013 | 0.027013 | transistors | met |
-| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.162 | dB | ss_cold | -41.697 | -41.162 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.752 | dB | ss_cold | -37.921 | -36.752 | transistors | met |
-| out amplitude at f0 above which detect rises, where the integrator's mean slope between two tones crosses zero, over the level's nominal (25, 50, 75 and 100 mVpp for levels 0 to 3), range L code 8 every level, range L code 2 and range H code 15 levels 0 and 3 | at least 0.7, at most 1.4 | 0.74193 |  | ss_cold | 0.74193 | 0.93901 | transistors | met |
-| detect high after a tone at twice the level's nominal threshold starts, range L code 8, levels 0 and 3 | at most 20 | 8.8987 | ms | ff_hot | 3.0162 | 8.8987 | transistors | met |
-| detect low after that tone stops | at most 50 | 27.574 | ms | ss_cold | 6.9137 | 27.574 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.076 | dB | tt | 36.076 | 36.076 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.076 | dB | tt | 36.076 | 36.197 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.25284 | LSB | ss_cold | 0.011378 | 0.25284 | transistors | met |
+| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.403 | deg | ff_hot | 79.403 | 121.68 | transistors | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.75535 | % | ff_hot | 0.32375 | 0.75535 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.829 | ms | ss_cold | 31.896 | 79.829 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.05 | ms | ss_cold | 1.4223 | 110.05 | transistors | met |
+| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.23784 | LSB | ss_cold | 0.00071248 | 0.23784 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32042 | uA | tt | 0.32042 | 0.32042 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38384 | uA | ff_hot | 0.27679 | 0.38384 | transistors | met |
+| supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32042 | uA | tt | 0.32042 | 0.32042 | transistors | missed (stretch) |
+| supply current at code 0, reference current excluded | at most 30 | 5.8033 | nA | ff_hot | 0.81197 | 5.8033 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 63.777 | ms | ss_cold | 34.389 | 63.777 | transistors | met |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot | 14.838 | 16.633 | transistors | met |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 0.82182 |  | ss_cold | 0.82182 | 1.175 | transistors | met |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.5137 | transistors | met |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.503 | dB | ff_hot | 36.503 | 38.27 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.734 | dB | ss_cold | -37.777 | -36.734 | transistors | met |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 76.158 | ms | ss_cold | 34.492 | 76.158 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027507 |  | tt, sigma/mean of 30 samples | 0.027507 | 0.027507 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.021629 |  | tt, sigma/mean of 30 samples | 0.021629 | 0.021629 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.734 | dB | ss_cold | -37.777 | -36.734 | transistors | met |
+| out amplitude at f0 above which detect rises, interpolated between a tone under which the integrator falls and one over which it rises just under the comparator's trip and then raises detect, over the level's nominal (25 and 100 mVpp for levels 0 and 3), at range L codes 2 and 8 and range H code 15, the cases that only the whole chain shows; the detector alone is held at levels 0 and 3 at every corner by detector_threshold | at least 0.7, at most 1.4 | 1.2914 |  | ff_hot | 0.95162 | 1.2914 | transistors | met |
+| detect high after a tone at twice the level's nominal threshold starts, range L code 8, levels 0 and 3 | at most 20 | 11.921 | ms | ff_hot | 4.1441 | 11.921 | transistors | met |
+| detect low after that tone stops | at most 50 | 29.201 | ms | ss_cold | 7.3155 | 29.201 | transistors | met |
 | detects in 200 ms of seeded input noise at twice the worst noise figure (59.1 uV rms from 500 Hz to 2 kHz), range L code 8, level 0 | at most 0 | 0 |  | tt | 0 | 0 | transistors | met |
 | detects in silence with watch high, range L code 8, level 0, over fixed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | transistors | met |
-| detect low again with no tone after a change of range either way, of quiet either way, from code 0 to code 2, and after watch rises, code 2, level 0 | at most 150 | 104.46 | ms | ss_cold | 0 | 104.46 | transistors | met |
-| supply added by raising watch, range L code 8, level 0, sample low, with no tone and with a tone of 25 mVpp at out, from a transient | at most 30 | 18.094 | nA | tt | 15.631 | 18.094 | transistors | met |
+| detect low again with no tone after a change of range either way, of quiet either way, from code 0 to code 2, and after watch rises, code 2, level 0 | at most 150 | 104.04 | ms | ss_cold | 0 | 104.04 | transistors | met |
+| detect low again with no tone after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 150 | 0 | ms | tt sample 1 | 0 | 0 | transistors | met |
+| rising edges of detect with no tone in the 160 ms after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 1 | 0 |  | tt sample 1 | 0 | 0 | transistors | met |
+| supply added by raising watch, range L code 8, level 0, sample low, with no tone and with a tone of 25 mVpp at out, from a transient | at most 30 | 16.709 | nA | tt | 14.723 | 16.709 | transistors | met |
 | peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.473 | dB | tt | 36.473 | 36.483 | c4_core alone, extracted | met |
+| vo2 amplitude above which detect rises, over the level's nominal (25 and 100 mVpp for levels 0 and 3), a 1 kHz tone on vo2 about its DC level, the detector alone with watch high at code 8, biased from a diode at its tap current and its servo's hold level from a source, drawn and extracted | at least 0.85, at most 1.2 | 1.1251 |  | ff_hot | 0.9835 | 1.1251 | detector alone, extracted | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise, the whole khaki_band macro drawn and extracted | at most 30 | 29.533 | uV | ff_hot | 24.101 | 29.533 | macro, extracted flat | met |
 
 These items are open, and signoff/pending gives each reason.
 
@@ -124,8 +207,9 @@ These items are open, and signoff/pending gives each reason.
 |---|---|
 | noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.5 uV with quiet low against 18 uV (whole run of b18d7a2, every block extracted); with quiet high the channel meets it (noise_quiet, 14.8 to 16.6 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
-| ci_time | the whole CI run takes 68 minutes on 8 cores against the 45 minutes asked: bash .ci/run on a clean clone of ec38420 with an empty HOME exited 0 after 4088 s, of which the channel's rows took 2885 s and its six faults 849 s. sync and f0map now save only the nets they read, sync stops after its last read with a 400 ns largest step, and f0map solves with KLU, about 30% less each; channel and settle could not be shortened without moving a figure, and the detector added seven testbenches at every corner (detthreshold about 20 minutes a corner) and a fault of 30 mismatch samples |
+| ci_time | the whole CI run is to come under 40 minutes on 8 cores, and every testbench run and fault summed under 13,000 s so that a two-core machine fits CI's 120 minutes. The clean-clone run of 00d52ff took 73 minutes on 8 cores with six configurations (with the model and rate runs of make datasheet niced beside part of it), and its testbench runs and faults summed 22,964 s, so two cores need at least 11,482 s (doc/runtimes.md). The clean-clone run of c623b33 took 56 to 68 minutes with four configurations, and its channel testbenches alone summed about 23,800 s. The cuts are in doc/design_notes.rst with their tt run times; the largest items left are the channel's detthreshold (3,176 s over three corners, with the 100 ms holds at range H), channel (2,730 s), sync (2,046 s), mismatch (1,493 s), settle (1,377 s) and detsilence (1,155 s) |
 | sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws 0.323 uA at 4 kS/s with a 20 us lead (whole run of b18d7a2, every block extracted). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA, scratch runs with schematic bias_dac and buffer); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
+| detect_threshold_goal | goal, not a limit: the detector's thresholds were to sit at 0.85 to 1.15 of nominal over every case of detthreshold at every corner; on the drawn macro (clean-clone run of 00d52ff) range L reads 0.952 to 1.106 and range H code 15 reads 1.134 to 1.291 at level 0 and 1.069 to 1.188 at level 3, over 1.15 at tt and ff_hot. Without range L's ripple the comparator lets the integrator's mean pass its trip before it switches (doc/design_notes.rst, threshold testbench), so the range H figures read high; detect_threshold's limit of 0.7 to 1.4 is met, and no attempt on the range H trip is recorded yet |
 
 ## Typical curves
 
@@ -154,8 +238,13 @@ four whole periods after ten).
 
 ![c4_core layout](c4_core_layout.png)
 
-The drawn core, 474 um by 552 um, from `make layout`, which the c4_core run above
-checks for DRC and LVS and extracts.
+The drawn core, from `make layout`, which the c4_core run above checks for DRC and
+LVS and extracts.
+
+![detector layout](detector_layout.png)
+
+The drawn detector, from `make layout`, which the detector run above checks for DRC
+and LVS and extracts.
 
 ## Sample-synchronous buffer and power-down
 
@@ -202,9 +291,9 @@ allow for it.
 
 | Range and code | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| L 2 | 0.05 | -2.14 | 1.37 |
-| L 8 | -0.30 | -2.40 | 0.94 |
-| H 15 | -2.24 | -4.18 | -1.18 |
+| L 2 | -0.76 | -3.33 | 0.82 |
+| L 8 | -1.09 | -3.58 | 0.40 |
+| H 15 | -2.82 | -5.08 | -1.64 |
 
 Supply current at range L code 8 with sample pulsed at 4 kS/s at each corner, from
 the syncsupply testbench of the khaki_band run above (the rows sync_current and
@@ -212,13 +301,13 @@ sync_current_corners, reference current excluded):
 
 | Corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Supply at 4 kS/s (uA) | 0.323 | 0.279 | 0.386 |
+| Supply at 4 kS/s (uA) | 0.320 | 0.277 | 0.384 |
 
 ![supply current against sample rate](datasheet_rates.png)
 
 Supply current at range L code 8 with the input idle, against the sample rate, with
 sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
-2026-12-24 06:18 UTC), which simulates the whole channel at tt with the schematic core
+2026-12-25 05:52 UTC), which simulates the whole channel at tt with the schematic core
 and averages the current over four whole periods after two, with the reference
 current excluded. The current rises with the rate because the gated units run for
 22 us of every period. The solid line is the current with sample tied high, and the
@@ -260,15 +349,15 @@ detect_blanking, which changes quiet.
 
 | Row | Limit | Worst | Unit | Corner |
 |---|---|---|---|---|
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1785 |  | ff_hot |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 0.82182 |  | ss_cold |
 | f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.438 | dB | ff_hot |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.503 | dB | ff_hot |
 | input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.752 | dB | ss_cold |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.752 | dB | ss_cold |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027347 |  | tt, sigma/mean of 30 samples |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.027013 |  | tt, sigma/mean of 30 samples |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 75.855 | ms | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.734 | dB | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.734 | dB | ss_cold |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027507 |  | tt, sigma/mean of 30 samples |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.021629 |  | tt, sigma/mean of 30 samples |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 76.158 | ms | ss_cold |
 
 ![input-referred noise, quiet low and high](datasheet_noise_quiet.png)
 
@@ -282,8 +371,8 @@ The quiet pin is a range-L pin and must be held low in range H. There the cell's
 plate switches still join its capacitors to stage 1, while the switch in the quiet
 tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at
 range H code 8 and tt, f0 is
-2681.4 Hz against 7748.4 Hz with quiet low, and the peak gain
-is 26.30 dB. These figures come from build/signoff/khaki_band/spec/f0map/tt/run.log of 2026-12-24 06:24 UTC.
+2693.3 Hz against 7705.1 Hz with quiet low, and the peak gain
+is 26.32 dB. These figures come from build/signoff/khaki_band/spec/f0quiet/tt/run.log of 2026-12-25 05:36 UTC.
 
 ## Band-energy detector
 
@@ -291,15 +380,19 @@ The detector watches vo2, stage 2's output, and holds detect high while the band
 out carries a tone above a threshold that level0 and level1 select. It lets the host
 stop its ADC and sleep until there is something to convert.
 
-A pfet pair (w = 0.42 um, l = 5 um, 10 nA tail, wells tied to the tail) compares vo2
-with a gate that a slow servo holds near vo2's DC level, and an nfet mirror forms
-their signed difference current once. A class-AB rectifier passes each half of that
-current into a near-minimum diode. Its pfet and nfet halves each idle near 26 pA,
-set by a replica, so the rectifier has little dead zone at the zero crossings. Copies of
-both halves charge a 5.9 pF MIM integrator, which a threshold current of nfet legs
-discharges. A current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA
-on its output, turns the integrator's crossing into a node at a rail, and that node
-drives the output inverter. The threshold legs are 0.21 nA units, two of them always on, two behind
+A pfet pair on a 9.2 nA tail, its wells tied to the tail, compares vo2 with a gate
+that a slow servo holds near vo2's DC level, and an nfet mirror forms their signed
+difference current once. Each side of the pair is two series halves of w = 0.42 um and
+l = 2.5 um, and each side of the mirror two series halves of w = 1 um and l = 2 um.
+Both are drawn interleaved ABBA with a dummy at each end.
+
+A class-AB rectifier passes each half of the difference current into a near-minimum
+diode. Its pfet and nfet halves each idle near 26 pA, set by a replica, so the
+rectifier has little dead zone at the zero crossings. Copies of both halves charge a
+5.9 pF MIM integrator, which a threshold current of nfet legs discharges. A
+current-starved inverter, limited to 0.42 nA, with a latch of 0.21 nA on its output,
+turns the integrator's crossing into a node at a rail, and that node drives the output
+inverter. The threshold legs are 0.21 nA units, two of them always on, two behind
 level0 and four behind level1. Hysteresis legs of half as much join them while
 detect is low and are switched off while it is high, so detect falls at a lower
 amplitude than it rises.
@@ -340,40 +433,61 @@ The host uses the detector as follows:
 
 A change of range or quiet either way, a change from code 0 and the rising edge of
 watch each disturb vo2 or the detector's own state, so detect must be ignored for the
-blanking time of that change. The detect_blanking row bounds every one of them.
+blanking time of that change. The detect_blanking row bounds every one of them. After
+watch rises the servo starts from vraw and nulls each part's offset within about
+50 ms. Over 30 fixed mismatch samples at tt detect must be low again within 150 ms
+and rise at most once (detect_blanking_mismatch, detect_rises_mismatch), so that the
+host never takes a train of interrupts.
 
 The detector's rows are in the characteristics table above. They are the threshold
 over its nominal value (detect_threshold), the latency and release after a tone at
 twice the threshold (detect_latency, detect_release), detects in input noise and in
 silence over mismatch samples (detect_false, detect_false_mismatch), the blanking
-time (detect_blanking) and the added supply current (detect_current). The detector
-is simulated from its schematic. Its layout and the model's detector come with the
-macro later.
+time (detect_blanking, and after watch rises over mismatch samples
+detect_blanking_mismatch and detect_rises_mismatch), the added supply current
+(detect_current) and the threshold of the detector alone at vo2 over its nominal value
+(detector_threshold).
+
+The detector is drawn by layout/detector.tcl, and every channel row simulates its
+extraction, as it does those of c4_core, bias_dac and the buffer. It is characterised
+from these transistor runs only, because the behavioural model has no detector.
 
 ### Thresholds
 
 Amplitude at out, in mVpp, of a tone at f0 above which detect rises, from the
-detthreshold testbench of the khaki_band run above. Two tones of 1.05 and 1.15 times
-the nominal threshold (1.1 and 1.25 in range H) are each watched from an empty
-integrator, a line is fitted to the integrator's readings once a period, and the
-threshold is the amplitude at which its slope would be zero. A steady tone above it
-raises detect after a delay that grows without bound as the amplitude falls to it.
+detthreshold testbench of the khaki_band run above. The integrator is lifted to a
+little under the comparator's trip, and a tone under and a tone over the estimate
+are each held for whole periods while the integrator's mean slope is read between
+the same phase at both ends. The threshold is interpolated between the nearest reads
+whose slopes fall and rise, and the upper tone is then held until detect rises. A
+steady tone above the threshold raises detect after a delay that grows without bound
+as the amplitude falls to it.
 
 | Range and code | Level | Nominal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| L 8 | 0 | 25 | 19.6 | 20.2 | 20.1 |
-| L 8 | 1 | 50 | 41.5 | 41.9 | 42.5 |
-| L 8 | 2 | 75 | 62.3 | 61.9 | 65.2 |
-| L 8 | 3 | 100 | 85.1 | 81.7 | 81.4 |
-| L 2 | 0 | 25 | 18.8 | 19.9 | 20.9 |
-| L 2 | 3 | 100 | 87.6 | 74.2 | 93.9 |
-| H 15 | 0 | 25 | 19.4 | 19.6 | 19.9 |
-| H 15 | 3 | 100 | 75.7 | 78.9 | 77.1 |
+| L 8 | 0 | 25 | 25.7 | 24.6 | 27.7 |
+| L 8 | 3 | 100 | 102.1 | 97.8 | 109.1 |
+| L 2 | 0 | 25 | 25.0 | 23.8 | 27.2 |
+| L 2 | 3 | 100 | 102.7 | 97.5 | 106.2 |
+| H 15 | 0 | 25 | 29.9 | 28.3 | 32.3 |
+| H 15 | 3 | 100 | 111.6 | 106.9 | 118.8 |
 
-![detect threshold of each level](datasheet_detect.png)
+The detector alone is held by the trip testbench of the detector run above. It feeds
+the drawn and extracted detector a 1 kHz tone on vo2 about vraw's level and its tap
+current into vdet from a PTAT source, with watch high at code 8, and reads the
+threshold in the same way. The table gives the amplitude at vo2, in mVpp, above which
+detect rises (the detector_threshold row).
 
-Threshold of each level at range L code 8 at the three corners, from the same runs,
-with the nominal values as crosses.
+| Level | Nominal | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| 0 | 25 | 27.0 | 24.7 | 28.1 |
+| 3 | 100 | 103.3 | 98.4 | 110.3 |
+
+![detect threshold of levels 0 and 3](datasheet_detect.png)
+
+Threshold of levels 0 and 3 at the three corners, with the nominal values as crosses.
+The circles are the channel's at out at range L code 8, from the detthreshold runs,
+and the squares the detector alone's at vo2, from the trip runs.
 
 ### Latency and release
 
@@ -383,10 +497,10 @@ threshold, to the rise of detect (latency), and from the end of the burst to its
 
 | Level | Time | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 0 | latency (ms) | 8.62 | 8.12 | 8.90 |
-| 0 | release (ms) | 26.09 | 27.57 | 21.98 |
-| 3 | latency (ms) | 3.04 | 3.20 | 3.02 |
-| 3 | release (ms) | 8.95 | 10.18 | 6.91 |
+| 0 | latency (ms) | 11.54 | 11.05 | 11.92 |
+| 0 | release (ms) | 27.80 | 29.20 | 23.61 |
+| 3 | latency (ms) | 4.20 | 4.22 | 4.14 |
+| 3 | release (ms) | 9.26 | 10.37 | 7.32 |
 
 ### Blanking
 
@@ -398,11 +512,11 @@ low and back 160 ms later.
 
 | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| range L to H | 32.0 | 33.4 | 26.4 |
-| range H to L | 47.6 | 52.9 | 38.2 |
-| quiet low to high | 88.9 | 104.5 | 68.8 |
-| quiet high to low | 42.1 | 47.2 | 34.2 |
-| code 0 to 2 | 75.5 | 102.4 | 55.3 |
+| range L to H | 34.4 | 37.2 | 27.4 |
+| range H to L | 49.8 | 56.3 | 39.5 |
+| quiet low to high | 84.5 | 100.6 | 90.8 |
+| quiet high to low | 45.3 | 50.0 | 38.3 |
+| code 0 to 2 | 83.6 | 104.0 | 65.6 |
 | watch rising | 0.0 | 0.0 | 0.0 |
 
 ### Supply current
@@ -415,8 +529,8 @@ followed the tone.
 
 | Input | Added by watch (nA) | Supply with watch high (uA) |
 |---|---|---|
-| idle | 15.6 | 0.223 |
-| 25 mVpp at out, at f0 | 18.1 | 0.226 |
+| idle | 14.7 | 0.222 |
+| 25 mVpp at out, at f0 | 16.7 | 0.224 |
 
 ## Behavioural model
 
@@ -466,12 +580,12 @@ low.
 
 | Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
 |---|---|---|---|---|
-| tt | low | 956.8 | 957.6 | 0.083 |
-| tt | high | 958.5 | 959.0 | 0.051 |
-| ss_cold | low | 846.2 | 846.7 | 0.062 |
-| ss_cold | high | 845.1 | 845.4 | 0.034 |
-| ff_hot | low | 1099.2 | 1100.5 | 0.112 |
-| ff_hot | high | 1103.7 | 1104.4 | 0.070 |
+| tt | low | 951.2 | 957.6 | 0.675 |
+| tt | high | 955.4 | 959.0 | 0.380 |
+| ss_cold | low | 841.6 | 846.7 | 0.608 |
+| ss_cold | high | 842.6 | 845.4 | 0.324 |
+| ff_hot | low | 1092.2 | 1100.5 | 0.755 |
+| ff_hot | high | 1099.6 | 1104.4 | 0.442 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -501,8 +615,8 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.74661e-05
-    tau_h_s = 3.25575e-05
+    tau_l_s = 3.74662e-05
+    tau_h_s = 3.25574e-05
     f0_hz = 4556.96
     target_hz = 4000
     f0_over_target = 1.13924
