@@ -31,36 +31,45 @@ proc wiring::lines {text} {
     return $lines
 }
 
-# ports and every capacitor of one subcircuit
-proc wiring::subcircuit {path cell} {
-    set ports {}
-    set found 0
+# the words of a subcircuit's .subckt line and of each element line inside it
+proc wiring::body {path cell} {
     set inside 0
-    set capacitors {}
+    set elements {}
     foreach line [lines [text::load $path]] {
         set words [regexp -all -inline {\S+} $line]
         set first [string tolower [lindex $words 0]]
         if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            foreach word [lrange $words 2 end] {
-                if {[string match *=* $word]} break
-                lappend ports $word
-            }
+            set header $words
             set inside 1
         } elseif {$inside && $first eq ".ends"} {
-            set found 1
-            break
-        } elseif {$inside && [string index $first 0] eq "c"} {
+            return [list $header $elements]
+        } elseif {$inside} {
+            lappend elements $words
+        }
+    }
+    error "$path holds no whole subcircuit $cell"
+}
+
+# ports and every capacitor of one subcircuit
+proc wiring::subcircuit {path cell} {
+    lassign [body $path $cell] header elements
+    set ports {}
+    foreach word [lrange $header 2 end] {
+        if {[string match *=* $word]} break
+        lappend ports $word
+    }
+    set capacitors {}
+    foreach words $elements {
+        set kind [string tolower [string index [lindex $words 0] 0]]
+        if {$kind eq "c"} {
             if {[llength $words] < 4} {
-                error "$path: a capacitor without a value: $line"
+                error "$path: a capacitor without a value: [join $words]"
             }
             lappend capacitors [lrange $words 1 2] [number [lindex $words 3]]
-        } elseif {$inside && [string index $first 0] eq "r"} {
+        } elseif {$kind eq "r"} {
             # Extracted wire resistance splits each net into nodes, which these sums do not join.
             error "$path holds wire resistors; extract $cell with parasitics = \"c\""
         }
-    }
-    if {!$found} {
-        error "$path holds no whole subcircuit $cell"
     }
     if {![llength $capacitors]} {
         error "$path: $cell has no wiring capacitance; extract it with parasitics"
@@ -83,22 +92,14 @@ proc wiring::totals {capacitors} {
 
 # block ports on each of the macro's nets, as block and port position
 proc wiring::joins {schematic cell} {
-    set inside 0
     set joins {}
-    foreach line [lines [text::load $schematic]] {
-        set words [regexp -all -inline {\S+} $line]
-        set first [string tolower [lindex $words 0]]
-        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
-            set inside 1
-        } elseif {$inside && $first eq ".ends"} {
-            break
-        } elseif {$inside && [string index $first 0] eq "x"} {
-            set block [lindex $words end]
-            set position 0
-            foreach net [lrange $words 1 end-1] {
-                dict lappend joins $net [list $block $position]
-                incr position
-            }
+    foreach words [lindex [body $schematic $cell] 1] {
+        if {[string tolower [string index [lindex $words 0] 0]] ne "x"} continue
+        set block [lindex $words end]
+        set position 0
+        foreach net [lrange $words 1 end-1] {
+            dict lappend joins $net [list $block $position]
+            incr position
         }
     }
     if {![dict size $joins]} {
