@@ -25,18 +25,28 @@ vprecharge vpre 0 {vdd}
 
 .control
 set num_threads=1
-foreach band 0 1
-
-  * L2 and L8, then H2 and H15
+* range L codes 2 and 8, range H codes 2 and 15, then range L codes 2, 8 and 15 with
+* quiet high, where only stage 1 changes
+foreach mode 0 1 2
+  set band = 0
+  set quiet = 0
   set codes = ( 2 8 )
-  if $band = 1
+  set stages = ( 1 2 )
+  if $mode = 1
+    set band = 1
     set codes = ( 2 15 )
+  end
+  if $mode = 2
+    set quiet = 1
+    set codes = ( 2 8 15 )
+    set stages = ( 1 )
   end
   foreach n $codes
     alterparam code = $n
     alterparam range_h = $band
+    alterparam quiet_h = $quiet
     reset
-    foreach stage 1 2
+    foreach stage $stages
 
       * voltage injection: Tv = -v(ota)/v(out)
       alter vinj$stage acmag = 1
@@ -63,7 +73,7 @@ foreach band 0 1
         let pm_deg = phase - 180
       end
       alter iinj$stage acmag = 0
-      echo "range $band code $n, stage $stage"
+      echo "range $band quiet $quiet code $n, stage $stage, unity gain $&crossover Hz"
       echo "pm_deg = $&pm_deg"
       destroy all
     end
