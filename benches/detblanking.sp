@@ -38,14 +38,23 @@ foreach change 1 2 3 4
     alterparam code_before = 0
     alterparam code_change = 1m
   end
+  * Watch falls at 1 ms and rises 20 ms later. An operating point with watch low failed to
+  * converge on the flat macro at ss_cold, and the transient then started from ngspice's
+  * unsettled transient op, so the held state is reached from a settled one instead.
   if $change = 4
     alterparam code_before = -1
-    alterparam watch_before = 0
+    alterparam watch_before = 1
+    alterparam watch_h = 0
     alterparam watch_change = 1m
+    alterparam watch_width = 20m
   end
   reset
   set starts = ( 1m )
   set stop = 161m
+  if $change = 4
+    set starts = ( 21m )
+    set stop = 181m
+  end
   if $change = 1
     alter @vrange[pwl] = [ 0 0 1m 0 1.00001m $supply 161m $supply 161.00001m 0 ]
     set starts = ( 1m 161m )

@@ -1996,3 +1996,102 @@ conductance and not from the drawn wiring. detblanking now sets gmin to
 1e-15. With it, detblanking on the macro (signoff sim at each
 corner) read at worst 84.5 ms at tt, 104.0 ms at ss_cold and 90.8 ms at
 ff_hot.
+
+Stage 1's forward loop in quiet mode under 60 degrees
+-----------------------------------------------------
+
+With quiet high, stage 1's forward loop read 52.4 to 54.2 deg of phase margin
+at range L codes 2, 8 and 15 over the three corners, against the stability
+row's 60 deg (schematic stages and bias mirror with the other blocks drawn, as
+benches/stability.sp builds them). The stability testbench had run quiet low only, so CI passed. The quiet cell's
+38-unit load bank on vo1, raised to centre the quiet map, lengthened stage 1's
+tau_H until the loop's unity gain fell from about 3.8 kHz to 1.0 kHz at code 8
+while f0 stayed, so tau_H and tau_L came close and the stage's Q rose. Taking
+units off the bank alone raises f0, so the balance has to move at tau_L too:
+less feedback current in quiet mode, or more C2.
+
+Scratch runs of single changes (schematic core, range L with quiet high, codes
+2, 8 and 15) gave the phase margin at tt and the spread of f0 over target from
+ff_hot at code 2 to the lowest of the three codes at ss_cold. The spread is
+what f0_quiet must hold inside 1.2/0.8 = 1.5, and every change that lowered
+stage 1's Q widened it, because the high Q had also flattened the quiet map:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quiet cell (C1, C2, bank, feedback stacks and tail units)
+     - Phase margin, tt
+     - Spread, schematic
+   * - 30, 3, 38, 3 and 24 (as built)
+     - 52.4 to 53.8 deg
+     - 1.455
+   * - 30, 3, 32, 2 and 16
+     - 62.0 to 63.2 deg
+     - 1.482
+   * - 30, 3, 34, 1 and 12
+     - 65.7 to 66.1 deg
+     - 1.495
+   * - 30, 3, 34, 1 and 8
+     - 69.9 to 70.5 deg
+     - 1.511
+   * - 40, 4, 28, 3 and 24
+     - 62.8 to 64.2 deg
+     - 1.481
+   * - 40, 4, 28, 2 and 16
+     - 69.3 to 70.1 deg
+     - 1.502
+   * - 30, 3, 38, none
+     - 80.7 to 80.9 deg
+     - not run; peak gain 34.1 dB at code 2
+
+The extracted macro, with f0quiet at each corner, gave 0.822 to 1.175 as
+built (spread 1.430), 0.834 to 1.206 with C1 and C2 of 40 and 4 units and a
+28-unit bank (f0_quiet missed at ff_hot), and 0.813 to 1.188 with the feedback
+cut to two stacks as well (spread 1.460). The quiet switch did not slow with less feedback current (63.1 ms against
+64.6 ms at ss_cold, schematic core).
+
+The quiet cell now has C1 of 40 units and C2 of 4 (the first cell's gain of
+10), a 28-unit bank and a feedback segment of two stacks a side on 16 tail
+units, so the feedback in quiet mode is three times the default against five
+times its C2, and stage 1's tau_L grows by 5/3. Signoff sim of the stability
+testbench on this tree reads 69.5 to 70.8 deg in quiet mode at the three
+corners (unity gain 226 to 2,250 Hz), and at tt every quiet-low case is
+unchanged within 0.1 deg. On the extracted macro, f0quiet reads 0.813 to 1.188, peak
+gain at least 36.24 dB; noise_quiet 13.5, 14.0 and 14.9 uV and noise 24.2,
+26.4 and 29.7 uV (ss_cold, tt, ff_hot); thd_quiet -36.57 dB at worst; and
+quiet_switch 73.4 ms at ss_cold. The C1 bank still loads in with quiet low,
+so the input sees about 40 pF instead of 32 pF, and quiet high in range H now
+gives f0 of about 5.1 kHz at code 8 and tt.
+
+Core pins of the macro at fixed heights
+---------------------------------------
+
+The macro placed the vias of the core's in, range and quiet pins at fixed
+heights in the core. With two quiet feedback stacks instead of three the core
+lost 16.8 um of height, in's via landed on another net and the
+extraction of the macro stopped with in and vss shorted, and once in's height
+was moved, range's via met a metal 4 join between the core's two sides (LVS
+of the macro). Each via now sits at the end of its own bus line, where the
+core's port label is, and the macro's extraction matches its schematic.
+
+Watch rising from an unconverged operating point
+------------------------------------------------
+
+With the quiet cell of two feedback stacks, detblanking read 116.2 ms at
+ss_cold after watch rose (signoff sim on the extracted macro), against 0 ms
+before. The operating point with watch low had failed (gmin and source
+stepping both failed), ngspice had gone on from its transient op with vraw
+at 0.11 V instead of 0.41 V, and the 116 ms was the references' own power-up.
+More iterations and steps (itl1, gminsteps, srcsteps) and a nodeset on vraw
+and vref did not bring the operating point back. The testbench now takes its
+operating point with watch high, as in the other three changes, lowers watch
+at 1 ms and raises it 20 ms later, when the servo is held at vraw and the
+integrator at vss. It reads 0 ms after watch rises at every corner, and the
+row's worst figure is again the change from code 0, 104.07 ms at ss_cold.
+
+The same netlist change moved the mismatch draws of every device after the
+quiet cell in the netlist. In detsilence at tt, sample 8 now moves the servo
+by 21.9 mV after watch rises and raises detect once, for 47.2 ms
+(detect_rises_mismatch 1 against at most 1, detect_blanking_mismatch 47.2 ms
+against 150 ms), where the 30 samples of the earlier netlist raised it in none.
+Their largest positive move, 21.0 mV, had left the integrator at 0.24 V.

@@ -223,7 +223,7 @@ changes, with a nodal hand model of both stages and probes of the kit.
      - serious
      - With quiet high stage 1's load does not scale with the cell, so f0
        moves by x1.18 to x1.21, and stage 2's noise does not scale either.
-     - Quiet is centred as its own network by a 38-unit load bank on vo1
+     - Quiet is centred as its own network by a 28-unit load bank on vo1
        switched with the cell, and its noise row holds 18 uV. vref1 carries
        29 pF, because the tails' noise cancels on stage 1's forward pairs only
        while vref1 and v1 carry similar capacitance.
@@ -405,3 +405,22 @@ the detector's drawing and finding 31 with the macro's.
        run side by side. The run time of every testbench and fault is
        tabled from each whole run.
      - ci_time in signoff/pending, doc/runtimes.md (make runtimes)
+
+Found on the built channel
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 8 34 30 24
+
+   * - #
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - 33
+     - serious
+     - Quiet high: stage 1's forward loop read 51 to 54 deg, under 60, as
+       its 38-unit vo1 bank lengthened tau_H.
+     - Two quiet feedback stacks, and C1, C2 and bank of 40, 4 and 28 units.
+     - stability, quiet cases

@@ -8,7 +8,7 @@ set legs {din 16 1fl 9 1bl 1 2fl 6 2bl 2 1fh 24 1bh 1 2fh 6 2bh 1}
 set diodes {1fl 1 1fh 1 2fl 1 2fh 1 1bl 6 1bh 3 2bl 9 2bh 3}
 
 # stage 1's quiet cell, its legs and diodes
-set quiet {tailf 54 in 72 mirf 24 tailb 24 stacks 3 c1 30 c2 3 load 38}
+set quiet {tailf 54 in 72 mirf 24 tailb 16 stacks 2 c1 40 c2 4 load 28}
 lappend legs 1fq 27 1bq 1
 lappend diodes 1fq 3 1bq 6
 

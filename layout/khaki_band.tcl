@@ -15,10 +15,11 @@ dict for {block at} $place {gds read build/layout/$block.gds}
 load c4_core
 box values 0 0 0 0
 set lines {}
-foreach net {vdd vss range quiet vref vref2 idac vo2} {
+foreach net {vdd vss range quiet vref vref2 idac vo2 in} {
     findlabel $net
-    lassign [box values] x1 - x2
+    lassign [box values] x1 y1 x2 y2
     dict set lines $net [expr {($x1 + $x2) / 400.0}]
+    dict set heights $net [expr {($y1 + $y2) / 400.0}]
 }
 
 load $cell
@@ -148,8 +149,12 @@ dict for {net xs} $ends {
     }
 }
 
-# core pins on metal 5, in's between two rows of stage 1's capacitors
-foreach {net x y side} [list in -45.5 518.4 -1 range [dict get $lines range] 645 1 quiet [dict get $lines quiet] 668 1] {
+# core pins on metal 5, each from its bus line at its label
+# A via at a fixed height landed on a metal 4 join between the core's two sides once the core's
+# rows changed, so each via sits at the end of its own line, where the label is.
+foreach {net side} {in -1 range 1 quiet 1} {
+    set x [dict get $lines $net]
+    set y [dict get $heights $net]
     lassign [spots c4_core [list $x $y]] x y
     via 3 $x $y
     via 4 $x $y

@@ -50,15 +50,18 @@ and four series pfets gated by the code pins pull vbuf and vgate to vdd only at
 code 0. Leaving code 0 is a power-up of the references. Code 1 is unchanged.
 
 A quiet mode lowers the input noise in range L. A high level on quiet switches a
-second cell into stage 1, with three times the first cell's capacitors and OTA
-segments and a load bank on vo1, so range L keeps its f0 map at a higher supply
-current (about 2.0 uA at range L code 8 and tt, against 1.8 uA). nfets gated by
+second cell into stage 1, with four times the first cell's capacitors, three
+times its forward OTA segment, twice its feedback segment and a load bank on
+vo1, so range L keeps its f0 map at a higher supply current (about 2.0 uA at
+range L code 8 and tt, against 1.8 uA). The feedback gets less than its share,
+so stage 1's tau_L grows by 5/3 and its forward loop keeps its phase margin
+against the bank. nfets gated by
 quiet join the cell's plates to v1 and vo1, its bias legs and mirror units, and
 a pfet gated by range feeds its tails, so the cell stays unbiased in range H.
 Tied low, the channel is the default one. The quiet pin must be low in range H,
-where it joins the cell's capacitors unbiased and lowers f0 to about a third of
-its target (the datasheet gives the figures). With quiet low the cell's
-capacitors still load in, so the input sees about 30 pF in both modes.
+where it joins the cell's capacitors unbiased and lowers f0 to about two thirds
+of its target (the datasheet gives the figures). With quiet low the cell's
+capacitors still load in, so the input sees about 40 pF in both modes.
 
 The band-energy detector (ip/detector.sp) watches vo2 while watch is high. A
 small pfet pair compares vo2 with a gate that a slow servo holds near vo2's DC
@@ -78,7 +81,7 @@ the specification's and the detector draws nothing. The detector is drawn by
 layout/detector.tcl, like the other three blocks. The behavioural model has no detector, which is characterised from
 transistor runs only.
 
-The four blocks are drawn into one macro, khaki_band, of 860 um by 1069.6 um
+The four blocks are drawn into one macro, khaki_band, of 860 um by 1052.8 um
 (layout/khaki_band.tcl), which a digital flow places as a block from its LEF.
 c4_core sits on top, and bias_dac, the buffer and the detector form a row
 under it, with the buffer and the detector beside the core's vo2 bus, so vo2
@@ -185,7 +188,7 @@ follower's 1.55 uA source alone, which takes about 3 us for 4 pF.
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only; drawn by layout/khaki_band.tcl from the four blocks' GDS, with straight wires between their ports on metal 3 and 4, supply straps on metal 5 and every pin at an edge |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
-| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with four times the first cell's capacitors, three times its forward and twice its feedback OTA segment, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
@@ -342,7 +345,7 @@ replica units it copies, the servo's divider units form one row, the
 integrator and the servo's MIMs are unit arrays, and the hold gate and the
 inverters form a small row.
 
-The macro (doc/khaki_band_layout.png, 860 um by 1069.6 um) reads the four
+The macro (doc/khaki_band_layout.png, 860 um by 1052.8 um) reads the four
 blocks from their GDS. c4_core sits on top. Under it bias_dac, the buffer
 (mirrored, so that its input faces the detector) and the detector form one
 row, and vo2 runs straight down on metal 4 from the core's bus to the
