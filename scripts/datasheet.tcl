@@ -671,7 +671,9 @@ proc datasheet::characteristics {channel core detector macro} {
                 continue
             }
             set bench [lindex [split [dict get $row figure] .] 0]
-            if {$bench eq "model"} {
+            if {[dict exists $results::sources [dict get $row about]]} {
+                set source [dict get $results::sources [dict get $row about]]
+            } elseif {$bench eq "model"} {
                 set source "model against transistors"
             } elseif {$path eq "signoff/c4_core.limits.toml"} {
                 set source "c4_core alone, extracted"
@@ -1405,7 +1407,8 @@ proc datasheet::document {run core detector macro model example} {
     append text "## Characteristics\n\n"
     append text "Each row is the specification's, with its worst figure over the corners, where it\n"
     append text "was found and the lowest and highest figures. Transistors means the whole channel\n"
-    append text "on the drawn and extracted macro.\n"
+    append text "on the drawn and extracted macro. The phase margin row opens each stage's loop,\n"
+    append text "so its source names its own netlist.\n"
     append text "The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and\n"
     append text "detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and\n"
     append text "gate nothing.\n\n"

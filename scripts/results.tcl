@@ -4,7 +4,13 @@
 package require json
 source [file join [file dirname [file normalize [info script]]] text.tcl]
 
-namespace eval results {}
+namespace eval results {
+    # rows whose figures come from another netlist than the drawn macro, by their text
+    variable sources {
+        "phase margin of each forward OTA loop at its stage's feedback network and load"
+        "schematic stages and bias mirror with the drawn bias_dac, buffer and detector, range L codes 2 and 8 and range H codes 2 and 15, and range L codes 2, 8 and 15 with quiet high"
+    }
+}
 
 # signoff's own table, rows kept as they are
 proc results::table {path} {
@@ -25,6 +31,21 @@ proc results::table {path} {
     return [join $lines \n]
 }
 
+# each row of a table with its own source, if it has one, named in its first cell
+proc results::sourced {table} {
+    variable sources
+    set lines {}
+    foreach line [split $table \n] {
+        set cells [split $line |]
+        set about [string trim [lindex $cells 1]]
+        if {[dict exists $sources $about]} {
+            set line [join [lreplace $cells 1 1 " $about (from [dict get $sources $about]) "] |]
+        }
+        lappend lines $line
+    }
+    return [join $lines \n]
+}
+
 proc results::verdict {path} {
     set report [json::json2dict [text::load $path]]
     if {![dict exists $report verdict]} {
@@ -36,11 +57,12 @@ proc results::verdict {path} {
 proc results::block {report table commit} {
     set stamp [clock format [file mtime $report] -format {%Y-%m-%d %H:%M UTC} -gmt 1]
     set verdict [verdict $report]
-    set rows [results::table $table]
+    set rows [results::sourced [results::table $table]]
     append text "Figures from the `signoff run signoff/khaki_band.toml` of $stamp on commit\n"
     append text "$commit, verdict SIGNOFF $verdict. Every figure simulates the drawn khaki_band\n"
     append text "macro, extracted flat with the wiring capacitance of its four blocks and of the\n"
-    append text "wires between them. Rows not met are listed with their reasons in signoff/pending.\n\n"
+    append text "wires between them, except where a row names its own source. Rows not met are\n"
+    append text "listed with their reasons in signoff/pending.\n\n"
     append text $rows \n
     return $text
 }

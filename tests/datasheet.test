@@ -638,6 +638,25 @@ test characteristics-detector {the detector's and the macro's own rows follow th
     file delete -force $folder
 } -result {6 { c4_core alone, extracted } { detector alone, extracted } 1 { macro, extracted flat }}
 
+test characteristics-stability {the phase margin row's source names the netlist of its opened loops} -setup {
+    set folder [file join $scratch characteristics]
+    file mkdir $folder
+    set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+    set stability "phase margin of each forward OTA loop at its stage's feedback network and load"
+    text::save [file join $folder channel.md] "$header| $stability | at least 60 | 66.1 | deg | ff_hot | 66.1 | 115.3 | met |\n"
+    foreach name {core detector macro} path {signoff/c4_core.limits.toml signoff/detector.limits.toml signoff/khaki_band_macro.limits.toml} {
+        set about [dict get [lindex [datasheet::specs [file join $root $path]] 0] about]
+        text::save [file join $folder $name.md] "$header| $about | at most 1 | 0.5 |  | tt | 0.5 | 0.5 | met |\n"
+    }
+} -body {
+    set lines [split [datasheet::characteristics {*}[lmap name {channel core detector macro} {file join $folder $name.md}]] \n]
+    set cells [split [lindex $lines 2] |]
+    list [string trim [lindex $cells 1]] [string match {schematic stages and bias mirror with the drawn bias_dac, buffer and detector, range L codes 2 and 8*quiet high} [string trim [lindex $cells 8]]] \
+        [string trim [lindex [split [lindex $lines 3] |] 8]]
+} -cleanup {
+    file delete -force $folder
+} -result [list "phase margin of each forward OTA loop at its stage's feedback network and load" 1 {c4_core alone, extracted}]
+
 # a copy of the macro's LEF case with each pair of strings replaced
 proc lef_copy {cases name changes} {
     makeFile [string map $changes [text::load [file join $cases macro.lef]]] $name

@@ -10,6 +10,13 @@ test table-rows {both rows of the table are kept, worst figures as signoff wrote
         [regexp {commit\s+abc1234} $block]
 } -result {1 1 1 1}
 
+test table-sourced {the phase margin row names its netlist, and the other rows stay as signoff wrote them} -body {
+    set block [results::block [file join $cases report.json] [file join $cases table_stability.md] abc1234]
+    list [regexp {\| peak gain at f0 \| at least 34 \| 35.9 \|} $block] \
+        [regexp {\| phase margin of each forward OTA loop at its stage's feedback network and load \(from schematic stages and bias mirror[^|]*quiet high\) \| at least 60 \| 66.1 \|} $block] \
+        [regexp -all {schematic stages} $block]
+} -result {1 1 1}
+
 test splice-replaces {the old table between the markers is replaced and the rest kept} -body {
     set readme [text::load [file join $cases readme.md]]
     set text [results::splice $readme "new table\n"]
