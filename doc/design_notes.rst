@@ -2063,6 +2063,15 @@ quiet_switch 73.4 ms at ss_cold. The C1 bank still loads in with quiet low,
 so the input sees about 40 pF instead of 32 pF, and quiet high in range H now
 gives f0 of about 5.1 kHz at code 8 and tt.
 
+Lowering stage 1's Q in quiet mode also made f0 follow mismatch more. The
+clean-clone run of a984169 reads f0_mismatch_quiet_l2 and _l8 at 0.0418 and
+0.0391 (30 samples at tt, extracted macro), where the run of 00d52ff had read
+0.0275 and 0.0216, against 0.06. Scratch runs of the mismatch testbench on
+the schematic core (30 samples at tt, range L code 8 in quiet mode) read
+0.0203 as built, 0.0250 with C1, C2 and the bank alone changed, 0.0341 with
+the feedback cut to two stacks alone (bank 32), and 0.0323 with both, so the
+cut of the feedback carries most of it.
+
 Core pins of the macro at fixed heights
 ---------------------------------------
 

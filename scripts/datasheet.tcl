@@ -1387,7 +1387,8 @@ proc datasheet::document {run core detector macro model example} {
     append text "`signoff run signoff/khaki_band_macro.toml` of [stamp $macro_report]\n"
     append text "(verdict SIGNOFF [dict get [report $macro_report] verdict]), all on commit $commit.\n"
     append text "The channel's figures simulate the drawn khaki_band macro, extracted flat with the\n"
-    append text "wiring capacitance of its four blocks and of the wires between them. The\n"
+    append text "wiring capacitance of its four blocks and of the wires between them, except the\n"
+    append text "phase margin's, whose netlist the characteristics table gives. The\n"
     append text "detector is characterised from these transistor runs and has no model. The model's\n"
     append text "records come from `make model` at each corner ([join $stamps {, }]).\n\n"
 

@@ -13,17 +13,18 @@ output raises detect while the band carries a tone above a selected threshold. T
 filter and its bias have no logic. The detector has one static gate, driven by watch
 and the code pins, and two inverters, and nothing is clocked.
 
-The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-25 06:20 UTC
+The figures come from the `signoff run signoff/khaki_band.toml` of 2026-12-25 20:35 UTC
 (verdict SIGNOFF PASS), the `signoff run signoff/c4_core.toml` of
-2026-12-25 05:13 UTC (verdict SIGNOFF PASS) and the
-`signoff run signoff/detector.toml` of 2026-12-25 05:11 UTC
+2026-12-25 19:12 UTC (verdict SIGNOFF PASS) and the
+`signoff run signoff/detector.toml` of 2026-12-25 19:08 UTC
 (verdict SIGNOFF PASS) and the
-`signoff run signoff/khaki_band_macro.toml` of 2026-12-25 05:15 UTC
-(verdict SIGNOFF PASS), all on commit 00d52ff-dirty.
+`signoff run signoff/khaki_band_macro.toml` of 2026-12-25 19:14 UTC
+(verdict SIGNOFF PASS), all on commit a984169-dirty.
 The channel's figures simulate the drawn khaki_band macro, extracted flat with the
-wiring capacitance of its four blocks and of the wires between them. The
+wiring capacitance of its four blocks and of the wires between them, except the
+phase margin's, whose netlist the characteristics table gives. The
 detector is characterised from these transistor runs and has no model. The model's
-records come from `make model` at each corner (tt 2026-12-25 06:02 UTC, ss_cold 2026-12-25 06:02 UTC, ff_hot 2026-12-25 06:02 UTC).
+records come from `make model` at each corner (tt 2026-12-25 21:00 UTC, ss_cold 2026-12-25 21:03 UTC, ff_hot 2026-12-25 21:00 UTC).
 
 ## Blocks
 
@@ -31,7 +32,7 @@ records come from `make model` at each corner (tt 2026-12-25 06:02 UTC, ss_cold 
 |---|---|---|
 | khaki_band | ip/khaki_band.sp | top level, instances only; drawn by layout/khaki_band.tcl from the four blocks' GDS, with straight wires between their ports on metal 3 and 4, supply straps on metal 5 and every pin at an edge |
 | c4_core | ip/c4_core.sp | both stages and the bias mirror, the drawn and extracted core |
-| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with three times the first cell's capacitors and OTA segments, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
+| c4_stage1 | ip/c4_stage1.sp | forward and feedback OTA, each in an L and an H segment, H tail clamps, C1 = 10 units, C2 = 1 unit, and the quiet cell with four times the first cell's capacitors, three times its forward and twice its feedback OTA segment, its plate switches, its load bank on vo1 and the supply switch of its tails, gated by range |
 | c4_stage2 | ip/c4_stage2.sp | the same with C1 = 9 units, C2 = 1 unit and a MIM load on vo2 |
 | bias_mirror | ip/bias_mirror.sp | cascoded nfet input diode and fan-out legs, range switches, quiet legs behind switches gated by quiet, one pfet diode per OTA segment, H and quiet diode pull-ups |
 | bias_dac | ip/bias_dac.sp | iref diode, binary pfet legs behind code switches, idac offset, vbuf tap and the buffer's two-unit bias diode, vref, vref1 and vref2 generator, code switches on every fixed tap, pull-ups of vbuf and vgate at code 0, and the detector tap of four pfet units into vdet behind the code switches and an nfet gated by watch; drawn by layout/bias_dac.tcl |
@@ -58,23 +59,23 @@ records come from `make model` at each corner (tt 2026-12-25 06:02 UTC, ss_cold 
 
 The four blocks are placed in one drawn macro, khaki_band, by layout/khaki_band.tcl,
 which writes build/layout/khaki_band.gds and its abstract, build/layout/khaki_band.lef.
-The macro is 860.000 um wide and 1069.595 um high.
+The macro is 860.000 um wide and 1052.795 um high.
 Each pin is a wire that ends at an edge of the macro. The table gives each pin's
 direction, its edge, the position of its centre along that edge and its layer, from
-the LEF of 2026-12-25 05:10 UTC. Positions are measured from the lower left corner,
+the LEF of 2026-12-25 19:07 UTC. Positions are measured from the lower left corner,
 upward on the left and right edges and to the right on the top and bottom edges.
 
 | Pin | Direction | Edge | Position (um) | Layer |
 |---|---|---|---|---|
-| in | input | left | 801.70 | met5 |
+| in | input | left | 850.66 | met5 |
 | out | output | left | 0.20 | met4 |
 | code0 | input | right | 11.20 | met4 |
 | code1 | input | right | 10.20 | met4 |
 | code2 | input | right | 9.20 | met4 |
 | code3 | input | right | 8.20 | met4 |
-| range | input | right | 928.30 | met5 |
+| range | input | right | 935.37 | met5 |
 | sample | input | right | 2.20 | met4 |
-| quiet | input | right | 951.30 | met5 |
+| quiet | input | right | 969.63 | met5 |
 | watch | input | right | 6.20 | met4 |
 | level0 | input | right | 5.20 | met4 |
 | level1 | input | right | 4.20 | met4 |
@@ -94,7 +95,7 @@ core down to the detector, and the buffer's input joins it from the side. The ma
 adds 17.5 fF to vo2, on top of the 325.5 fF of the blocks' own
 layouts, so vo2 carries 342.9 fF in all. Each figure sums a net's capacitance to
 ground and to every other net, from the extractions of `make extracted`
-(build/extracted/khaki_band.spice of 2026-12-25 06:25 UTC). The other nets that join
+(build/extracted/khaki_band.spice of 2026-12-25 21:02 UTC). The other nets that join
 two or more blocks are given below.
 
 | Net | Blocks | Blocks' own (fF) | Added by the macro (fF) | Total (fF) |
@@ -106,10 +107,10 @@ two or more blocks are given below.
 | watch | bias_dac, detector | 20.2 | 123.4 | 143.7 |
 | idac | bias_dac, c4_core | 1034.8 | 114.9 | 1149.7 |
 | vdet | bias_dac, detector | 134.6 | 99.6 | 234.2 |
-| vref | bias_dac, c4_core | 894.5 | 81.2 | 975.7 |
+| vref | bias_dac, c4_core | 842.3 | 81.2 | 923.5 |
 | vref2 | bias_dac, c4_core | 470.2 | 75.6 | 545.8 |
 | vraw | bias_dac, detector | 131.1 | 72.6 | 203.7 |
-| vref1 | bias_dac, c4_core | 2642.9 | 66.4 | 2709.3 |
+| vref1 | bias_dac, c4_core | 2635.5 | 66.4 | 2702.0 |
 | vbuf | bias_dac, buffer | 282.5 | 45.7 | 328.2 |
 | vgate | bias_dac, buffer | 87.1 | 36.3 | 123.4 |
 
@@ -148,68 +149,69 @@ Every row is held at these corners.
 
 Each row is the specification's, with its worst figure over the corners, where it
 was found and the lowest and highest figures. Transistors means the whole channel
-on the drawn and extracted macro.
+on the drawn and extracted macro. The phase margin row opens each stage's loop,
+so its source names its own netlist.
 The f0 mismatch rows are the sigma over mean of 30 fixed-seed samples at tt, and
 detect_false_mismatch holds at each of 30 such samples. Stretch rows are printed and
 gate nothing.
 
 | Row | Limit | Worst | Unit | Corner | Least | Greatest | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.82222 |  | ss_cold | 0.82222 | 1.1609 | transistors | met |
-| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0663 |  | ff_hot | 1.0663 | 1.5198 | transistors | met |
-| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 35.042 | dB | ff_hot | 35.042 | 36.291 | transistors | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.533 | uV | ff_hot | 24.101 | 29.533 | transistors | met |
-| input-referred noise, stretch goal | at most 18 | 29.533 | uV | ff_hot | 24.101 | 29.533 | transistors | missed (stretch) |
-| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met |
-| THD, stretch goal | at most -40 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met (stretch) |
-| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.024951 |  | tt, sigma/mean of 30 samples | 0.024951 | 0.024951 | transistors | met |
-| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.018215 |  | tt, sigma/mean of 30 samples | 0.018215 | 0.018215 | transistors | met |
+| f0 over target, every code of both ranges, untrimmed | at least 0.8, at most 1.2 | 0.82352 |  | ss_cold | 0.82352 | 1.1632 | transistors | met |
+| f0 of code N+1 over f0 of code N, both ranges | at least 1 | 1.0662 |  | ff_hot | 1.0662 | 1.5198 | transistors | met |
+| peak gain at f0, input to buffer output, every code of both ranges | at least 34 | 34.963 | dB | ff_hot | 34.963 | 36.225 | transistors | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise | at most 30 | 29.682 | uV | ff_hot | 24.19 | 29.682 | transistors | met |
+| input-referred noise, stretch goal | at most 18 | 29.682 | uV | ff_hot | 24.19 | 29.682 | transistors | missed (stretch) |
+| THD at 200 mVpp output at f0, range L code 8 | at most -34 | -41.217 | dB | ss_cold | -41.817 | -41.217 | transistors | met |
+| THD, stretch goal | at most -40 | -41.217 | dB | ss_cold | -41.817 | -41.217 | transistors | met (stretch) |
+| f0 sigma over mean from mismatch, range L code 2 | at most 0.06 | 0.025298 |  | tt, sigma/mean of 30 samples | 0.025298 | 0.025298 | transistors | met |
+| f0 sigma over mean from mismatch, range L code 8 | at most 0.06 | 0.02265 |  | tt, sigma/mean of 30 samples | 0.02265 | 0.02265 | transistors | met |
 | supply current at range H code 15, reference current excluded | at most 3 | 2.949 | uA | tt | 2.949 | 2.949 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.076 | dB | tt | 36.076 | 36.076 | transistors | met |
-| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36.076 | dB | tt | 36.076 | 36.197 | transistors | met |
-| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.25284 | LSB | ss_cold | 0.011378 | 0.25284 | transistors | met |
-| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 79.403 | deg | ff_hot | 79.403 | 121.68 | transistors | met |
-| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.75535 | % | ff_hot | 0.32375 | 0.75535 | model against transistors | met |
-| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 79.829 | ms | ss_cold | 31.896 | 79.829 | transistors | met |
-| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 110.05 | ms | ss_cold | 1.4223 | 110.05 | transistors | met |
-| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.23784 | LSB | ss_cold | 0.00071248 | 0.23784 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 36 | dB | tt | 36 | 36 | transistors | met |
+| whole channel in transient at range L code 8, tone at f0, with the ADC sampling its output | at least 34 | 35.999 | dB | ff_hot | 35.999 | 36.133 | transistors | met |
+| ADC sample error after a 2 us acquisition of 4 pF, 12-bit LSB of vdd | at most 0.5 | 0.25284 | LSB | ss_cold | 0.013653 | 0.25284 | transistors | met |
+| phase margin of each forward OTA loop at its stage's feedback network and load | at least 60 | 69.476 | deg | ff_hot | 69.476 | 121.68 | schematic stages and bias mirror with the drawn bias_dac, buffer and detector, range L codes 2 and 8 and range H codes 2 and 15, and range L codes 2, 8 and 15 with quiet high | met |
+| behavioural model against transistors, f0 at range L code 8 | at most 3 | 0.75298 | % | ff_hot | 0.4354 | 0.75298 | model against transistors | met |
+| vref and out within 1 mV of their final values after power-up with every node at 0 V, range L code 2 | at most 100 | 80.382 | ms | ss_cold | 31.96 | 80.382 | transistors | met |
+| vo2 within 1 mV and every H tail within 0.5 mV of its final value after a change of range either way, code 2. A host can ignore out this long after a range change, and the limit keeps about 1.5 times the slowest corner's time | at most 120 | 109.99 | ms | ss_cold | 1.3892 | 109.99 | transistors | met |
+| held sample with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, against the same channel with sample tied high, their mean difference removed, range L codes 2 and 8 and range H code 15, LSB of vdd/4096 | at most 0.5 | 0.23759 | LSB | ss_cold | 0.0001147 | 0.23759 | transistors | met |
 | supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded | at most 0.5 | 0.32042 | uA | tt | 0.32042 | 0.32042 | transistors | met |
-| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38384 | uA | ff_hot | 0.27679 | 0.38384 | transistors | met |
+| supply current at range L code 8 with sample raised 20 us ahead of each 2 us acquisition at 4 kS/s, reference current excluded, at every corner | at most 0.5 | 0.38383 | uA | ff_hot | 0.27679 | 0.38383 | transistors | met |
 | supply current at range L code 8 with sample pulsed at 4 kS/s, goal | at most 0.3 | 0.32042 | uA | tt | 0.32042 | 0.32042 | transistors | missed (stretch) |
-| supply current at code 0, reference current excluded | at most 30 | 5.8033 | nA | ff_hot | 0.81197 | 5.8033 | transistors | met |
-| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 63.777 | ms | ss_cold | 34.389 | 63.777 | transistors | met |
-| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot | 14.838 | 16.633 | transistors | met |
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 0.82182 |  | ss_cold | 0.82182 | 1.175 | transistors | met |
-| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot | 1.066 | 1.5137 | transistors | met |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.503 | dB | ff_hot | 36.503 | 38.27 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.734 | dB | ss_cold | -37.777 | -36.734 | transistors | met |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 76.158 | ms | ss_cold | 34.492 | 76.158 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027507 |  | tt, sigma/mean of 30 samples | 0.027507 | 0.027507 | transistors | met |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.021629 |  | tt, sigma/mean of 30 samples | 0.021629 | 0.021629 | transistors | met |
-| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.198 | dB | ss_cold | -41.758 | -41.198 | transistors | met |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.734 | dB | ss_cold | -37.777 | -36.734 | transistors | met |
-| out amplitude at f0 above which detect rises, interpolated between a tone under which the integrator falls and one over which it rises just under the comparator's trip and then raises detect, over the level's nominal (25 and 100 mVpp for levels 0 and 3), at range L codes 2 and 8 and range H code 15, the cases that only the whole chain shows; the detector alone is held at levels 0 and 3 at every corner by detector_threshold | at least 0.7, at most 1.4 | 1.2914 |  | ff_hot | 0.95162 | 1.2914 | transistors | met |
-| detect high after a tone at twice the level's nominal threshold starts, range L code 8, levels 0 and 3 | at most 20 | 11.921 | ms | ff_hot | 4.1441 | 11.921 | transistors | met |
-| detect low after that tone stops | at most 50 | 29.201 | ms | ss_cold | 7.3155 | 29.201 | transistors | met |
+| supply current at code 0, reference current excluded | at most 30 | 5.79 | nA | ff_hot | 0.8041 | 5.79 | transistors | met |
+| vref and out within 1 mV of their final values after a change from code 0 to code 2, range L | at most 100 | 61.379 | ms | ss_cold | 43.185 | 61.379 | transistors | met |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 14.932 | uV | ff_hot | 13.512 | 14.932 | transistors | met |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1875 |  | ff_hot | 0.81347 | 1.1875 | transistors | met |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.0656 |  | ff_hot | 1.0656 | 1.5053 | transistors | met |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.245 | dB | ff_hot | 36.245 | 37.819 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.573 | dB | ss_cold | -37.544 | -36.573 | transistors | met |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 73.428 | ms | ss_cold | 29.549 | 73.428 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.04176 |  | tt, sigma/mean of 30 samples | 0.04176 | 0.04176 | transistors | met |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.039127 |  | tt, sigma/mean of 30 samples | 0.039127 | 0.039127 | transistors | met |
+| THD at 200 mVpp output at f0, range L code 8, 1.5 dB inside the specification's limit | at most -35.5 | -41.217 | dB | ss_cold | -41.817 | -41.217 | transistors | met |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.573 | dB | ss_cold | -37.544 | -36.573 | transistors | met |
+| out amplitude at f0 above which detect rises, interpolated between a tone under which the integrator falls and one over which it rises just under the comparator's trip and then raises detect, over the level's nominal (25 and 100 mVpp for levels 0 and 3), at range L codes 2 and 8 and range H code 15, the cases that only the whole chain shows; the detector alone is held at levels 0 and 3 at every corner by detector_threshold | at least 0.7, at most 1.4 | 1.2917 |  | ff_hot | 0.95176 | 1.2917 | transistors | met |
+| detect high after a tone at twice the level's nominal threshold starts, range L code 8, levels 0 and 3 | at most 20 | 11.908 | ms | ff_hot | 4.1424 | 11.908 | transistors | met |
+| detect low after that tone stops | at most 50 | 29.205 | ms | ss_cold | 7.314 | 29.205 | transistors | met |
 | detects in 200 ms of seeded input noise at twice the worst noise figure (59.1 uV rms from 500 Hz to 2 kHz), range L code 8, level 0 | at most 0 | 0 |  | tt | 0 | 0 | transistors | met |
 | detects in silence with watch high, range L code 8, level 0, over fixed mismatch samples | at most 0 | 0 |  | tt sample 1 | 0 | 0 | transistors | met |
-| detect low again with no tone after a change of range either way, of quiet either way, from code 0 to code 2, and after watch rises, code 2, level 0 | at most 150 | 104.04 | ms | ss_cold | 0 | 104.04 | transistors | met |
-| detect low again with no tone after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 150 | 0 | ms | tt sample 1 | 0 | 0 | transistors | met |
-| rising edges of detect with no tone in the 160 ms after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 1 | 0 |  | tt sample 1 | 0 | 0 | transistors | met |
-| supply added by raising watch, range L code 8, level 0, sample low, with no tone and with a tone of 25 mVpp at out, from a transient | at most 30 | 16.709 | nA | tt | 14.723 | 16.709 | transistors | met |
-| peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.473 | dB | tt | 36.473 | 36.483 | c4_core alone, extracted | met |
+| detect low again with no tone after a change of range either way, of quiet either way, from code 0 to code 2, and after watch rises, code 2, level 0 | at most 150 | 104.07 | ms | ss_cold | 0 | 104.07 | transistors | met |
+| detect low again with no tone after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 150 | 47.189 | ms | tt sample 8 | 0 | 47.189 | transistors | met |
+| rising edges of detect with no tone in the 160 ms after watch rises from its held state, range L code 8, level 0, over fixed mismatch samples | at most 1 | 1 |  | tt sample 8 | 0 | 1 | transistors | met |
+| supply added by raising watch, range L code 8, level 0, sample low, with no tone and with a tone of 25 mVpp at out, from a transient | at most 30 | 16.71 | nA | tt | 14.723 | 16.71 | transistors | met |
+| peak gain at f0 of c4_core alone, input to vo2, range L code 8, drawn and extracted | at least 34 | 36.416 | dB | tt | 36.416 | 36.427 | c4_core alone, extracted | met |
 | vo2 amplitude above which detect rises, over the level's nominal (25 and 100 mVpp for levels 0 and 3), a 1 kHz tone on vo2 about its DC level, the detector alone with watch high at code 8, biased from a diode at its tap current and its servo's hold level from a source, drawn and extracted | at least 0.85, at most 1.2 | 1.1251 |  | ff_hot | 0.9835 | 1.1251 | detector alone, extracted | met |
-| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise, the whole khaki_band macro drawn and extracted | at most 30 | 29.533 | uV | ff_hot | 24.101 | 29.533 | macro, extracted flat | met |
+| input-referred noise, 500 Hz to 2 kHz, range L code 8, from .noise, the whole khaki_band macro drawn and extracted | at most 30 | 29.682 | uV | ff_hot | 24.19 | 29.682 | macro, extracted flat | met |
 
 These items are open, and signoff/pending gives each reason.
 
 | Item | Reason |
 |---|---|
-| noise_stretch | stretch row, printed and gating nothing: 24.1 to 29.5 uV with quiet low against 18 uV (whole run of b18d7a2, every block extracted); with quiet high the channel meets it (noise_quiet, 14.8 to 16.6 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
+| noise_stretch | stretch row, printed and gating nothing: 24.2 to 29.7 uV with quiet low against 18 uV (clean-clone run of a984169, the drawn macro extracted); with quiet high the channel meets it (noise_quiet, 13.5 to 14.9 uV), but quiet is a range L mode and the default channel needs about twice stage 1's capacitance and current, which the 3 uA supply limit at range H code 15 cannot pay |
 | density_window | not every input pair stays between 10 and 100 nA per W/L (make density, schematic core): six pair groups run 8.9 to 9.5 at code 2 and 0 C, and eight run 101 to 114 at code 15 and 70 C. The code span with the idac offset (14.9/1.9) times the PTAT span (1.256) is 9.85, so the 10:1 window leaves no room for the mirror and width terms; f0 over target is met at every corner |
-| ci_time | the whole CI run is to come under 40 minutes on 8 cores, and every testbench run and fault summed under 13,000 s so that a two-core machine fits CI's 120 minutes. The clean-clone run of 00d52ff took 73 minutes on 8 cores with six configurations (with the model and rate runs of make datasheet niced beside part of it), and its testbench runs and faults summed 22,964 s, so two cores need at least 11,482 s (doc/runtimes.md). The clean-clone run of c623b33 took 56 to 68 minutes with four configurations, and its channel testbenches alone summed about 23,800 s. The cuts are in doc/design_notes.rst with their tt run times; the largest items left are the channel's detthreshold (3,176 s over three corners, with the 100 ms holds at range H), channel (2,730 s), sync (2,046 s), mismatch (1,493 s), settle (1,377 s) and detsilence (1,155 s) |
-| sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws 0.323 uA at 4 kS/s with a 20 us lead (whole run of b18d7a2, every block extracted). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA, scratch runs with schematic bias_dac and buffer); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
-| detect_threshold_goal | goal, not a limit: the detector's thresholds were to sit at 0.85 to 1.15 of nominal over every case of detthreshold at every corner; on the drawn macro (clean-clone run of 00d52ff) range L reads 0.952 to 1.106 and range H code 15 reads 1.134 to 1.291 at level 0 and 1.069 to 1.188 at level 3, over 1.15 at tt and ff_hot. Without range L's ripple the comparator lets the integrator's mean pass its trip before it switches (doc/design_notes.rst, threshold testbench), so the range H figures read high; detect_threshold's limit of 0.7 to 1.4 is met, and no attempt on the range H trip is recorded yet |
+| ci_time | the whole CI run is to come under 40 minutes on 8 cores, and every testbench run and fault summed under 13,000 s so that a two-core machine fits CI's 120 minutes. The clean-clone run of a984169 took 97 minutes on 8 cores with six configurations, and its testbench runs and faults summed 29,482 s (26,196 s of runs and 3,286 s of faults), so two cores need at least 14,741 s (doc/runtimes.md). The clean-clone run of 00d52ff had taken 73 minutes and 22,964 s; in the run of a984169 testbenches of blocks that did not change took longer as well (core 122 s against 62 s, trip 77 s against 64 s), and the channel's detthreshold took 5,186 s against 3,176 s. The cuts are in doc/design_notes.rst with their tt run times; the largest items left are the channel's detthreshold (5,186 s over three corners, with the 100 ms holds at range H), channel (3,114 s), sync (2,203 s), mismatch (1,925 s), settle (1,553 s) and model (1,364 s) |
+| sync_current_goal | stretch row, printed and gating nothing: 0.3 uA at tt is the goal and the channel draws 0.320 uA at 4 kS/s with a 20 us lead (clean-clone run of a984169, the drawn macro extracted). Three attempts are recorded in doc/design_notes.rst: 4 pF on vbuf at leads of 20, 25 and 30 us (0.331, 0.362, 0.394 uA, scratch runs with schematic bias_dac and buffer); 1 pF at 12 us (0.281 uA), which fails buffer_settling at 0.695 LSB once the buffer is drawn; 2 and 3 pF, which keep only 15% and 33% of that row's margin (0.427 and 0.334 LSB extracted) and whose leads were not run; the lift's scaling puts them near 0.31 uA |
+| detect_threshold_goal | goal, not a limit: the detector's thresholds were to sit at 0.85 to 1.15 of nominal over every case of detthreshold at every corner; on the drawn macro (clean-clone run of a984169) range L reads 0.952 to 1.106 and range H code 15 reads 1.134 to 1.292 at level 0 and 1.069 to 1.188 at level 3, over 1.15 at tt and ff_hot. Without range L's ripple the comparator lets the integrator's mean pass its trip before it switches (doc/design_notes.rst, threshold testbench), so the range H figures read high; detect_threshold's limit of 0.7 to 1.4 is met, and no attempt on the range H trip is recorded yet |
 
 ## Typical curves
 
@@ -293,7 +295,7 @@ allow for it.
 |---|---|---|---|
 | L 2 | -0.76 | -3.33 | 0.82 |
 | L 8 | -1.09 | -3.58 | 0.40 |
-| H 15 | -2.82 | -5.08 | -1.64 |
+| H 15 | -2.83 | -5.08 | -1.64 |
 
 Supply current at range L code 8 with sample pulsed at 4 kS/s at each corner, from
 the syncsupply testbench of the khaki_band run above (the rows sync_current and
@@ -307,7 +309,7 @@ sync_current_corners, reference current excluded):
 
 Supply current at range L code 8 with the input idle, against the sample rate, with
 sample driven as above. The figures come from `make rates` (build/rates/rates.txt of
-2026-12-25 05:52 UTC), which simulates the whole channel at tt with the schematic core
+2026-12-25 21:10 UTC), which simulates the whole channel at tt with the schematic core
 and averages the current over four whole periods after two, with the reference
 current excluded. The current rises with the rate because the gated units run for
 22 us of every period. The solid line is the current with sample tied high, and the
@@ -324,19 +326,21 @@ in range L with the reference current flowing throughout.
 ## Quiet mode
 
 In range L a high level on quiet switches a second cell into stage 1, beside the
-first. The cell has three times the first cell's C1 and C2 and three times its
-forward and feedback OTA segments, so stage 1 keeps its C1/C2 and its time
-constants and range L keeps its f0 map, while the input-referred noise falls. A
-load bank on vo1, switched with the cell, stands in for stage 2's C1 and the wiring
-of vo1, which do not grow with the cell. With quiet low the cell's vo1 plates are
+first. The cell has four times the first cell's C1 and C2, three times its forward
+OTA segment and twice its feedback segment, so stage 1 keeps its C1/C2 and range L
+keeps its f0 map, while the input-referred noise falls. A load bank on vo1,
+switched with the cell, stands in for stage 2's C1 and the wiring of vo1, which do
+not grow with the cell. The bank lengthens stage 1's tau_H, so the feedback gets
+less than its share and tau_L grows by 5/3, which keeps the forward loop's phase
+margin. With quiet low the cell's vo1 plates are
 held at vdd, its v1 plates about a threshold above vss, and its bias legs are
 switched off, and the channel is the default one. Its C1 bank still loads in, so
-the input sees about 30 pF in both modes.
+the input sees about 40 pF in both modes.
 
 | quiet | Stage 1 | Supply current at range L code 8, tt |
 |---|---|---|
 | low | first cell | 1.780 uA |
-| high | both cells | 1.996 uA |
+| high | both cells | 1.995 uA |
 
 The supply currents come from the current testbench of the khaki_band run above,
 with the input idle and the reference current excluded.
@@ -349,15 +353,15 @@ detect_blanking, which changes quiet.
 
 | Row | Limit | Worst | Unit | Corner |
 |---|---|---|---|---|
-| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 0.82182 |  | ss_cold |
-| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.066 |  | ff_hot |
-| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.503 | dB | ff_hot |
-| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 16.633 | uV | ff_hot |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.734 | dB | ss_cold |
-| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.734 | dB | ss_cold |
-| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.027507 |  | tt, sigma/mean of 30 samples |
-| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.021629 |  | tt, sigma/mean of 30 samples |
-| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 76.158 | ms | ss_cold |
+| f0 over target in quiet mode, every code of range L, untrimmed | at least 0.8, at most 1.2 | 1.1875 |  | ff_hot |
+| f0 of code N+1 over f0 of code N in quiet mode, range L | at least 1 | 1.0656 |  | ff_hot |
+| peak gain at f0 in quiet mode, input to buffer output, every code of range L | at least 34 | 36.245 | dB | ff_hot |
+| input-referred noise in quiet mode, 500 Hz to 2 kHz, range L code 8, from .noise | at most 18 | 14.932 | uV | ff_hot |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8 | at most -34 | -36.573 | dB | ss_cold |
+| THD in quiet mode at 200 mVpp output at f0, range L code 8, 1.5 dB inside the limit | at most -35.5 | -36.573 | dB | ss_cold |
+| f0 sigma over mean from mismatch in quiet mode, range L code 2 | at most 0.06 | 0.04176 |  | tt, sigma/mean of 30 samples |
+| f0 sigma over mean from mismatch in quiet mode, range L code 8 | at most 0.06 | 0.039127 |  | tt, sigma/mean of 30 samples |
+| vo2 within 1 mV of its final value after a change of quiet either way, range L code 2 | at most 120 | 73.428 | ms | ss_cold |
 
 ![input-referred noise, quiet low and high](datasheet_noise_quiet.png)
 
@@ -371,8 +375,8 @@ The quiet pin is a range-L pin and must be held low in range H. There the cell's
 plate switches still join its capacitors to stage 1, while the switch in the quiet
 tails' supply, gated by range, leaves its OTA segments unbiased. With quiet high at
 range H code 8 and tt, f0 is
-2693.3 Hz against 7705.1 Hz with quiet low, and the peak gain
-is 26.32 dB. These figures come from build/signoff/khaki_band/spec/f0quiet/tt/run.log of 2026-12-25 05:36 UTC.
+5123.3 Hz against 7715.3 Hz with quiet low, and the peak gain
+is 27.79 dB. These figures come from build/signoff/khaki_band/spec/f0quiet/tt/run.log of 2026-12-25 19:39 UTC.
 
 ## Band-energy detector
 
@@ -465,12 +469,12 @@ as the amplitude falls to it.
 
 | Range and code | Level | Nominal | tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|
-| L 8 | 0 | 25 | 25.7 | 24.6 | 27.7 |
-| L 8 | 3 | 100 | 102.1 | 97.8 | 109.1 |
+| L 8 | 0 | 25 | 25.8 | 24.5 | 27.7 |
+| L 8 | 3 | 100 | 102.5 | 97.8 | 109.1 |
 | L 2 | 0 | 25 | 25.0 | 23.8 | 27.2 |
 | L 2 | 3 | 100 | 102.7 | 97.5 | 106.2 |
 | H 15 | 0 | 25 | 29.9 | 28.3 | 32.3 |
-| H 15 | 3 | 100 | 111.6 | 106.9 | 118.8 |
+| H 15 | 3 | 100 | 111.7 | 106.9 | 118.8 |
 
 The detector alone is held by the trip testbench of the detector run above. It feeds
 the drawn and extracted detector a 1 kHz tone on vo2 about vraw's level and its tap
@@ -497,10 +501,10 @@ threshold, to the rise of detect (latency), and from the end of the burst to its
 
 | Level | Time | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| 0 | latency (ms) | 11.54 | 11.05 | 11.92 |
-| 0 | release (ms) | 27.80 | 29.20 | 23.61 |
-| 3 | latency (ms) | 4.20 | 4.22 | 4.14 |
-| 3 | release (ms) | 9.26 | 10.37 | 7.32 |
+| 0 | latency (ms) | 11.54 | 11.04 | 11.91 |
+| 0 | release (ms) | 27.79 | 29.20 | 23.59 |
+| 3 | latency (ms) | 4.19 | 4.22 | 4.14 |
+| 3 | release (ms) | 9.26 | 10.39 | 7.31 |
 
 ### Blanking
 
@@ -512,11 +516,11 @@ low and back 160 ms later.
 
 | Change | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| range L to H | 34.4 | 37.2 | 27.4 |
-| range H to L | 49.8 | 56.3 | 39.5 |
-| quiet low to high | 84.5 | 100.6 | 90.8 |
-| quiet high to low | 45.3 | 50.0 | 38.3 |
-| code 0 to 2 | 83.6 | 104.0 | 65.6 |
+| range L to H | 34.3 | 37.1 | 27.4 |
+| range H to L | 49.7 | 56.2 | 39.4 |
+| quiet low to high | 73.1 | 87.3 | 97.5 |
+| quiet high to low | 45.7 | 50.9 | 37.5 |
+| code 0 to 2 | 83.5 | 104.1 | 65.8 |
 | watch rising | 0.0 | 0.0 | 0.0 |
 
 ### Supply current
@@ -580,12 +584,12 @@ low.
 
 | Corner | quiet | Transistors f0 (Hz) | Model f0 (Hz) | Error (%) |
 |---|---|---|---|---|
-| tt | low | 951.2 | 957.6 | 0.675 |
-| tt | high | 955.4 | 959.0 | 0.380 |
-| ss_cold | low | 841.6 | 846.7 | 0.608 |
-| ss_cold | high | 842.6 | 845.4 | 0.324 |
-| ff_hot | low | 1092.2 | 1100.5 | 0.755 |
-| ff_hot | high | 1099.6 | 1104.4 | 0.442 |
+| tt | low | 952.8 | 959.2 | 0.674 |
+| tt | high | 949.1 | 953.8 | 0.498 |
+| ss_cold | low | 842.8 | 847.9 | 0.604 |
+| ss_cold | high | 836.9 | 840.6 | 0.435 |
+| ff_hot | low | 1094.3 | 1102.6 | 0.753 |
+| ff_hot | high | 1092.2 | 1098.4 | 0.569 |
 
 The model is noiseless and draws no supply current. It keeps code 8's section
 shape at every code, so its peak gain does not follow the code, and its f0 does not
@@ -615,11 +619,11 @@ schematic channel at tt, and `make fit RANGE=H CODE=4 SWEEP=file` on a measured
 sweep of one frequency (Hz) and |H| per line. Its output for range H code 4 is
 
     khaki-band range H code 4, schematic at tt 1.8 V 27 C, sweep in build/fit/H4/sweep.txt
-    tau_l_s = 3.74662e-05
-    tau_h_s = 3.25574e-05
-    f0_hz = 4556.96
+    tau_l_s = 3.74298e-05
+    tau_h_s = 3.25582e-05
+    f0_hz = 4559.12
     target_hz = 4000
-    f0_over_target = 1.13924
+    f0_over_target = 1.13978
     corrected_code = 4
     clipped = no
 
@@ -635,5 +639,5 @@ The codes that the fit gives for every code at each corner, from the model's swe
 | H | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 12 | 13 | 14 | 15 | 15 | 15 |
 | H | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |
 | L, quiet high | tt | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 |
-| L, quiet high | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 9 | 11 | 12 | 13 | 14 | 15 | 15 | 15 |
+| L, quiet high | ss_cold | 2 | 4 | 5 | 6 | 7 | 8 | 10 | 11 | 12 | 13 | 15 | 15 | 15 | 15 |
 | L, quiet high | ff_hot | 2 | 3 | 4 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 |

@@ -3,58 +3,58 @@
 # Sign-off run time
 
 Seconds of each testbench run and fault in the last `signoff run` of each configuration,
-from the tree of commit 00d52ff, read from the start and end of each run's log.
+from the tree of commit a984169-dirty, read from the start and end of each run's log.
 Runs of several mismatch samples are added up, and a fault's sum runs from its patch to
 the end of its rerun.
 
 | Configuration | Report written | Verdict |
 |---|---|---|
-| bias_dac | 2026-12-25 05:11 UTC | SIGNOFF PASS |
-| buffer | 2026-12-25 05:10 UTC | SIGNOFF PASS |
-| c4_core | 2026-12-25 05:13 UTC | SIGNOFF PASS |
-| detector | 2026-12-25 05:11 UTC | SIGNOFF PASS |
-| khaki_band | 2026-12-25 06:20 UTC | SIGNOFF PASS |
-| khaki_band_macro | 2026-12-25 05:15 UTC | SIGNOFF PASS |
+| bias_dac | 2026-12-25 19:09 UTC | SIGNOFF PASS |
+| buffer | 2026-12-25 19:08 UTC | SIGNOFF PASS |
+| c4_core | 2026-12-25 19:12 UTC | SIGNOFF PASS |
+| detector | 2026-12-25 19:08 UTC | SIGNOFF PASS |
+| khaki_band | 2026-12-25 20:35 UTC | SIGNOFF PASS |
+| khaki_band_macro | 2026-12-25 19:14 UTC | SIGNOFF PASS |
 
 | Configuration | Testbench or fault | tt | ss_cold | ff_hot | Sum |
 |---|---|---|---|---|---|
-| bias_dac | dac | 3 | 4 | 4 | 11 |
-| bias_dac | fault short_dac_leg | 3 | 3 | 4 | 20 |
-| bias_dac | fault short_drawn_leg | 4 | 3 | 4 | 17 |
-| buffer | follower | 9 | 10 | 10 | 29 |
-| c4_core | core | 23 | 21 | 18 | 62 |
-| c4_core | fault stacked_mirror_unit |  |  |  | 115 |
-| detector | trip | 25 | 21 | 18 | 64 |
-| detector | fault short_threshold_leg | 11 | 20 | 10 | 25 |
-| khaki_band | channel | 946 | 971 | 813 | 2730 |
-| khaki_band | current | 88 |  |  | 88 |
-| khaki_band | detblanking | 224 | 240 | 227 | 691 |
-| khaki_band | detlatency | 194 | 167 | 165 | 526 |
-| khaki_band | detnoise | 345 | 320 | 326 | 991 |
-| khaki_band | detsilence | 1155 (30 runs) |  |  | 1155 |
-| khaki_band | detsupply | 165 |  |  | 165 |
-| khaki_band | detthreshold | 756 | 828 | 1592 | 3176 |
-| khaki_band | f0map | 300 | 317 | 281 | 898 |
-| khaki_band | f0quiet | 130 | 185 | 132 | 447 |
-| khaki_band | mismatch | 1493 (30 runs) |  |  | 1493 |
-| khaki_band | model | 317 | 381 | 311 | 1009 |
-| khaki_band | noise | 80 | 77 | 80 | 237 |
-| khaki_band | powerdown | 20 | 19 | 17 | 56 |
-| khaki_band | powerup | 55 | 67 | 50 | 172 |
-| khaki_band | quietswitch | 161 | 155 | 158 | 474 |
-| khaki_band | rangeswitch | 163 | 197 | 172 | 532 |
-| khaki_band | settle | 464 | 467 | 446 | 1377 |
-| khaki_band | stability | 105 | 102 | 73 | 280 |
-| khaki_band | sync | 694 | 678 | 674 | 2046 |
-| khaki_band | syncsupply | 148 | 161 | 152 | 461 |
-| khaki_band | thd | 266 | 264 | 241 | 771 |
-| khaki_band | wake | 62 | 50 | 66 | 178 |
-| khaki_band | fault gated_on_vbuf | 133 |  |  | 183 |
-| khaki_band | fault open_buffer_tap | 19 | 38 | 36 | 107 |
-| khaki_band | fault open_servo | 1781 (30 runs) |  |  | 958 |
-| khaki_band | fault quiet_supply_gate | 147 | 286 | 249 | 453 |
-| khaki_band | fault wide_offset_sink | 198 | 394 | 350 | 601 |
-| khaki_band_macro | macro | 97 | 115 | 37 | 249 |
-| khaki_band_macro | fault unjoined_vo2 | 22 | 22 | 21 | 117 |
+| bias_dac | dac | 5 | 5 | 4 | 14 |
+| bias_dac | fault short_dac_leg | 8 | 7 | 5 | 30 |
+| bias_dac | fault short_drawn_leg | 6 | 5 | 5 | 32 |
+| buffer | follower | 13 | 11 | 8 | 32 |
+| c4_core | core | 39 | 47 | 36 | 122 |
+| c4_core | fault stacked_mirror_unit |  |  |  | 139 |
+| detector | trip | 28 | 25 | 24 | 77 |
+| detector | fault short_threshold_leg | 22 | 21 | 17 | 27 |
+| khaki_band | channel | 1112 | 1105 | 897 | 3114 |
+| khaki_band | current | 109 |  |  | 109 |
+| khaki_band | detblanking | 265 | 335 | 250 | 850 |
+| khaki_band | detlatency | 260 | 185 | 167 | 612 |
+| khaki_band | detnoise | 408 | 416 | 388 | 1212 |
+| khaki_band | detsilence | 1265 (30 runs) |  |  | 1265 |
+| khaki_band | detsupply | 204 |  |  | 204 |
+| khaki_band | detthreshold | 2003 | 1358 | 1825 | 5186 |
+| khaki_band | f0map | 449 | 433 | 400 | 1282 |
+| khaki_band | f0quiet | 177 | 208 | 153 | 538 |
+| khaki_band | mismatch | 1925 (30 runs) |  |  | 1925 |
+| khaki_band | model | 422 | 557 | 385 | 1364 |
+| khaki_band | noise | 128 | 141 | 120 | 389 |
+| khaki_band | powerdown | 26 | 23 | 21 | 70 |
+| khaki_band | powerup | 63 | 81 | 50 | 194 |
+| khaki_band | quietswitch | 174 | 181 | 164 | 519 |
+| khaki_band | rangeswitch | 254 | 231 | 199 | 684 |
+| khaki_band | settle | 534 | 514 | 505 | 1553 |
+| khaki_band | stability | 180 | 160 | 140 | 480 |
+| khaki_band | sync | 749 | 731 | 723 | 2203 |
+| khaki_band | syncsupply | 184 | 180 | 189 | 553 |
+| khaki_band | thd | 389 | 393 | 294 | 1076 |
+| khaki_band | wake | 73 | 68 | 74 | 215 |
+| khaki_band | fault gated_on_vbuf | 159 |  |  | 204 |
+| khaki_band | fault open_buffer_tap | 23 | 44 | 41 | 110 |
+| khaki_band | fault open_servo | 2492 (30 runs) |  |  | 1318 |
+| khaki_band | fault quiet_supply_gate | 155 | 343 | 341 | 547 |
+| khaki_band | fault wide_offset_sink | 458 | 244 | 446 | 737 |
+| khaki_band_macro | macro | 164 | 129 | 61 | 354 |
+| khaki_band_macro | fault unjoined_vo2 | 26 | 45 | 36 | 142 |
 
-Testbench runs 20368 s, faults 2596 s, together 22964 s against a goal of 13000 s. On two cores the runs need at least 11482 s.
+Testbench runs 26196 s, faults 3286 s, together 29482 s against a goal of 13000 s. On two cores the runs need at least 14741 s.
