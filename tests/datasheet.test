@@ -642,7 +642,12 @@ test characteristics-stability {the phase margin row's source names the netlist 
     set folder [file join $scratch characteristics]
     file mkdir $folder
     set header "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
-    set stability "phase margin of each forward OTA loop at its stage's feedback network and load"
+    # the row's own text, so that a change to it in the limits file is seen here
+    foreach row [datasheet::specs [file join $root signoff/khaki_band.limits.toml]] {
+        if {[dict exists $row figure] && [dict get $row figure] eq "stability.pm_deg"} {
+            set stability [dict get $row about]
+        }
+    }
     text::save [file join $folder channel.md] "$header| $stability | at least 60 | 66.1 | deg | ff_hot | 66.1 | 115.3 | met |\n"
     foreach name {core detector macro} path {signoff/c4_core.limits.toml signoff/detector.limits.toml signoff/khaki_band_macro.limits.toml} {
         set about [dict get [lindex [datasheet::specs [file join $root $path]] 0] about]
